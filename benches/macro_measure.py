@@ -1,0 +1,224 @@
+#!/usr/bin/env python3
+"""Figures of the whole-macro benches from their waveform table."""
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import macro_schedule as schedules  # noqa: E402
+
+WAVES = "macro.txt"
+SAMPLE_LEAD_S = 50e-12
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    """Read a wrdata table with one time column and named vectors."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no waveform table at {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no data")
+    names = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from None
+    data = np.array(rows)
+    table = {name.lower(): data[:, index] for index, name in enumerate(names)}
+    if "time" not in table:
+        raise MeasureError(f"{path} has no time column")
+    if np.any(np.diff(table["time"]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return table
+
+
+def vector(table, name):
+    key = name.lower()
+    if key not in table:
+        raise MeasureError(f"the waveform table has no {name}")
+    return table[key]
+
+
+def crossings(time, values, level, rising=True, start=None, stop=None):
+    """Times at which values cross level in one direction, linearly interpolated."""
+    above = values >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    result = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    if start is not None:
+        result = result[result > start]
+    if stop is not None:
+        result = result[result <= stop]
+    return result
+
+
+def value_at(time, values, at):
+    return float(np.interp(at, time, values))
+
+
+def count_edges(edges, after, until):
+    """Rising clock edges in (after, until]."""
+    edges = np.asarray(edges)
+    return int(np.count_nonzero((edges > after) & (edges <= until)))
+
+
+def average(time, values, start, stop):
+    """Time average over [start, stop] on a non-uniform grid."""
+    if stop <= start:
+        raise MeasureError("empty averaging window")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    samples = np.interp(grid, time, values)
+    return float(np.trapezoid(samples, grid) / (stop - start))
+
+
+def word_bits(word, columns=schedules.COLUMNS):
+    return [(word >> column) & 1 for column in range(columns)]
+
+
+def worst(values, pick):
+    """The worst of a non-empty list, by max or min."""
+    if not values:
+        raise MeasureError("nothing to pick a worst from")
+    return pick(values)
+
+
+def measure(table, schedule, vdd):
+    time = vector(table, "time")
+    clock = vector(table, "clk")
+    half = 0.5 * vdd
+    edges = crossings(time, clock, half)
+    figures = {}
+    problems = []
+
+    # calibration cycles
+    release = crossings(time, vector(table, "rst_n"), half)
+    ready = crossings(time, vector(table, "ready"), half)
+    if len(release) == 0:
+        raise MeasureError("reset is never released")
+    if len(ready) == 0:
+        problems.append("READY never rises")
+    else:
+        figures["cal_cycles"] = count_edges(edges, release[0], ready[0])
+
+    needed = schedule.first_operation_edge + len(schedule.operations) + 1
+    if len(edges) < needed:
+        raise MeasureError(f"{len(edges)} clock edges, the schedule needs {needed}")
+
+    douts = [vector(table, f"dout{column}") for column in range(schedules.COLUMNS)]
+    sense = vector(table, "sae")
+    bitlines = [(vector(table, f"bl{column}"), vector(table, f"blb{column}"))
+                for column in range(schedules.COLUMNS)]
+    wordlines = [vector(table, f"wl{row}") for row in range(schedules.ROWS)]
+
+    errors = 0
+    read_times = []
+    differentials = []
+    glitch = 0.0
+    for index, address, expected in schedule.expected_reads():
+        start = edges[schedule.first_operation_edge + index]
+        stop = edges[schedule.first_operation_edge + index + 1]
+        expected_bits = word_bits(expected if expected is not None else 0)
+        if expected is None:
+            problems.append(f"read {index} of word {address} has no written value")
+
+        # data at the end of the cycle
+        for column, bit in enumerate(expected_bits):
+            sampled = value_at(time, douts[column], stop - SAMPLE_LEAD_S) > half
+            if expected is None or sampled != bool(bit):
+                errors += 1
+
+        # clock to data for every bit that must change
+        for column, bit in enumerate(expected_bits):
+            before = value_at(time, douts[column], start) > half
+            if before == bool(bit):
+                continue
+            found = crossings(time, douts[column], half, rising=bool(bit), start=start, stop=stop)
+            read_times.append(found[0] - start if len(found) else stop - start)
+
+        # bitline differential at sense enable, signed toward the data
+        fired = crossings(time, sense, half, start=start, stop=stop)
+        if len(fired) == 0:
+            problems.append(f"SAE does not fire in read {index}")
+            continue
+        for column, bit in enumerate(expected_bits):
+            bl, blb = bitlines[column]
+            difference = value_at(time, bl, fired[0]) - value_at(time, blb, fired[0])
+            differentials.append(difference if bit else -difference)
+
+    # word-line pulses on rows that are not selected, and precharge held in idle cycles
+    precharge = vector(table, "pch_b")
+    idle_release = None
+    for index, operation in enumerate(schedule.operations):
+        start = edges[schedule.first_operation_edge + index]
+        stop = edges[schedule.first_operation_edge + index + 1]
+        window = (time >= start) & (time <= stop)
+        if operation.kind == "idle":
+            highest = float(np.max(precharge[window]))
+            idle_release = highest if idle_release is None else max(idle_release, highest)
+        for row, wordline in enumerate(wordlines):
+            if operation.kind != "idle" and row == operation.address:
+                continue
+            glitch = max(glitch, float(np.max(wordline[window])))
+
+    figures["errors"] = errors
+    if read_times:
+        figures["read_ns"] = worst(read_times, max) * 1e9
+    if differentials:
+        figures["dv_sae_min_mv"] = worst(differentials, min) * 1e3
+        figures["dv_sae_max_mv"] = worst(differentials, max) * 1e3
+    figures["wl_glitch_mv"] = glitch * 1e3
+    if idle_release is not None:
+        figures["idle_pch_b_max_mv"] = idle_release * 1e3
+
+    # supply power over the alternating window
+    first, last = schedule.power_window
+    window_start = edges[schedule.first_operation_edge + first]
+    window_stop = edges[schedule.first_operation_edge + last + 1]
+    current = vector(table, "supply_current")
+    figures["power_mw"] = -vdd * average(time, current, window_start, window_stop) * 1e3
+    return figures, problems
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in schedules.SCHEDULES:
+        print(f"usage: macro_measure.py {{{','.join(schedules.SCHEDULES)}}}", file=sys.stderr)
+        return 2
+    schedule = schedules.SCHEDULES[argv[1]]()
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        print("macro_measure: SIGNOFF_VDD is not set", file=sys.stderr)
+        return 2
+    print(f"measuring {schedule.name} in {folder}")
+    try:
+        figures, problems = measure(read_table(folder / WAVES), schedule, vdd)
+    except MeasureError as error:
+        print(f"macro_measure: {error}", file=sys.stderr)
+        return 1
+    for problem in problems:
+        print(f"problem: {problem}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

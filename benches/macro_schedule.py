@@ -1,0 +1,100 @@
+"""Operation schedules of the whole-macro benches."""
+
+from dataclasses import dataclass
+
+PERIOD_NS = 4.0
+FIRST_EDGE_NS = 4.0
+RESET_RELEASE_NS = 14.0
+EDGE_NS = 0.05
+COLUMNS = 16
+ROWS = 16
+
+# rising edges from reset release to READY: two to synchronise, one to settle,
+# five decisions of three firings, one for the last decision
+CAL_EDGES = 19
+IDLE_CYCLES = 4
+
+
+@dataclass(frozen=True)
+class Operation:
+    kind: str          # "write", "read" or "idle"
+    address: int = 0
+    data: int = 0
+
+
+@dataclass(frozen=True)
+class Schedule:
+    name: str
+    first_operation_edge: int
+    operations: tuple
+    preset: dict             # word -> data set by initial conditions
+    held_during_calibration: Operation
+    power_window: tuple      # (first, last) operation index, inclusive
+
+    def edge_time(self, edge: int) -> float:
+        return FIRST_EDGE_NS + edge * PERIOD_NS
+
+    def operation_time(self, index: int) -> float:
+        return self.edge_time(self.first_operation_edge + index)
+
+    @property
+    def stop_ns(self) -> float:
+        return self.operation_time(len(self.operations)) + PERIOD_NS
+
+    def expected_reads(self):
+        """Yield (operation index, address, expected word) for every read."""
+        memory = dict(self.preset)
+        for index, operation in enumerate(self.operations):
+            if operation.kind == "write":
+                memory[operation.address] = operation.data
+            elif operation.kind == "read":
+                yield index, operation.address, memory.get(operation.address)
+
+
+def ready_edge() -> int:
+    """Index of the rising edge that raises READY."""
+    release_edge = int((RESET_RELEASE_NS - FIRST_EDGE_NS) // PERIOD_NS) + 1
+    return release_edge + CAL_EDGES - 1
+
+
+def typical() -> Schedule:
+    words = [(0, 0x3C5A), (9, 0xC3A5), (6, 0x0FF0), (15, 0xF00F)]
+    operations = []
+    for address, data in words:
+        operations.append(Operation("write", address, data))
+        operations.append(Operation("read", address))
+    operations += [Operation("idle"), Operation("read", 5), Operation("read", 0)]
+    return Schedule(
+        name="typical",
+        first_operation_edge=ready_edge() + 2,
+        operations=tuple(operations),
+        preset={5: 0x9669},
+        held_during_calibration=Operation("write", 5, 0x6996),
+        power_window=(0, 7),
+    )
+
+
+def checkerboard() -> Schedule:
+    pattern = {row: (0x5555 if row % 2 == 0 else 0xAAAA) for row in range(ROWS)}
+    operations = []
+    for inverse in (False, True):
+        for row in range(ROWS):
+            data = pattern[row] ^ (0xFFFF if inverse else 0)
+            operations.append(Operation("write", row, data))
+
+        # idle cycles must keep the bitlines precharged
+        if not inverse:
+            operations += [Operation("idle")] * IDLE_CYCLES
+        for row in range(ROWS):
+            operations.append(Operation("read", row))
+    return Schedule(
+        name="checkerboard",
+        first_operation_edge=ready_edge() + 2,
+        operations=tuple(operations),
+        preset={},
+        held_during_calibration=Operation("idle"),
+        power_window=(0, len(operations) - 1),
+    )
+
+
+SCHEDULES = {"typical": typical, "checkerboard": checkerboard}

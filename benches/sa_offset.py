@@ -1,0 +1,451 @@
+"""Sense-amplifier trim search and offset bench"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# firing cycle in ns, times from the start of each cycle
+PERIOD = 4.0
+EDGE = 0.05
+# bench switches open slowly, so their charge returns mostly to the level sources
+SLOW_EDGE = 0.3
+TRIM_AT = 0.2
+LEVEL_AT = 0.3
+RELEASE_AT = 0.6
+CONNECT_AT = 0.7
+DISCONNECT_AT = 1.4
+SAE_AT = 1.8
+RESTORE_AT = 2.2
+SAE_OFF_AT = 2.4
+SAMPLE_AT = 3.8
+
+# bitline levels at sensing, both about 30 mV below VDD as halfway through a read
+COMMON_MV = -30.0
+READ_MV = 60.0
+
+# wire share of a 20 fF bitline, the cells, precharge and amplifier give about 7.4 fF
+WIRE_FF = 12.6
+# SAE wire and the gates of the other 15 amplifiers on the driver
+SAE_LOAD_FF = 135.0
+DOUT_LOAD_FF = 10.0
+
+# bisection brackets and counts, each ending on a 0.25 mV interval
+NEAR_BRACKET_MV, NEAR_STEPS = 64.0, 9
+FULL_BRACKET_MV, FULL_STEPS = 128.0, 10
+
+MAGNITUDE_BITS = (8, 4, 2, 1)
+SIGN_BIT = 16
+FULL_MAGNITUDE = 15
+CELLS = 16
+NGSPICE_SECONDS = 600
+# largest time step between edges
+STEP_PS = 50
+
+
+class BenchError(Exception):
+    pass
+
+
+def majority(decisions):
+    """Majority of an odd number of 0/1 decisions."""
+    decisions = list(decisions)
+    if len(decisions) % 2 == 0 or any(d not in (0, 1) for d in decisions):
+        raise BenchError(f"majority needs an odd count of 0/1 decisions, got {decisions}")
+    return 1 if 2 * sum(decisions) > len(decisions) else 0
+
+
+class TrimSearch:
+    """Sign at magnitude 0, then magnitude bits 8, 4, 2, 1 kept while the decision holds.
+
+    A decision is DOUT with equal bitlines. DOUT=1 means the amplifier favours BL, so the
+    fingers go to BLB (T4=1).
+    """
+
+    def __init__(self):
+        self.sign = None
+        self.magnitude = 0
+        self.first = None
+        self.pending = list(MAGNITUDE_BITS)
+
+    @property
+    def done(self):
+        return self.sign is not None and not self.pending
+
+    @property
+    def code(self):
+        """Code of the next decision, or the final code once done."""
+        if self.sign is None:
+            return 0
+        trial = self.magnitude | (self.pending[0] if self.pending else 0)
+        return self.sign * SIGN_BIT + trial
+
+    def update(self, decision):
+        if decision not in (0, 1):
+            raise BenchError(f"decision must be 0 or 1, got {decision!r}")
+        if self.done:
+            raise BenchError("trim search is already complete")
+        if self.sign is None:
+            self.first = decision
+            self.sign = decision
+            return
+        bit = self.pending.pop(0)
+        if decision == self.first:
+            self.magnitude |= bit
+
+
+def trim_search(decide):
+    """Run the search against decide(code) -> 0/1 and return the final code."""
+    search = TrimSearch()
+    while not search.done:
+        search.update(decide(search.code))
+    return search.code
+
+
+class Bisection:
+    """Bounded bisection for the differential where DOUT flips from 0 to 1.
+
+    DOUT=1 means the differential is above the offset.
+    """
+
+    def __init__(self, low, high, steps):
+        if not low < high or steps < 1:
+            raise BenchError("bisection needs low < high and at least one step")
+        self.low, self.high = low, high
+        self.start_low, self.start_high = low, high
+        self.steps = steps
+        self.taken = 0
+
+    @property
+    def done(self):
+        return self.taken >= self.steps
+
+    @property
+    def probe(self):
+        return 0.5 * (self.low + self.high)
+
+    def update(self, decision):
+        if decision not in (0, 1):
+            raise BenchError(f"decision must be 0 or 1, got {decision!r}")
+        if self.done:
+            raise BenchError("bisection is already complete")
+        if decision:
+            self.high = self.probe
+        else:
+            self.low = self.probe
+        self.taken += 1
+
+    def result(self):
+        if not self.done:
+            raise BenchError("bisection is not complete")
+        if self.low == self.start_low or self.high == self.start_high:
+            raise BenchError(f"offset outside the bracket {self.start_low} to {self.start_high}")
+        return self.probe
+
+
+def bisect_offset(decide, low, high, steps):
+    """Offset from decide(differential) -> 0/1 with a fixed number of firings."""
+    search = Bisection(low, high, steps)
+    while not search.done:
+        search.update(decide(search.probe))
+    return search.result()
+
+
+def slowest(times):
+    """Largest of the resolution times; a missing one raises."""
+    times = list(times)
+    if not times or any(t is None or not math.isfinite(t) for t in times):
+        raise BenchError(f"resolution time missing: {times}")
+    return max(times)
+
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s+[a-z]+\s*=\s*{NUMBER})*\s*$")
+FAILURE = re.compile(r"error|fatal|aborted|timestep too small|failed|singular", re.IGNORECASE)
+
+
+def parse_output(text, names):
+    """Values of the named measures in ngspice output; any failure or gap raises."""
+    for line in text.splitlines():
+        if FAILURE.search(line):
+            raise BenchError(f"simulator reported: {line.strip()}")
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"missing from simulator output: {', '.join(missing)}")
+    result = {name: values[name] for name in names}
+    bad = [name for name, value in result.items() if not math.isfinite(value)]
+    if bad:
+        raise BenchError(f"not a number in simulator output: {', '.join(bad)}")
+    return result
+
+
+def strip_title(path):
+    """Circuit file without its title line, fit for .include."""
+    lines = Path(path).read_text().splitlines()
+    return "\n".join(lines[1:]) + "\n"
+
+
+def pwl(points):
+    """PWL list from (time ns, value) steps with finite edges."""
+    out = []
+    for time_ns, value in points:
+        out.append(f"{time_ns:.4f}n {value:.6f}")
+    return " ".join(out)
+
+
+class Column:
+    """One column in read conditions around the amplifier, fired from PWL sources."""
+
+    def __init__(self, workdir, header, netlist, vdd):
+        self.workdir = Path(workdir)
+        self.header = header
+        self.netlist = netlist
+        self.vdd = vdd
+        self.runs = 0
+        self.cells = self.workdir / "column_cells.spice"
+        stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+        text = "* column cells around the amplifier\n"
+        for cell in ("bitcell", "precharge", "out_latch"):
+            text += strip_title(ROOT / "circuits" / f"{cell}.sp")
+        text += f".include {stdcells}\n"
+        self.cells.write_text(text)
+
+    def step(self, start, at, before, after):
+        """Two-point edge at start+at from before to after, none if the level holds."""
+        if before == after:
+            return []
+        return [(start + at, before), (start + at + EDGE, after)]
+
+    def deck(self, firings, timed=()):
+        vdd = self.vdd
+        count = len(firings)
+        stop = count * PERIOD
+
+        # build the stimulus of every firing
+        trims = {bit: [(0.0, 0.0)] for bit in range(5)}
+        level_bl = [(0.0, vdd)]
+        level_blb = [(0.0, vdd)]
+        release = [(0.0, 0.0)]
+        switch = [(0.0, 0.0)]
+        sense = [(0.0, 0.0)]
+        for index, (code, differential_mv) in enumerate(firings):
+            start = index * PERIOD
+            for bit in range(5):
+                level = vdd * ((code >> bit) & 1)
+                trims[bit] += self.step(start, TRIM_AT, trims[bit][-1][1], level)
+            high = vdd + 1e-3 * (COMMON_MV + 0.5 * differential_mv)
+            low = vdd + 1e-3 * (COMMON_MV - 0.5 * differential_mv)
+            level_bl += self.step(start, LEVEL_AT, level_bl[-1][1], high)
+            level_blb += self.step(start, LEVEL_AT, level_blb[-1][1], low)
+            release += self.step(start, RELEASE_AT, 0.0, vdd) + self.step(start, RESTORE_AT, vdd, 0.0)
+            switch += self.step(start, CONNECT_AT, 0.0, vdd)
+            switch += [(start + DISCONNECT_AT, vdd), (start + DISCONNECT_AT + SLOW_EDGE, 0.0)]
+            sense += self.step(start, SAE_AT, 0.0, vdd) + self.step(start, SAE_OFF_AT, vdd, 0.0)
+
+        lines = [
+            "sa_offset firing sequence",
+            f".include {self.header}",
+            f".include {self.netlist}",
+            f".include {self.cells}",
+            "VDD vdd 0 {vdd}",
+            "",
+            "* column, word lines low, alternate data",
+        ]
+        for cell in range(CELLS):
+            lines.append(f"XC{cell} bl blb 0 q{cell} qb{cell} vdd 0 bitcell")
+        lines += [
+            f"XWBL bl 0 cparasitic c={WIRE_FF}f",
+            f"XWBLB blb 0 cparasitic c={WIRE_FF}f",
+            "XPC bl blb pch_b eq_b vdd 0 precharge",
+            "XPCH pch_b release vdd 0 sg13g2_buf_2",
+            "XEQ eq_b release vdd 0 sg13g2_buf_2",
+            f"VREL release 0 pwl({pwl(release)})",
+            "",
+            "* bench levels through kit switches, gated by a kit inverter",
+            f"VLBL level_bl 0 pwl({pwl(level_bl)})",
+            f"VLBLB level_blb 0 pwl({pwl(level_blb)})",
+            "XSWBL bl switch_b level_bl vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u",
+            "XSWBLB blb switch_b level_blb vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u",
+            "XSWI switch_b switch vdd 0 sg13g2_inv_1",
+            f"VSW switch 0 pwl({pwl(switch)})",
+            "",
+            "* sense enable from a kit buffer with the load of 16 amplifiers",
+            "XSAE sae sense vdd 0 sg13g2_buf_8",
+            f"XWSAE sae 0 cparasitic c={SAE_LOAD_FF}f",
+            f"VSAE sense 0 pwl({pwl(sense)})",
+            "",
+            "* trim code through kit buffers",
+        ]
+        for bit in range(5):
+            lines.append(f"XT{bit} t{bit} trim{bit} vdd 0 sg13g2_buf_1")
+            lines.append(f"VT{bit} trim{bit} 0 pwl({pwl(trims[bit])})")
+        lines += [
+            "",
+            "* amplifier, output latch and its load",
+            "XSA bl blb sae sb rb t0 t1 t2 t3 t4 vdd 0 sense_amp",
+            "XOL sb rb dout vdd 0 out_latch",
+            "XDL dout_load dout vdd 0 sg13g2_buf_1",
+            f"XWD dout 0 cparasitic c={DOUT_LOAD_FF}f",
+            "",
+            "* storage nodes and output latch from explicit initial conditions",
+        ]
+        for cell in range(CELLS):
+            one, zero = (f"q{cell}", f"qb{cell}") if cell % 2 else (f"qb{cell}", f"q{cell}")
+            lines.append(f".ic v({one})={vdd} v({zero})=0")
+        lines.append(f".ic v(xol.set)=0 v(xol.reset)={vdd} v(sb)={vdd} v(rb)={vdd}")
+
+        # measure each firing
+        half = 0.5 * vdd
+        control = [".control", f"tran {STEP_PS}p {stop:.4f}n"]
+        names = []
+        for index, (code, differential_mv) in enumerate(firings):
+            start = index * PERIOD
+            control.append(f"meas tran dout{index} find v(dout) at={start + SAMPLE_AT:.4f}n")
+            control.append(f"meas tran blpre{index} find v(bl) at={start + SAE_AT:.4f}n")
+            control.append(f"meas tran blbpre{index} find v(blb) at={start + SAE_AT:.4f}n")
+            control.append(f"meas tran blmin{index} min v(bl) from={start + SAE_AT:.4f}n to={start + RESTORE_AT:.4f}n")
+            control.append(f"meas tran blbmin{index} min v(blb) from={start + SAE_AT:.4f}n to={start + RESTORE_AT:.4f}n")
+            names += [f"dout{index}", f"blpre{index}", f"blbpre{index}", f"blmin{index}", f"blbmin{index}"]
+            if index in timed:
+                output = "sb" if differential_mv > 0 else "rb"
+                control.append(
+                    f"meas tran resolve{index} trig v(sae) val={half} rise=1 td={start:.4f}n "
+                    f"targ v({output}) val={half} fall=1 td={start + SAE_AT:.4f}n"
+                )
+                names.append(f"resolve{index}")
+        control.append(".endc")
+        return "\n".join(lines + [""] + control + [".end", ""]), names
+
+    def fire(self, firings, resolve=False, settle=True):
+        """Run one transient; per firing: DOUT, kickback on both bitlines, resolution time.
+
+        With settle, each firing follows one firing at its own code, because the first firing
+        after a code change (or after the operating point) still carries the previous state of
+        the finger nodes.
+        """
+        if settle:
+            sequence, measured = [], []
+            for code, differential_mv in firings:
+                sequence.append((code, READ_MV))
+                measured.append(len(sequence))
+                sequence.append((code, differential_mv))
+        else:
+            sequence, measured = list(firings), list(range(len(firings)))
+        text, names = self.deck(sequence, measured if resolve else [])
+        self.runs += 1
+        stem = f"firing_{self.runs:02d}"
+        deck_path = self.workdir / f"{stem}.sp"
+        deck_path.write_text(text)
+        try:
+            run = subprocess.run(
+                ["ngspice", "-b", deck_path.name],
+                cwd=self.workdir,
+                capture_output=True,
+                text=True,
+                timeout=NGSPICE_SECONDS,
+            )
+        except subprocess.TimeoutExpired as error:
+            raise BenchError(f"{stem}: ngspice ran past {NGSPICE_SECONDS} s") from error
+        (self.workdir / f"{stem}.log").write_text(run.stdout + run.stderr)
+        if run.returncode != 0:
+            raise BenchError(f"{stem}: ngspice exited with {run.returncode}")
+        values = parse_output(run.stdout + run.stderr, names)
+        results = []
+        for index in measured:
+            dout = values[f"dout{index}"]
+            if abs(dout - 0.5 * self.vdd) < 0.3 * self.vdd:
+                raise BenchError(f"{stem}: DOUT of firing {index} is not a logic level ({dout:.3f} V)")
+            results.append({
+                "dout": 1 if dout > 0.5 * self.vdd else 0,
+                "kick_bl_mv": 1e3 * (values[f"blmin{index}"] - values[f"blpre{index}"]),
+                "kick_blb_mv": 1e3 * (values[f"blbmin{index}"] - values[f"blbpre{index}"]),
+                "resolve_ps": 1e12 * values[f"resolve{index}"] if f"resolve{index}" in values else None,
+            })
+        return results
+
+
+def environment():
+    keys = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    missing = [key for key in keys if not os.environ.get(key)]
+    if missing:
+        raise BenchError(f"not set: {', '.join(missing)} (run this bench through signoff)")
+    if not os.environ.get("PDK_ROOT"):
+        raise BenchError("PDK_ROOT is not set")
+    return {key: os.environ[key] for key in keys}
+
+
+def report(name, value):
+    print(f"{name} = {value}", flush=True)
+
+
+def main():
+    env = environment()
+    started = time.monotonic()
+    column = Column(env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], float(env["SIGNOFF_VDD"]))
+    label = f"{env['SIGNOFF_CORNER']} seed {os.environ.get('SIGNOFF_SEED') or 'nominal'}"
+
+    # search the trim code as the calibration logic does
+    search = TrimSearch()
+    while not search.done:
+        code = search.code
+        fired = column.fire([(code, 0.0)] * 3, settle=False)
+        decision = majority(result["dout"] for result in fired)
+        print(f"# {label}: code {code:2d} gives DOUT {[r['dout'] for r in fired]}", file=sys.stderr, flush=True)
+        search.update(decision)
+    final = search.code
+    full = (final & SIGN_BIT) | FULL_MAGNITUDE
+
+    # bisect the offset at code 0, the final code and full magnitude together
+    codes = {"untrimmed": 0, "trimmed": final, "full": full}
+    searches = {
+        "untrimmed": Bisection(-NEAR_BRACKET_MV, NEAR_BRACKET_MV, NEAR_STEPS),
+        "trimmed": Bisection(-NEAR_BRACKET_MV, NEAR_BRACKET_MV, NEAR_STEPS),
+        "full": Bisection(-FULL_BRACKET_MV, FULL_BRACKET_MV, FULL_STEPS),
+    }
+    last = {}
+    while not all(search.done for search in searches.values()):
+        active = [name for name in codes if not searches[name].done]
+        fired = column.fire([(codes[name], searches[name].probe) for name in active])
+        for name, result in zip(active, fired):
+            searches[name].update(result["dout"])
+            last[name] = result
+    offsets = {name: search.result() for name, search in searches.items()}
+    print(f"# {label}: offsets {offsets}", file=sys.stderr, flush=True)
+
+    # resolve a read-sized differential either way at the final code
+    fired = column.fire([(final, READ_MV), (final, -READ_MV)], resolve=True)
+    if fired[0]["dout"] != 1 or fired[1]["dout"] != 0:
+        raise BenchError(f"a {READ_MV} mV differential was read wrong at code {final}")
+    resolve = slowest(result["resolve_ps"] for result in fired)
+
+    span = abs(offsets["full"] - offsets["untrimmed"])
+    report("untrimmed_mv", f"{offsets['untrimmed']:.3f}")
+    report("trimmed_mv", f"{abs(offsets['trimmed']):.3f}")
+    report("code", final)
+    report("step_mv", f"{span / FULL_MAGNITUDE:.3f}")
+    report("range_mv", f"{span:.3f}")
+    report("resolve_ps", f"{resolve:.1f}")
+    report("kick_code0_bl_mv", f"{last['untrimmed']['kick_bl_mv']:.2f}")
+    report("kick_code0_blb_mv", f"{last['untrimmed']['kick_blb_mv']:.2f}")
+    report("kick_full_bl_mv", f"{last['full']['kick_bl_mv']:.2f}")
+    report("kick_full_blb_mv", f"{last['full']['kick_blb_mv']:.2f}")
+    report("transients", column.runs)
+    report("bench_s", f"{time.monotonic() - started:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"sa_offset: {error}", file=sys.stderr)
+        sys.exit(1)

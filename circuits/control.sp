@@ -1,0 +1,49 @@
+Cycle control
+
+.subckt control CK DUM ENQ WEQ WEQN SAE DRST_B WL_EN RWL PCH_B EQ_B WDEN VDD VSS
+
+* pulse after the clock falls
+XCKDL CKDL CK VDD VSS sg13g2_dlygate4sd1_1
+XCKDB CKDB CKDL VDD VSS sg13g2_inv_1
+XFALL FALL CK CKDB VDD VSS sg13g2_nor2_1
+
+* reset the cycle latch on sense enable or the falling clock
+XEND DRST_B SAE FALL VDD VSS sg13g2_nor2_1
+
+* enable the rows through a copy of the predecoder gate
+* EN is low in a calibration cycle, so no word line opens there. DRST_B also closes the gate
+* directly, which ends the word line without waiting for the dummy bit's reset.
+XWENB WENB DUM ENQ DRST_B VDD VSS sg13g2_nand3_1
+XWEN WL_EN WENB VDD VSS sg13g2_inv_2
+
+* launch the replica word line
+* It copies the WL_EN gate and skips the predecoder stage, so RWL leads the rows.
+* WE's early output closes the gate before the dummy bit rises, so a write never glitches it.
+XRENB RENB DUM WEQN DRST_B VDD VSS sg13g2_nand3_1
+XREN REN RENB VDD VSS sg13g2_inv_1
+XRWB RWB REN VDD VDD VSS sg13g2_nand2_1
+* inv_8, a faster edge than a row driver's, sets the replica lead
+XRWL RWL RWB VDD VSS sg13g2_inv_8
+
+* enable the write drivers
+* inv_4 for 32 write-driver gates and the row wire
+XWDB WDB WL_EN WEQ VDD VSS sg13g2_nand2_1
+XWD WDEN WDB VDD VSS sg13g2_inv_4
+
+* track the rows with a dummy word line
+* a copy of the row path with a word line's load
+XDPB DPB WL_EN VDD VDD VDD VSS sg13g2_nand3_1
+XDP DP DPB VDD VSS sg13g2_inv_2
+XDWB DWB DP VDD VDD VSS sg13g2_nand2_1
+XDWL DWL DWB VDD VSS sg13g2_inv_4
+XCDWL DWL VSS cparasitic c=30f
+
+* release precharge and equalizer
+* The dummy bit releases them at once, and the dummy word line holds them released until
+* the rows are down.
+XREL REL DUM DRST_B DWL VDD VSS sg13g2_a21o_1
+* buf_4 for 33 pull-up gates, buf_2 for 16 equalizer gates
+XPCH PCH_B REL VDD VSS sg13g2_buf_4
+XEQ EQ_B REL VDD VSS sg13g2_buf_2
+
+.ends control

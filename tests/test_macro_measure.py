@@ -1,0 +1,222 @@
+"""Whole-macro measurement on synthetic waveforms with known answers."""
+
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import macro_measure as measure  # noqa: E402
+import macro_schedule as schedules  # noqa: E402
+from macro_schedule import COLUMNS, ROWS, Operation, Schedule  # noqa: E402
+
+VDD = 1.2
+STEP = 5e-12
+PERIOD = schedules.PERIOD_NS * 1e-9
+
+
+def ramp(time, at, low, high, width=20e-12):
+    """A linear edge from low to high starting at time at."""
+    return low + (high - low) * np.clip((time - at) / width, 0.0, 1.0)
+
+
+def small_schedule():
+    operations = (
+        Operation("write", 2, 0x00FF),
+        Operation("read", 2),
+        Operation("idle"),
+        Operation("write", 3, 0xFF00),
+        Operation("read", 3),
+    )
+    return Schedule("small", 6, operations, {}, Operation("idle"), (0, 4))
+
+
+def synthetic(schedule, read_delay=1.5e-9, late_bit=None, late_delay=None, wrong_bit=None,
+              glitch_row=None, current=-1e-3, sae_delay=1.0e-9, differential=0.06, idle_pulse=False):
+    stop = (schedule.first_operation_edge + len(schedule.operations) + 2) * PERIOD + 4e-9
+    time = np.arange(0.0, stop, STEP)
+    edges = [schedules.FIRST_EDGE_NS * 1e-9 + k * PERIOD for k in range(int(stop / PERIOD) + 1)]
+    clock = np.zeros_like(time)
+    for edge in edges:
+        clock = np.maximum(clock, ramp(time, edge, 0, VDD) - ramp(time, edge + PERIOD / 2, 0, VDD))
+    table = {"time": time, "clk": clock}
+    table["rst_n"] = ramp(time, 6e-9, 0, VDD)
+    table["ready"] = ramp(time, edges[5] + 0.3e-9, 0, VDD)
+    table["supply_current"] = np.full_like(time, current)
+
+    douts = np.zeros((COLUMNS, len(time)))
+    sense = np.zeros_like(time)
+    bitlines = np.full((COLUMNS, len(time)), VDD)
+    bitlines_bar = np.full((COLUMNS, len(time)), VDD)
+    wordlines = np.zeros((ROWS, len(time)))
+    current_word = 0
+    for index, address, expected in schedule.expected_reads():
+        start = edges[schedule.first_operation_edge + index]
+        for column in range(COLUMNS):
+            bit = (expected >> column) & 1
+            if column == wrong_bit:
+                bit ^= 1
+            old = (current_word >> column) & 1
+            delay = late_delay if column == late_bit else read_delay
+            douts[column] = np.where(time < start + delay, douts[column],
+                                     ramp(time, start + delay, old * VDD, bit * VDD))
+            fire = start + sae_delay
+            if bit:
+                bitlines_bar[column] -= np.where((time > start) & (time < fire + 0.5e-9), differential, 0)
+            else:
+                bitlines[column] -= np.where((time > start) & (time < fire + 0.5e-9), differential, 0)
+        fire = start + sae_delay
+        sense += ramp(time, fire - 10e-12, 0, VDD) - ramp(time, fire + 0.3e-9, 0, VDD)
+        current_word = 0
+        for column in range(COLUMNS):
+            current_word |= int(douts[column][-1] > VDD / 2) << column
+    for index, operation in enumerate(schedule.operations):
+        start = edges[schedule.first_operation_edge + index]
+        if operation.kind != "idle":
+            wordlines[operation.address] += ramp(time, start + 0.5e-9, 0, VDD) - ramp(time, start + 1.5e-9, 0, VDD)
+        if glitch_row is not None and index == 1:
+            wordlines[glitch_row] += ramp(time, start + 0.4e-9, 0, 0.2) - ramp(time, start + 0.45e-9, 0, 0.2)
+    for column in range(COLUMNS):
+        table[f"dout{column}"] = douts[column]
+        table[f"bl{column}"] = bitlines[column]
+        table[f"blb{column}"] = bitlines_bar[column]
+    for row in range(ROWS):
+        table[f"wl{row}"] = wordlines[row]
+    table["sae"] = sense
+    table["pch_b"] = np.maximum(sense, np.where(wordlines.max(axis=0) > 0, VDD, 0.0))
+    if idle_pulse:
+        at = edges[schedule.first_operation_edge + idle_index(schedule)]
+        table["pch_b"] = np.maximum(table["pch_b"], ramp(time, at + 0.5e-9, 0, 0.3) - ramp(time, at + 1e-9, 0, 0.3))
+    return table
+
+
+def idle_index(schedule):
+    return next(index for index, operation in enumerate(schedule.operations) if operation.kind == "idle")
+
+
+def test_clean_run_gives_known_figures():
+    print("clean run")
+    figures, problems = measure.measure(synthetic(small_schedule()), small_schedule(), VDD)
+    assert problems == []
+    assert figures["errors"] == 0
+    assert figures["read_ns"] == pytest.approx(1.5, abs=0.005)
+    assert figures["power_mw"] == pytest.approx(1.2, rel=1e-6)
+    assert figures["dv_sae_min_mv"] == pytest.approx(60, abs=1)
+    assert figures["dv_sae_max_mv"] == pytest.approx(60, abs=1)
+    assert figures["wl_glitch_mv"] == pytest.approx(0, abs=1e-6)
+    assert figures["idle_pch_b_max_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_precharge_released_in_idle_cycle_is_reported():
+    print("idle precharge")
+    figures, _ = measure.measure(synthetic(small_schedule(), idle_pulse=True), small_schedule(), VDD)
+    assert figures["idle_pch_b_max_mv"] == pytest.approx(300, abs=1)
+
+
+def test_calibration_cycles_count_edges_from_reset_to_ready():
+    print("calibration cycles")
+    figures, _ = measure.measure(synthetic(small_schedule()), small_schedule(), VDD)
+    # reset at 6 ns; edges at 8, 12, 16, 20, 24 ns; READY after the edge at 24 ns
+    assert figures["cal_cycles"] == 5
+
+
+def test_slowest_bit_sets_read_time_in_either_column_order():
+    print("worst read time")
+    for late in (0, COLUMNS - 1):
+        table = synthetic(small_schedule(), late_bit=late, late_delay=2.2e-9)
+        figures, _ = measure.measure(table, small_schedule(), VDD)
+        assert figures["read_ns"] == pytest.approx(2.2, abs=0.005)
+
+
+def test_wrong_bit_counts_as_error():
+    print("error count")
+    figures, _ = measure.measure(synthetic(small_schedule(), wrong_bit=4), small_schedule(), VDD)
+    assert figures["errors"] == 2
+
+
+def test_differential_sign_follows_data():
+    print("signed differential")
+    table = synthetic(small_schedule())
+    for column in range(COLUMNS):
+        table[f"bl{column}"], table[f"blb{column}"] = table[f"blb{column}"], table[f"bl{column}"]
+    figures, _ = measure.measure(table, small_schedule(), VDD)
+    assert figures["dv_sae_min_mv"] == pytest.approx(-60, abs=1)
+
+
+def test_power_scales_with_current():
+    print("power")
+    figures, _ = measure.measure(synthetic(small_schedule(), current=-2e-3), small_schedule(), VDD)
+    assert figures["power_mw"] == pytest.approx(2.4, rel=1e-6)
+
+
+def test_unselected_word_line_pulse_is_reported():
+    print("word-line pulse")
+    figures, _ = measure.measure(synthetic(small_schedule(), glitch_row=7), small_schedule(), VDD)
+    assert figures["wl_glitch_mv"] == pytest.approx(200, abs=1)
+
+
+def test_missing_sense_enable_is_a_problem_and_drops_the_figure():
+    print("missing SAE")
+    table = synthetic(small_schedule())
+    table["sae"] = np.zeros_like(table["sae"])
+    figures, problems = measure.measure(table, small_schedule(), VDD)
+    assert "dv_sae_min_mv" not in figures
+    assert any("SAE" in problem for problem in problems)
+
+
+def test_average_on_uneven_grid():
+    print("average")
+    time = np.array([0.0, 1.0, 1.5, 4.0])
+    values = np.array([0.0, 1.0, 1.0, 1.0])
+    assert measure.average(time, values, 0.0, 4.0) == pytest.approx(3.5 / 4.0)
+
+
+def test_crossings_interpolate_both_directions():
+    print("crossings")
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    values = np.array([0.0, 1.0, 1.0, 0.0])
+    assert measure.crossings(time, values, 0.25)[0] == pytest.approx(0.25)
+    assert measure.crossings(time, values, 0.25, rising=False)[0] == pytest.approx(2.75)
+
+
+def test_worst_picks_in_both_orders():
+    print("worst")
+    assert measure.worst([1.0, 3.0], max) == 3.0
+    assert measure.worst([3.0, 1.0], max) == 3.0
+    assert measure.worst([1.0, 3.0], min) == 1.0
+    assert measure.worst([3.0, 1.0], min) == 1.0
+    with pytest.raises(measure.MeasureError):
+        measure.worst([], max)
+
+
+def test_missing_table_fails(tmp_path):
+    print("missing table")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "macro.txt")
+
+
+def test_garbled_table_fails(tmp_path):
+    print("garbled table")
+    path = tmp_path / "macro.txt"
+    path.write_text("time clk\n0 0\n1e-9 zz\n2e-9 1\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path)
+    path.write_text("time clk\n0 0\n1e-9\n2e-9 1\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path)
+
+
+def test_missing_vector_fails(tmp_path):
+    print("missing vector")
+    path = tmp_path / "macro.txt"
+    path.write_text("time clk\n0 0\n1e-9 0\n2e-9 1\n")
+    with pytest.raises(measure.MeasureError):
+        measure.measure(measure.read_table(path), small_schedule(), VDD)
+
+
+def test_main_fails_without_table(tmp_path, monkeypatch):
+    print("main without table")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert measure.main(["macro_measure.py", "typical"]) == 1
