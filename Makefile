@@ -4,6 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
+GENERATED := circuits/column.sp circuits/macro.sp benches/cal_logic.sp benches/typical.sp benches/checkerboard.sp
 
 .PHONY: all rtl netlists sim test pytest signoff clean
 
@@ -21,7 +22,7 @@ netlists:
 	$(PYTHON) circuits/gen_levels.py
 	$(PYTHON) benches/gen_cal_logic.py benches/cal_logic.sp
 	$(PYTHON) benches/gen_macro_benches.py
-	git diff --exit-code -- circuits benches
+	git diff --exit-code -- $(GENERATED)
 
 # the typical whole-macro bench
 sim: all

@@ -1,6 +1,7 @@
 Periphery check at 250 MHz
 
-* one data column
+* build one data column
+* Trim is held at magnitude 0, and DOUT carries a kit buffer and 10 fF.
 .subckt bench_column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + PCH_B EQ_B WDEN D DB SAE DOUT VDD VSS
 X0 BL BLB WL0 Q0 QB0 VDD VSS bitcell
@@ -29,14 +30,14 @@ XLOAD DOUT_LOAD DOUT VDD VSS sg13g2_buf_1
 XWDOUT DOUT VSS cparasitic c=10f
 .ends bench_column
 
-* supply ramp
+* ramp the supply
 Vsupply VDD 0 pwl 0 0 1n {vdd}
 
-* clock, first rising edge at 4 ns
+* drive the clock, first rising edge at 4 ns
 Vclk clk_src 0 pulse 0 {vdd} 4n 50p 50p 1.95n 4n
 XBCLK CLK clk_src VDD 0 sg13g2_buf_2
 
-* controls
+* drive the controls
 * Edges 0 to 2 are calibration reads with EN and WE held high, edges 3 to 5 write words 5, 6
 * and 14, edge 6 reads word 5, edge 7 is idle, and edges 8 and 9 read words 6 and 14.
 Vcal cal_src 0 pwl 0 {vdd} 12.2n {vdd} 12.25n 0
@@ -46,7 +47,7 @@ XBCAL CAL cal_src VDD 0 sg13g2_buf_1
 XBEN EN en_src VDD 0 sg13g2_buf_1
 XBWE WE we_src VDD 0 sg13g2_buf_1
 
-* address 3 in calibration, then 5 6 14 5 5 6 14
+* drive the address, 3 in calibration, then 5 6 14 5 5 6 14
 Va0 a0_src 0 pwl 0 {vdd} 17n {vdd} 17.05n 0 25n 0 25.05n {vdd} 33n {vdd} 33.05n 0
 Va1 a1_src 0 pwl 0 {vdd} 13n {vdd} 13.05n 0 17n 0 17.05n {vdd} 25n {vdd} 25.05n 0 33n 0 33.05n {vdd}
 Va2 a2_src 0 pwl 0 0 13n 0 13.05n {vdd}
@@ -56,7 +57,7 @@ XBA1 ADDR1 a1_src VDD 0 sg13g2_buf_1
 XBA2 ADDR2 a2_src VDD 0 sg13g2_buf_1
 XBA3 ADDR3 a3_src VDD 0 sg13g2_buf_1
 
-* write data 0xFFFF in calibration, then 0x5555 0xAAAA 0x0000
+* drive the write data, 0xFFFF in calibration, then 0x5555 0xAAAA 0x0000
 Vdin_even din_even 0 pwl 0 {vdd} 17n {vdd} 17.05n 0
 Vdin_odd din_odd 0 pwl 0 {vdd} 13n {vdd} 13.05n 0 17n 0 17.05n {vdd} 21n {vdd} 21.05n 0
 XBD0 DIN0 din_even VDD 0 sg13g2_buf_1
@@ -76,7 +77,7 @@ XBD13 DIN13 din_odd VDD 0 sg13g2_buf_1
 XBD14 DIN14 din_even VDD 0 sg13g2_buf_1
 XBD15 DIN15 din_odd VDD 0 sg13g2_buf_1
 
-* periphery under test
+* place the periphery under test
 XREGS CLK EN WE CAL ADDR0 ADDR1 ADDR2 ADDR3 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7
 + DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 DRST_B CKC ENQ WEQ WEQN DUM RA0 RA1 RA2 RA3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
@@ -86,7 +87,8 @@ XDEC RA0 RA1 RA2 RA3 WL_EN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL1
 + WL13 WL14 WL15 VDD 0 decoder
 XREP RWL PCH_B SAE VDD 0 replica
 
-* array, 16 columns on 16 word lines
+* place the array, 16 columns on 16 word lines
+* Rows that are never written power up unset and are never read.
 XCOL0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_B EQ_B WDEN D0 DB0 SAE DOUT0 VDD 0 bench_column
 XCOL1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_B EQ_B WDEN D1 DB1 SAE DOUT1 VDD 0 bench_column
 XCOL2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_B EQ_B WDEN D2 DB2 SAE DOUT2 VDD 0 bench_column
@@ -104,7 +106,7 @@ XCOL13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH
 XCOL14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_B EQ_B WDEN D14 DB14 SAE DOUT14 VDD 0 bench_column
 XCOL15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_B EQ_B WDEN D15 DB15 SAE DOUT15 VDD 0 bench_column
 
-* word-line wire, 0.5 fF a cell
+* add the word-line wire, 0.5 fF a cell
 XCW0 WL0 0 cparasitic c=8f
 XCW1 WL1 0 cparasitic c=8f
 XCW2 WL2 0 cparasitic c=8f
@@ -131,7 +133,7 @@ save xcol0.bl xcol0.blb xcol1.bl xcol1.blb
 tran 2p 44n 0 10p
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 
-* read of word 5: clock to word line and to sense enable
+* time the read of word 5
 meas tran clk_read when v(clk)=$&half rise=1 td=27.5n
 meas tran wl_read when v(wl5)=$&half rise=1 td=27.5n
 meas tran rwl_read when v(rwl)=$&half rise=1 td=27.5n
@@ -143,7 +145,7 @@ echo "clk_wl_ns = $&clk_wl_ns"
 echo "clk_sae_ns = $&clk_sae_ns"
 echo "rwl_lead_ps = $&rwl_lead_ps"
 
-* bitline differential at sense enable, positive toward the stored bit
+* take the bitline differential at sense enable, positive toward the stored bit
 meas tran bl0_a find v(xcol0.bl) at=$&sae_read
 meas tran blb0_a find v(xcol0.blb) at=$&sae_read
 meas tran bl1_a find v(xcol1.bl) at=$&sae_read
@@ -163,13 +165,13 @@ echo "dv_read5_col1_mv = $&dv_read5_col1_mv"
 echo "dv_read6_col0_mv = $&dv_read6_col0_mv"
 echo "dv_read14_col0_mv = $&dv_read14_col0_mv"
 
-* read of word 6 after 5: every output bit flips
+* time the read of word 6, where every output bit flips
 meas tran clk_flip when v(clk)=$&half rise=1 td=35.5n
 meas tran dout_flip when v(dout0)=$&half fall=1 td=35.5n
 let clk_dout_ns = (dout_flip - clk_flip) * 1e9
 echo "clk_dout_ns = $&clk_dout_ns"
 
-* order at the end of the read
+* check the order at the end of the read
 meas tran wl_read_fall when v(wl5)=$&half fall=1 td=28n
 meas tran pch_read_fall when v(pch_b)=$&half fall=1 td=28.3n
 meas tran sae_read_fall when v(sae)=$&half fall=1 td=28.3n
@@ -180,7 +182,7 @@ echo "wl_to_pch_ps = $&wl_to_pch_ps"
 echo "pch_to_sae_ps = $&pch_to_sae_ps"
 echo "sae_low_before_edge_ns = $&sae_low_before_edge_ns"
 
-* write of word 5: clock to word line and word-line width
+* time the write of word 5
 meas tran clk_write when v(clk)=$&half rise=1 td=15.5n
 meas tran wl_write when v(wl5)=$&half rise=1 td=15.5n
 meas tran wl_write_fall when v(wl5)=$&half fall=1 td=16.2n
@@ -192,7 +194,7 @@ echo "clk_wl_write_ns = $&clk_wl_write_ns"
 echo "wl_write_ns = $&wl_write_ns"
 echo "wl_to_pch_write_ps = $&wl_to_pch_write_ps"
 
-* previous row when the address changes, 5 to 6 and 6 to 14
+* watch the previous row when the address changes, 5 to 6 and 6 to 14
 meas tran wl5_in_read6 max v(wl5) from=36n to=40n
 meas tran wl6_in_read14 max v(wl6) from=40n to=44n
 let glitch_5to6_mv = wl5_in_read6 * 1000
@@ -200,7 +202,7 @@ let glitch_6to14_mv = wl6_in_read14 * 1000
 echo "glitch_5to6_mv = $&glitch_5to6_mv"
 echo "glitch_6to14_mv = $&glitch_6to14_mv"
 
-* idle cycle and writes
+* check the idle cycle and the writes
 meas tran pch_idle max v(pch_b) from=32n to=36n
 meas tran sae_writes max v(sae) from=16n to=28n
 let pch_idle_mv = pch_idle * 1000
@@ -208,7 +210,7 @@ let sae_write_mv = sae_writes * 1000
 echo "pch_idle_mv = $&pch_idle_mv"
 echo "sae_write_mv = $&sae_write_mv"
 
-* calibration reads: sense enable fires, no word line rises
+* check that calibration reads fire SAE with every word line low
 meas tran sae_cal max v(sae) from=4n to=16n
 meas tran pch_cal max v(pch_b) from=4n to=16n
 let wl_cal = 0
@@ -229,7 +231,7 @@ echo "sae_cal_mv = $&sae_cal_mv"
 echo "pch_cal_mv = $&pch_cal_mv"
 echo "wl_cal_mv = $&wl_cal_mv"
 
-* output words at the end of each read, against 0x5555 0xAAAA 0x0000
+* read the output words against 0x5555 0xAAAA 0x0000
 let errors = 0
 let weight = 1
 let word5 = 0

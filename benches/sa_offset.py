@@ -29,15 +29,15 @@ SAMPLE_AT = 3.8
 COMMON_MV = -30.0
 READ_MV = 60.0
 
-# wire share of a 20 fF bitline, the cells, precharge and amplifier give about 7.4 fF
-WIRE_FF = 12.6
+# wire share of a 20 fF bitline, the cells, precharge and amplifier give about 8.6 fF
+WIRE_FF = 11.4
 # SAE wire and the gates of the other 15 amplifiers on the driver
 SAE_LOAD_FF = 135.0
 DOUT_LOAD_FF = 10.0
 
-# bisection brackets and counts, each ending on a 0.25 mV interval
-NEAR_BRACKET_MV, NEAR_STEPS = 64.0, 9
-FULL_BRACKET_MV, FULL_STEPS = 128.0, 10
+# bisection bracket and count, 256 mV in 10 halvings ends on a 0.25 mV interval
+BRACKET_MV = 128.0
+BISECTION_STEPS = 10
 
 MAGNITUDE_BITS = (8, 4, 2, 1)
 SIGN_BIT = 16
@@ -367,9 +367,9 @@ class Column:
                 raise BenchError(f"{stem}: DOUT of firing {index} is not a logic level ({dout:.3f} V)")
             results.append({
                 "dout": 1 if dout > 0.5 * self.vdd else 0,
-                "kick_bl_mv": 1e3 * (values[f"blmin{index}"] - values[f"blpre{index}"]),
-                "kick_blb_mv": 1e3 * (values[f"blbmin{index}"] - values[f"blbpre{index}"]),
-                "resolve_ps": 1e12 * values[f"resolve{index}"] if f"resolve{index}" in values else None,
+                "kickback_bl_mv": 1e3 * (values[f"blmin{index}"] - values[f"blpre{index}"]),
+                "kickback_blb_mv": 1e3 * (values[f"blbmin{index}"] - values[f"blbpre{index}"]),
+                "resolution_ps": 1e12 * values[f"resolve{index}"] if f"resolve{index}" in values else None,
             })
         return results
 
@@ -407,11 +407,7 @@ def main():
 
     # bisect the offset at code 0, the final code and full magnitude together
     codes = {"untrimmed": 0, "trimmed": final, "full": full}
-    searches = {
-        "untrimmed": Bisection(-NEAR_BRACKET_MV, NEAR_BRACKET_MV, NEAR_STEPS),
-        "trimmed": Bisection(-NEAR_BRACKET_MV, NEAR_BRACKET_MV, NEAR_STEPS),
-        "full": Bisection(-FULL_BRACKET_MV, FULL_BRACKET_MV, FULL_STEPS),
-    }
+    searches = {name: Bisection(-BRACKET_MV, BRACKET_MV, BISECTION_STEPS) for name in codes}
     last = {}
     while not all(search.done for search in searches.values()):
         active = [name for name in codes if not searches[name].done]
@@ -426,7 +422,7 @@ def main():
     fired = column.fire([(final, READ_MV), (final, -READ_MV)], resolve=True)
     if fired[0]["dout"] != 1 or fired[1]["dout"] != 0:
         raise BenchError(f"a {READ_MV} mV differential was read wrong at code {final}")
-    resolve = slowest(result["resolve_ps"] for result in fired)
+    resolution = slowest(result["resolution_ps"] for result in fired)
 
     span = abs(offsets["full"] - offsets["untrimmed"])
     report("untrimmed_mv", f"{offsets['untrimmed']:.3f}")
@@ -434,13 +430,13 @@ def main():
     report("code", final)
     report("step_mv", f"{span / FULL_MAGNITUDE:.3f}")
     report("range_mv", f"{span:.3f}")
-    report("resolve_ps", f"{resolve:.1f}")
-    report("kick_code0_bl_mv", f"{last['untrimmed']['kick_bl_mv']:.2f}")
-    report("kick_code0_blb_mv", f"{last['untrimmed']['kick_blb_mv']:.2f}")
-    report("kick_full_bl_mv", f"{last['full']['kick_bl_mv']:.2f}")
-    report("kick_full_blb_mv", f"{last['full']['kick_blb_mv']:.2f}")
+    report("resolution_ps", f"{resolution:.1f}")
+    report("kickback_bl_mv", f"{last['untrimmed']['kickback_bl_mv']:.2f}")
+    report("kickback_blb_mv", f"{last['untrimmed']['kickback_blb_mv']:.2f}")
+    report("kickback_full_bl_mv", f"{last['full']['kickback_bl_mv']:.2f}")
+    report("kickback_full_blb_mv", f"{last['full']['kickback_blb_mv']:.2f}")
     report("transients", column.runs)
-    report("bench_s", f"{time.monotonic() - started:.1f}")
+    report("run_s", f"{time.monotonic() - started:.1f}")
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@ Cycle control
 .subckt control CK DUM ENQ WEQ WEQN SAE DRST_B WL_EN RWL PCH_B EQ_B WDEN VDD VSS
 
 * pulse after the clock falls
+* dlygate4sd1, a reset pulse of about 0.14 ns at tt and 0.09 ns at ff_cold
 XCKDL CKDL CK VDD VSS sg13g2_dlygate4sd1_1
 XCKDB CKDB CKDL VDD VSS sg13g2_inv_1
 XFALL FALL CK CKDB VDD VSS sg13g2_nor2_1
@@ -14,15 +15,16 @@ XEND DRST_B SAE FALL VDD VSS sg13g2_nor2_1
 * EN is low in a calibration cycle, so no word line opens there. DRST_B also closes the gate
 * directly, which ends the word line without waiting for the dummy bit's reset.
 XWENB WENB DUM ENQ DRST_B VDD VSS sg13g2_nand3_1
+* inv_2 for four predecoder gates and two control gates
 XWEN WL_EN WENB VDD VSS sg13g2_inv_2
 
 * launch the replica word line
 * It copies the WL_EN gate and skips the predecoder stage, so RWL leads the rows.
 * WE's early output closes the gate before the dummy bit rises, so a write never glitches it.
+* inv_1 and inv_8 set the lead over the rows, about 165 ps at tt
 XRENB RENB DUM WEQN DRST_B VDD VSS sg13g2_nand3_1
 XREN REN RENB VDD VSS sg13g2_inv_1
 XRWB RWB REN VDD VDD VSS sg13g2_nand2_1
-* inv_8, a faster edge than a row driver's, sets the replica lead
 XRWL RWL RWB VDD VSS sg13g2_inv_8
 
 * enable the write drivers

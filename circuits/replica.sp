@@ -69,11 +69,11 @@ XPC RBL PCH_B VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 * copy the data bitline's other loads
 * A sense-amplifier input device with its drain and source at VDD, as they sit before SAE,
 * and an idle write-driver drain. With them the replica bitline is within 0.1 fF of a data
-* bitline (14 fF at tt).
-XGSA VDD RBL VDD VSS sg13_lv_nmos w=2u l=0.26u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* bitline (15 fF at tt).
+XGSA VDD RBL VDD VSS sg13_lv_nmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XGWD RBL VSS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * trim finger gates and the equalizer junction
-XCTRIM RBL VSS cparasitic c=0.7f
+XCTRIM RBL VSS cparasitic c=0.45f
 
 * add the RWL wire
 * as on a word line
@@ -82,10 +82,11 @@ XCRWL RWL VSS cparasitic c=8f
 * detect the trip
 * The trip stage is an inverter whose pull-down is moved from the bitline to the inverted
 * PCH_B, the limit of a skewed inverter. Its PMOS alone pulls TRIP up once the bitline is a
-* PMOS threshold below VDD. TRIP is dynamic through the cycle and is held low whenever the
-* column is precharged. A long pull-down on the bitline took about 2 ns to clear TRIP after
+* PMOS threshold below VDD, and TRIP passes mid-rail with the bitline near 0.4 V at tt because
+* the line is still falling fast. TRIP is dynamic through the cycle and is held low whenever
+* the column is precharged. A long pull-down on the bitline took about 2 ns to clear TRIP after
 * the recharge, which held SAE into the next cycle.
-* 2u, pulls TRIP up within about 40 ps of the trip, little gate on the bitline
+* 2u, TRIP reaches mid-rail about 30 ps after it starts to rise, little gate on the bitline
 XTP TRIP RBL VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * minimum, one gate of load
 XRIN PRE PCH_B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -95,7 +96,7 @@ XRST TRIP PRE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 
 * drive SAE
 * The first stage is NMOS-heavy and the last PMOS-heavy, because only the rising edge of SAE
-* is timed. The last stage drives 16 sense amplifiers, about 0.15 pF, in about 40 ps.
+* is timed. The last stage drives 16 sense amplifiers, about 0.15 pF, with a 75 ps edge at tt.
 XN1 SAEB TRIP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XP1 SAEB TRIP VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XN2 SAE SAEB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u

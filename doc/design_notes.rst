@@ -29,6 +29,38 @@ Read margin was thin at fs_hot
    At a cell ratio of 2.9 the read SNM at fs_hot was 68 mV (mean minus three sigma). The ratio
    was raised to 3.3, which gives 78 mV.
 
+Read timing
+-----------
+
+The replica word line led by 278 ps
+   RWL was two gate stages after the dummy bit against six for a word line, so sense enable fired
+   about 50 ps after the word line, at about 15 mV of differential. RWL now comes from a twin of
+   the WL_EN gate followed by a copy of the row gate and driver, and the last inverter sets the
+   lead to about 165 ps at tt, which gives 65 to 68 mV.
+
+Sense enable stayed high into the next cycle
+   A long pull-down on the replica bitline cleared the trip node in about 2 ns, so SAE fell only
+   0.4 ns before the next edge at tt. The trip stage now has a reset device driven from the
+   inverted PCH_B, and no pull-down on the replica bitline.
+
+The replica bitline was heavier than a data bitline
+   The trip NMOS gate sat on the replica bitline in inversion, and the line had 16.9 fF against
+   13.6 fF for a data bitline. That gate was removed and copies of the data bitline's own loads
+   (a sense-amplifier input device and an idle write-driver drain) were added, which match the two
+   lines within 0.1 fF at tt. The copy of the input device must follow any change of the
+   amplifier's input pair.
+
+The cycle ended late
+   Waiting for the dummy flip-flop's reset left the word line high about 600 ps after SAE. The
+   reset signal DRST_B now closes the WL_EN, RWL and precharge-release gates directly.
+
+The trip point is lower than planned
+   The trip stage is a PMOS with a reset, not a static inverter, and its output passes mid-rail
+   with the replica bitline near 0.4 V at tt because the line is still falling fast. The
+   replica term of the differential, ΔV_trip/16, is therefore the larger one, and the plan's
+   estimate of its share does not hold. The differential at sense enable is still 48 to 78 mV over
+   the five corners in the periphery bench.
+
 Calibration logic in co-simulation
 ----------------------------------
 
