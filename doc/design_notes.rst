@@ -25,9 +25,55 @@ Writes were slow through long devices
    The pull-down and pull-up were made narrower and the access device was shortened to 1.2 um,
    which raised the read current to 13.4 uA at tt.
 
+Array leakage is far above the stretch row
+   The leakage bench gives 4885 nA for the array at ff_cold and 100 C in the CI run of commit
+   3ddf34e, against the stretch row's 300 nA, or 18.6 nA a cell (a scratch split gave 8.9 nA
+   through the off access device and 9.8 nA through the other two off devices). The plan assumed
+   1.1 nA a cell. The row gates nothing and is printed.
+
 Read margin was thin at fs_hot
    At a cell ratio of 2.9 the read SNM at fs_hot was 68 mV (mean minus three sigma). The ratio
    was raised to 3.3, which gives 78 mV.
+
+Sense amplifier and trim
+------------------------
+
+The untrimmed offset sigma was about 35 mV
+   With a 2u/0.26u input pair and 1u/0.13u latch NMOS, the inner nodes collapsed before the
+   outputs moved and the latch threshold reached the input at about 1.75 times. The input pair
+   is now 4u/0.13u (W·L of 0.52 um²) and the latch NMOS 2.5u/0.4u, which brings the sigma to 11 to
+   16 mV over tt, ss_hot and ff_cold. That is still above the 10 mV budget (see the pending list).
+
+A long source switch trimmed the wrong way
+   With a finger's current set by a long switch (0.8 to 2.5 um), the charge held on the finger's
+   source node flowed back into the inner node at sense enable and outweighed the finger's
+   current. A unit is now three minimum devices in series (bitline gate, magnitude switch, sign
+   switch), about 1 % of the input device's current, which is close to linear.
+
+A shared sign switch compressed the trim range
+   One sign switch a side left the selected fingers of the off side on a floating node, whose
+   charge set most of the step. One unit moved the offset by 0.4 to 6 mV depending on the sample,
+   some ranges fell to 19 to 28 mV, and the first firing after a code change was off by up to
+   20 mV. Every finger now has its own sign switch.
+
+A sign switch directly under the bitline finger added offset
+   The channel charge of the enabled switches gave 40 to 120 mV of offset from the sign bit
+   alone. The sign switch was moved below the magnitude switch.
+
+The output latch loaded the amplifier by its state
+   With SB and RB on the NAND2 A pins, the load depended on the stored value and the amplifier
+   repeated its last decision even at 64 mV of input. The B pins left 7.5 mV toward the last
+   decision. A kit buffer on SB and on RB removed it (0.125 mV with either stored state).
+
+Level switches of the trim bench lifted the bitlines
+   The bench switches that set the two bitline levels injected 19 mV when they opened. They now
+   open over 0.3 ns, so their charge returns mostly to the level sources.
+
+The first firing after a code change differs
+   The first firing after the operating point or a code change does not match continuous
+   operation, so every measured firing of the offset bisection follows one settle firing at its
+   own code. The trim search itself keeps the calibration logic's three firings without a settle
+   firing, as the logic does.
 
 Read timing
 -----------
@@ -76,6 +122,13 @@ Bridge delays default to a nanosecond
 
 Benches
 -------
+
+The whole-macro runs are set by device evaluation
+   About 4,000 PSP transistors cost about 0.1 s a time point, and with reltol=1e-4 the typical
+   bench needed about 124 points a ns, about 35 minutes for 144 ns. The whole-macro decks set
+   reltol=1e-3 and KLU, which halves the points, while the block benches keep 1e-4. In the CI
+   run of commit 3ddf34e the typical bench took 16 minutes and the checkerboard 36 to 45 minutes
+   a corner, and the whole CI 45.7 minutes on 8 cores.
 
 A typed-out level with a title line broke the deck
    An included file is read as part of the deck, so the title line of ``column.sp`` became an

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of the macro was reviewed before design work by reviewers who had no part in it and who
-read only the specification and the plan. They worked concrete cases through the plan and
-reported the faults that they could show. A second reading of the plan added the cases C1 and C2.
+Before design work, concrete cases were worked through the plan of the macro against the
+specification alone, and every fault that a case could show was recorded. A second reading of the
+plan added the cases C1 and C2.
 Each row gives the failing case, its severity, the fix in the design and the test or run that
 covers it. A row whose test is not built yet says so, and its case is on the pending list
 (``signoff/pending``).
@@ -67,8 +67,9 @@ covers it. A row whose test is not built yet says so, and its case is on the pen
    * - R7
      - Without a registered CAL, an operation presented on the edge that raises READY executes.
      - medium
-     - CAL is registered with EN and WE, and the EN and WE registers are held in reset while CAL
-       is high.
+     - CAL is registered with EN and WE through the dummy register bit, which captures EN or CAL,
+       and the EN and WE registers are held in reset while CAL is high, so the cycle of the edge
+       that raises READY is still a calibration read.
      - The typical bench holds a write of other data to a preset word through calibration and
        reads the word back afterwards.
    * - R8

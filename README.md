@@ -23,7 +23,27 @@ Gemsift is a 16-word by 16-bit single-port 6T SRAM macro on IHP SG13G2 (sg13_lv 
 
 ## Results
 
-RESULTS_TABLE
+These figures come from the last whole run of `make test`, a clean clone of commit 3ddf34e run by `.ci/run` with an empty HOME on 8 cores (45.7 minutes, verdict SIGNOFF OPEN). Every figure is from the schematic (no layout is drawn yet) with estimated wire loads, and the calibration logic is co-simulated in the whole-macro runs.
+
+| Row | Limit | tt | ss_hot | ff_cold | sf_cold | fs_hot | Status |
+|---|---|---|---|---|---|---|---|
+| Typical write and read, errors (bits) | 0 | 0 | | | | | met |
+| Checkerboard and inverse, errors (bits) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Read time, CLK to DOUT (ns) | at most 2.5 | 1.31 | 2.12 | 0.89 | 1.65 | 1.70 | met |
+| Read time, stretch (ns) | at most 1.8 | 1.31 | 2.12 | 0.89 | 1.65 | 1.70 | missed at ss_hot |
+| Read SNM, mean − 3σ of 30 samples (mV) | at least 60 | 160.4 | 150.7 | 134.7 | 196.2 | 77.7 | met |
+| Trimmed offset, worst of 12 samples (mV) | at most 8 | 4.4 | 2.9 | 6.9 | 3.6 | 4.9 | met |
+| Untrimmed offset, 12 samples (mV) | printed | −20.9 to 20.9 | −18.6 to 17.4 | −26.4 to 27.9 | −16.9 to 15.9 | −22.6 to 21.9 | printed |
+| Calibration cycles after reset | at most 32 | 19 | 19 | 19 | 19 | 19 | met |
+| Average power, alternating reads and writes (mW) | at most 1.2 | 0.81 | | | | | met |
+| Bitline differential at SAE, smallest (mV) | at least 40 (project) | 69.1 | 64.8 | 80.0 | 51.2 | 74.1 | met |
+| Bitline differential at SAE, largest (mV) | at most 100 (project) | 77.0 | 73.9 | 88.4 | 58.3 | 84.0 | met |
+| PCH_B in idle cycles, highest (mV) | at most 100 (project) | 0.63 | 0.53 | 0.81 | 0.64 | 0.53 | met |
+| Array standby leakage at 100 C, stretch (nA) | at most 300 | | | 4885 | | | missed |
+| Model against transistors (mV) | at most 15 | | | | | | not built |
+| Calibration logic bench, reset test, route and slack | | | | | | | not built |
+
+The largest pulse on an unselected word line in the checkerboard is 2.4 to 4.8 mV over the corners. The trim step is 3.1 to 4.0 mV at tt and 2.0 to 2.5 mV at ss_hot. Every unmet figure and unbuilt part stands in `signoff/pending`.
 
 ## Using it
 
