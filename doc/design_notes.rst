@@ -2,8 +2,9 @@ Design notes
 ============
 
 Each design failure met while building the macro is kept here with its cause and its fix. Figures
-are from schematic simulations at the corner named, run with ``signoff sim`` unless a note says
-otherwise.
+are from schematic simulations at the corner named. Those that name the CI run of commit 3ddf34e
+come from the project's benches; the others come from scratch decks run while each block was
+designed, which are not kept in the repository, so they cannot be rerun from it.
 
 Bitcell
 -------
