@@ -4,11 +4,11 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
-GENERATED := circuits/column.sp circuits/macro.sp benches/cal_logic.sp benches/typical.sp benches/checkerboard.sp
+GENERATED := circuits/column.sp circuits/macro.sp benches/cal_logic.sp benches/typical.sp benches/checkerboard.sp benches/mapping.sp
 
-.PHONY: all rtl netlists sim test pytest signoff clean
+.PHONY: all rtl netlists layout sim test pytest signoff crossings offset-yield clean
 
-all: rtl netlists
+all: rtl netlists layout
 
 # compile the calibration logic for co-simulation
 rtl: build/rtl/gemsift_cal_cosim.vvp
@@ -16,6 +16,11 @@ rtl: build/rtl/gemsift_cal_cosim.vvp
 build/rtl/gemsift_cal_cosim.vvp: rtl/gemsift_cal.sv rtl/gemsift_cal_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+# draw the data column into build/gds (the klayout module comes with the tools' own Python)
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+layout:
+	$(LAYOUT_PYTHON) layout/column.py build/gds
 
 # regenerate the typed-out netlists and decks, and fail if they differ from the committed ones
 netlists:
@@ -30,6 +35,20 @@ sim: all
 
 pytest:
 	$(PYTHON) -m pytest -v tests
+
+# trim search over 100 samples at the two corners with the extreme steps, outside CI
+YIELD_OUT ?= build/work/offset_yield
+offset-yield:
+	$(SIGNOFF) sim signoff/gemsift.toml sa_offset --corner ss_hot,ff_cold --samples 100 \
+		--out $(YIELD_OUT) -j 3
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+CROSSINGS_OUT ?= build/work/crossings
+CROSSING_BENCHES ?= read_snm sa_offset read_current replica_cap precharge_restore write_flip \
+	sae_write_hold slice_read
+crossings: all
+	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --samples 0 \
+		--corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --out $(CROSSINGS_OUT) -j 4
 
 signoff: all
 	@for config in $(RUNS); do \

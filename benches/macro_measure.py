@@ -99,6 +99,41 @@ def worst(values, pick):
     return pick(values)
 
 
+def trim_codes(table, time_at, vdd, columns=schedules.COLUMNS):
+    """Sign and magnitude of every column's trim group at one time."""
+    codes = []
+    for column in range(columns):
+        bits = [value_at(vector(table, "time"), vector(table, f"trim{5 * column + bit}"), time_at) > 0.5 * vdd
+                for bit in range(5)]
+        magnitude = sum(int(bit) << index for index, bit in enumerate(bits[:4]))
+        codes.append((int(bits[4]), magnitude))
+    return codes
+
+
+def trim_mismatches(codes, injections):
+    """Columns whose code disagrees with its injected offset in sign or in order.
+
+    Coupling onto BL favours BLB, which the search cancels with the fingers on the BL side
+    (sign 0); coupling onto BLB gives sign 1. Among columns of one side, a larger coupling must
+    never end at a smaller magnitude.
+    """
+    if set(injections) != set(range(len(codes))):
+        raise MeasureError("every column needs an injected offset")
+    wrong = set()
+    for column, (side, _) in injections.items():
+        if side not in ("BL", "BLB"):
+            raise MeasureError(f"column {column}: unknown bitline {side}")
+        if codes[column][0] != (1 if side == "BLB" else 0):
+            wrong.add(column)
+    for first, (side, coupling) in injections.items():
+        for second, (other_side, other_coupling) in injections.items():
+            if side != other_side or coupling >= other_coupling:
+                continue
+            if codes[first][1] > codes[second][1]:
+                wrong.update((first, second))
+    return sorted(wrong)
+
+
 def measure(table, schedule, vdd):
     time = vector(table, "time")
     clock = vector(table, "clk")
@@ -186,6 +221,14 @@ def measure(table, schedule, vdd):
     figures["wl_glitch_mv"] = glitch * 1e3
     if idle_release is not None:
         figures["idle_pch_b_max_mv"] = idle_release * 1e3
+
+    # trim codes against the injected offsets
+    if schedule.injections:
+        codes = trim_codes(table, float(time[-1]), vdd)
+        for column, (sign, magnitude) in enumerate(codes):
+            side, coupling = schedule.injections[column]
+            print(f"column {column}: {coupling:g} fF on {side}, code sign {sign} magnitude {magnitude}")
+        figures["trim_mismatches"] = len(trim_mismatches(codes, schedule.injections))
 
     # supply power over the alternating window
     first, last = schedule.power_window

@@ -30,6 +30,7 @@ class Schedule:
     preset: dict             # word -> data set by initial conditions
     held_during_calibration: Operation
     power_window: tuple      # (first, last) operation index, inclusive
+    injections: dict = None  # column -> (bitline, coupling fF) of a known offset
 
     def edge_time(self, edge: int) -> float:
         return FIRST_EDGE_NS + edge * PERIOD_NS
@@ -97,4 +98,31 @@ def checkerboard() -> Schedule:
     )
 
 
-SCHEDULES = {"typical": typical, "checkerboard": checkerboard}
+# known offsets, both signs and eight magnitudes, spread so that neighbours differ
+# A coupling of 0.08 to 0.48 fF onto a 15 fF bitline pulls it 6 to 38 mV at tt.
+INJECTED_FF = (0.08, 0.13, 0.18, 0.24, 0.30, 0.36, 0.42, 0.48)
+INJECTIONS = {
+    0: ("BL", 0.30), 1: ("BLB", 0.08), 2: ("BL", 0.13), 3: ("BLB", 0.42),
+    4: ("BL", 0.18), 5: ("BLB", 0.30), 6: ("BL", 0.48), 7: ("BLB", 0.18),
+    8: ("BLB", 0.24), 9: ("BL", 0.42), 10: ("BLB", 0.13), 11: ("BL", 0.24),
+    12: ("BLB", 0.48), 13: ("BL", 0.08), 14: ("BLB", 0.36), 15: ("BL", 0.36),
+}
+
+
+def mapping() -> Schedule:
+    operations = (
+        Operation("write", 3, 0x5A5A), Operation("read", 3),
+        Operation("write", 12, 0xA5A5), Operation("read", 12),
+    )
+    return Schedule(
+        name="mapping",
+        first_operation_edge=ready_edge() + 2,
+        operations=operations,
+        preset={},
+        held_during_calibration=Operation("idle"),
+        power_window=(0, len(operations) - 1),
+        injections=INJECTIONS,
+    )
+
+
+SCHEDULES = {"typical": typical, "checkerboard": checkerboard, "mapping": mapping}

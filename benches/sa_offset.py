@@ -1,5 +1,6 @@
 """Sense-amplifier trim search and offset bench"""
 
+import argparse
 import math
 import os
 import re
@@ -24,6 +25,8 @@ SAE_AT = 1.8
 RESTORE_AT = 2.2
 SAE_OFF_AT = 2.4
 SAMPLE_AT = 3.8
+# a calibration firing in the macro leaves the bitlines floating this long before SAE
+FLOAT_NS = 0.7
 
 # bitline levels at sensing, both about 30 mV below VDD as halfway through a read
 COMMON_MV = -30.0
@@ -35,13 +38,17 @@ WIRE_FF = 11.4
 SAE_LOAD_FF = 135.0
 DOUT_LOAD_FF = 10.0
 
-# bisection bracket and count, 256 mV in 10 halvings ends on a 0.25 mV interval
-BRACKET_MV = 128.0
-BISECTION_STEPS = 10
+# bisection bracket and count, 512 mV in 11 halvings ends on a 0.25 mV interval
+# The full code at ff_cold with a large untrimmed offset passes 128 mV.
+BRACKET_MV = 256.0
+BISECTION_STEPS = 11
 
 MAGNITUDE_BITS = (8, 4, 2, 1)
 SIGN_BIT = 16
 FULL_MAGNITUDE = 15
+# stimulus bit above the trim code that raises CAL
+CAL_BIT = 32
+CONTROL_NODES = ("t0", "t1", "t2", "t3", "t4", "cal")
 CELLS = 16
 NGSPICE_SECONDS = 600
 # largest time step between edges
@@ -64,7 +71,8 @@ class TrimSearch:
     """Sign at magnitude 0, then magnitude bits 8, 4, 2, 1 kept while the decision holds.
 
     A decision is DOUT with equal bitlines. DOUT=1 means the amplifier favours BL, so the
-    fingers go to BLB (T4=1).
+    fingers go to BLB (T4=1). CAL is high for every trial, which adds the half-unit finger on
+    the side opposite the sign, and low once the search is done.
     """
 
     def __init__(self):
@@ -85,6 +93,10 @@ class TrimSearch:
         trial = self.magnitude | (self.pending[0] if self.pending else 0)
         return self.sign * SIGN_BIT + trial
 
+    @property
+    def cal(self):
+        return 0 if self.done else 1
+
     def update(self, decision):
         if decision not in (0, 1):
             raise BenchError(f"decision must be 0 or 1, got {decision!r}")
@@ -100,11 +112,33 @@ class TrimSearch:
 
 
 def trim_search(decide):
-    """Run the search against decide(code) -> 0/1 and return the final code."""
+    """Run the search against decide(code, cal) -> 0/1 and return the final code."""
     search = TrimSearch()
     while not search.done:
-        search.update(decide(search.code))
+        search.update(decide(search.code, search.cal))
     return search.code
+
+
+def step_pairs(final):
+    """Magnitude pairs on the final sign for the local steps around the final code and the
+    step across the 7-to-8 carry."""
+    if not 0 <= final < 2 * SIGN_BIT:
+        raise BenchError(f"trim code out of range: {final}")
+    magnitude = final & FULL_MAGNITUDE
+    pairs = {(7, 8)}
+    if magnitude > 0:
+        pairs.add((magnitude - 1, magnitude))
+    if magnitude < FULL_MAGNITUDE:
+        pairs.add((magnitude, magnitude + 1))
+    return sorted(pairs)
+
+
+def largest_step(offsets, pairs):
+    """Largest offset change over the magnitude pairs; a missing magnitude raises."""
+    missing = [m for pair in pairs for m in pair if m not in offsets]
+    if not pairs or missing:
+        raise BenchError(f"offsets missing for magnitudes {missing}")
+    return max(abs(offsets[upper] - offsets[lower]) for lower, upper in pairs)
 
 
 class Bisection:
@@ -212,6 +246,7 @@ class Column:
         self.netlist = netlist
         self.vdd = vdd
         self.runs = 0
+        self.equal_cells = False
         self.cells = self.workdir / "column_cells.spice"
         stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
         text = "* column cells around the amplifier\n"
@@ -227,29 +262,38 @@ class Column:
         return [(start + at, before), (start + at + EDGE, after)]
 
     def deck(self, firings, timed=()):
+        """Deck of (stimulus, differential) firings, where the stimulus is the trim code with
+        CAL_BIT added for CAL. A differential of None floats the precharged bitlines for
+        FLOAT_NS before SAE without the level switches, as a calibration firing in the macro."""
         vdd = self.vdd
         count = len(firings)
         stop = count * PERIOD
 
         # build the stimulus of every firing
-        trims = {bit: [(0.0, 0.0)] for bit in range(5)}
+        controls = {bit: [(0.0, 0.0)] for bit in range(len(CONTROL_NODES))}
         level_bl = [(0.0, vdd)]
         level_blb = [(0.0, vdd)]
         release = [(0.0, 0.0)]
         switch = [(0.0, 0.0)]
         sense = [(0.0, 0.0)]
-        for index, (code, differential_mv) in enumerate(firings):
+        for index, (stimulus, differential_mv) in enumerate(firings):
             start = index * PERIOD
-            for bit in range(5):
-                level = vdd * ((code >> bit) & 1)
-                trims[bit] += self.step(start, TRIM_AT, trims[bit][-1][1], level)
-            high = vdd + 1e-3 * (COMMON_MV + 0.5 * differential_mv)
-            low = vdd + 1e-3 * (COMMON_MV - 0.5 * differential_mv)
-            level_bl += self.step(start, LEVEL_AT, level_bl[-1][1], high)
-            level_blb += self.step(start, LEVEL_AT, level_blb[-1][1], low)
-            release += self.step(start, RELEASE_AT, 0.0, vdd) + self.step(start, RESTORE_AT, vdd, 0.0)
-            switch += self.step(start, CONNECT_AT, 0.0, vdd)
-            switch += [(start + DISCONNECT_AT, vdd), (start + DISCONNECT_AT + SLOW_EDGE, 0.0)]
+            if not 0 <= stimulus < 2 * CAL_BIT:
+                raise BenchError(f"stimulus out of range: {stimulus}")
+            for bit in controls:
+                level = vdd * ((stimulus >> bit) & 1)
+                controls[bit] += self.step(start, TRIM_AT, controls[bit][-1][1], level)
+            if differential_mv is None:
+                release += self.step(start, SAE_AT - FLOAT_NS, 0.0, vdd)
+                release += self.step(start, RESTORE_AT, vdd, 0.0)
+            else:
+                high = vdd + 1e-3 * (COMMON_MV + 0.5 * differential_mv)
+                low = vdd + 1e-3 * (COMMON_MV - 0.5 * differential_mv)
+                level_bl += self.step(start, LEVEL_AT, level_bl[-1][1], high)
+                level_blb += self.step(start, LEVEL_AT, level_blb[-1][1], low)
+                release += self.step(start, RELEASE_AT, 0.0, vdd) + self.step(start, RESTORE_AT, vdd, 0.0)
+                switch += self.step(start, CONNECT_AT, 0.0, vdd)
+                switch += [(start + DISCONNECT_AT, vdd), (start + DISCONNECT_AT + SLOW_EDGE, 0.0)]
             sense += self.step(start, SAE_AT, 0.0, vdd) + self.step(start, SAE_OFF_AT, vdd, 0.0)
 
         lines = [
@@ -259,7 +303,7 @@ class Column:
             f".include {self.cells}",
             "VDD vdd 0 {vdd}",
             "",
-            "* column, word lines low, alternate data",
+            "* column, word lines low",
         ]
         for cell in range(CELLS):
             lines.append(f"XC{cell} bl blb 0 q{cell} qb{cell} vdd 0 bitcell")
@@ -284,15 +328,15 @@ class Column:
             f"XWSAE sae 0 cparasitic c={SAE_LOAD_FF}f",
             f"VSAE sense 0 pwl({pwl(sense)})",
             "",
-            "* trim code through kit buffers",
+            "* trim code and CAL through kit buffers",
         ]
-        for bit in range(5):
-            lines.append(f"XT{bit} t{bit} trim{bit} vdd 0 sg13g2_buf_1")
-            lines.append(f"VT{bit} trim{bit} 0 pwl({pwl(trims[bit])})")
+        for bit, node in enumerate(CONTROL_NODES):
+            lines.append(f"XT{bit} {node} control{bit} vdd 0 sg13g2_buf_1")
+            lines.append(f"VT{bit} control{bit} 0 pwl({pwl(controls[bit])})")
         lines += [
             "",
             "* amplifier, output latch and its load",
-            "XSA bl blb sae sb rb t0 t1 t2 t3 t4 vdd 0 sense_amp",
+            "XSA bl blb sae sb rb t0 t1 t2 t3 t4 cal vdd 0 sense_amp",
             "XOL sb rb dout vdd 0 out_latch",
             "XDL dout_load dout vdd 0 sg13g2_buf_1",
             f"XWD dout 0 cparasitic c={DOUT_LOAD_FF}f",
@@ -300,7 +344,10 @@ class Column:
             "* storage nodes and output latch from explicit initial conditions",
         ]
         for cell in range(CELLS):
-            one, zero = (f"q{cell}", f"qb{cell}") if cell % 2 else (f"qb{cell}", f"q{cell}")
+            if self.equal_cells:
+                one, zero = f"qb{cell}", f"q{cell}"
+            else:
+                one, zero = (f"q{cell}", f"qb{cell}") if cell % 2 else (f"qb{cell}", f"q{cell}")
             lines.append(f".ic v({one})={vdd} v({zero})=0")
         lines.append(f".ic v(xol.set)=0 v(xol.reset)={vdd} v(sb)={vdd} v(rb)={vdd}")
 
@@ -308,7 +355,7 @@ class Column:
         half = 0.5 * vdd
         control = [".control", f"tran {STEP_PS}p {stop:.4f}n"]
         names = []
-        for index, (code, differential_mv) in enumerate(firings):
+        for index, (stimulus, differential_mv) in enumerate(firings):
             start = index * PERIOD
             control.append(f"meas tran dout{index} find v(dout) at={start + SAMPLE_AT:.4f}n")
             control.append(f"meas tran blpre{index} find v(bl) at={start + SAE_AT:.4f}n")
@@ -317,6 +364,8 @@ class Column:
             control.append(f"meas tran blbmin{index} min v(blb) from={start + SAE_AT:.4f}n to={start + RESTORE_AT:.4f}n")
             names += [f"dout{index}", f"blpre{index}", f"blbpre{index}", f"blmin{index}", f"blbmin{index}"]
             if index in timed:
+                if not differential_mv:
+                    raise BenchError("a timed firing needs a nonzero differential")
                 output = "sb" if differential_mv > 0 else "rb"
                 control.append(
                     f"meas tran resolve{index} trig v(sae) val={half} rise=1 td={start:.4f}n "
@@ -335,10 +384,10 @@ class Column:
         """
         if settle:
             sequence, measured = [], []
-            for code, differential_mv in firings:
-                sequence.append((code, READ_MV))
+            for stimulus, differential_mv in firings:
+                sequence.append((stimulus, READ_MV))
                 measured.append(len(sequence))
-                sequence.append((code, differential_mv))
+                sequence.append((stimulus, differential_mv))
         else:
             sequence, measured = list(firings), list(range(len(firings)))
         text, names = self.deck(sequence, measured if resolve else [])
@@ -388,25 +437,37 @@ def report(name, value):
     print(f"{name} = {value}", flush=True)
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Sense-amplifier trim search and offset")
+    parser.add_argument("--equal-cells", action="store_true",
+                        help="search with 16 equal cells on floating bitlines, measure with alternate data")
+    options = parser.parse_args(argv)
     env = environment()
     started = time.monotonic()
     column = Column(env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], float(env["SIGNOFF_VDD"]))
     label = f"{env['SIGNOFF_CORNER']} seed {os.environ.get('SIGNOFF_SEED') or 'nominal'}"
 
-    # search the trim code as the calibration logic does
+    # search the trim code as the calibration logic does, CAL high
+    column.equal_cells = options.equal_cells
+    trial_differential = None if options.equal_cells else 0.0
     search = TrimSearch()
     while not search.done:
         code = search.code
-        fired = column.fire([(code, 0.0)] * 3, settle=False)
+        fired = column.fire([(code | CAL_BIT * search.cal, trial_differential)] * 3, settle=False)
         decision = majority(result["dout"] for result in fired)
-        print(f"# {label}: code {code:2d} gives DOUT {[r['dout'] for r in fired]}", file=sys.stderr, flush=True)
+        print(f"# {label}: code {code:2d} with CAL gives DOUT {[r['dout'] for r in fired]}",
+              file=sys.stderr, flush=True)
         search.update(decision)
     final = search.code
-    full = (final & SIGN_BIT) | FULL_MAGNITUDE
+    sign = final & SIGN_BIT
+    column.equal_cells = False
 
-    # bisect the offset at code 0, the final code and full magnitude together
-    codes = {"untrimmed": 0, "trimmed": final, "full": full}
+    # bisect the offsets with CAL low at every magnitude needed on the final sign
+    pairs = step_pairs(final)
+    magnitudes = sorted({0, FULL_MAGNITUDE, final & FULL_MAGNITUDE} | {m for pair in pairs for m in pair})
+    codes = {magnitude: (sign | magnitude if magnitude else 0) for magnitude in magnitudes}
+    codes["opposite"] = (sign ^ SIGN_BIT) | FULL_MAGNITUDE
+    print(f"# {label}: final code {final}, measuring codes {sorted(set(codes.values()))}", file=sys.stderr, flush=True)
     searches = {name: Bisection(-BRACKET_MV, BRACKET_MV, BISECTION_STEPS) for name in codes}
     last = {}
     while not all(search.done for search in searches.values()):
@@ -424,17 +485,21 @@ def main():
         raise BenchError(f"a {READ_MV} mV differential was read wrong at code {final}")
     resolution = slowest(result["resolution_ps"] for result in fired)
 
-    span = abs(offsets["full"] - offsets["untrimmed"])
-    report("untrimmed_mv", f"{offsets['untrimmed']:.3f}")
-    report("trimmed_mv", f"{abs(offsets['trimmed']):.3f}")
+    # report, the range being the shorter of the two sides
+    untrimmed = offsets[0]
+    span = abs(offsets[FULL_MAGNITUDE] - untrimmed)
+    span_opposite = abs(offsets["opposite"] - untrimmed)
+    report("untrimmed_mv", f"{untrimmed:.3f}")
+    report("trimmed_mv", f"{abs(offsets[final & FULL_MAGNITUDE]):.3f}")
     report("code", final)
     report("step_mv", f"{span / FULL_MAGNITUDE:.3f}")
-    report("range_mv", f"{span:.3f}")
+    report("step_max_mv", f"{largest_step(offsets, pairs):.3f}")
+    report("range_mv", f"{min(span, span_opposite):.3f}")
     report("resolution_ps", f"{resolution:.1f}")
-    report("kickback_bl_mv", f"{last['untrimmed']['kickback_bl_mv']:.2f}")
-    report("kickback_blb_mv", f"{last['untrimmed']['kickback_blb_mv']:.2f}")
-    report("kickback_full_bl_mv", f"{last['full']['kickback_bl_mv']:.2f}")
-    report("kickback_full_blb_mv", f"{last['full']['kickback_blb_mv']:.2f}")
+    report("kickback_bl_mv", f"{last[0]['kickback_bl_mv']:.2f}")
+    report("kickback_blb_mv", f"{last[0]['kickback_blb_mv']:.2f}")
+    report("kickback_full_bl_mv", f"{last[FULL_MAGNITUDE]['kickback_bl_mv']:.2f}")
+    report("kickback_full_blb_mv", f"{last[FULL_MAGNITUDE]['kickback_blb_mv']:.2f}")
     report("transients", column.runs)
     report("run_s", f"{time.monotonic() - started:.1f}")
 

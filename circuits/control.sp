@@ -1,6 +1,7 @@
 Cycle control
 
-.subckt control CK DUM ENQ WEQ WEQN SAE DRST_B WL_EN RWL PCH_B EQ_B WDEN VDD VSS
+.subckt control CK DUM ENQ WEQ WEQN SAE DRST_B WL_EN WL_END_B RWL PCH_B EQ_B RPCH_B WDEN
++ VDD VSS
 
 * pulse after the clock falls
 * dlygate4sd1, a reset pulse of about 0.14 ns at tt and 0.09 ns at ff_cold
@@ -10,6 +11,13 @@ XFALL FALL CK CKDB VDD VSS sg13g2_nor2_1
 
 * reset the cycle latch on sense enable or the falling clock
 XEND DRST_B SAE FALL VDD VSS sg13g2_nor2_1
+
+* close the rows at sense enable
+* WL_END_B gates the last decoder stage, so the word line falls two stages after SAE instead
+* of waiting for WL_EN and the predecoder. SAE falls only after the dummy word line, a copy of
+* the whole row path, so the predecoder is closed before WL_END_B returns high.
+* inv_4 for 16 row gates and the wire along the decoder
+XWLE WL_END_B SAE VDD VSS sg13g2_inv_4
 
 * enable the rows through a copy of the predecoder gate
 * EN is low in a calibration cycle, so no word line opens there. DRST_B also closes the gate
@@ -21,11 +29,25 @@ XWEN WL_EN WENB VDD VSS sg13g2_inv_2
 * launch the replica word line
 * It copies the WL_EN gate and skips the predecoder stage, so RWL leads the rows.
 * WE's early output closes the gate before the dummy bit rises, so a write never glitches it.
-* inv_1 and inv_8 set the lead over the rows, about 165 ps at tt
 XRENB RENB DUM WEQN DRST_B VDD VSS sg13g2_nand3_1
-XREN REN RENB VDD VSS sg13g2_inv_1
-XRWB RWB REN VDD VDD VSS sg13g2_nand2_1
-XRWL RWL RWB VDD VSS sg13g2_inv_8
+XREN REN RENB VDD VSS sg13g2_inv_2
+
+* load REN as WL_EN is loaded, plus one gate
+* Five nand3 and one nand2 input copy WL_EN's load, so REN switches with WL_EN and the lead
+* over the rows is about the predecoder's two stages. The extra nand3 input trims the lead to
+* about 120 ps at tt. Each such input moves the differential by about 7 mV at tt, and sf_cold
+* sees about 0.7 of the tt figure, so tt sits near 70 mV to keep sf_cold clear of 40 mV.
+XRL0 RL0 REN VDD VDD VDD VSS sg13g2_nand3_1
+XRL1 RL1 REN VDD VDD VDD VSS sg13g2_nand3_1
+XRL2 RL2 REN VDD VDD VDD VSS sg13g2_nand3_1
+XRL3 RL3 REN VDD VDD VDD VSS sg13g2_nand3_1
+XRL4 RL4 REN VDD VDD VDD VSS sg13g2_nand3_1
+XRL5 RL5 REN VDD VDD VSS sg13g2_nand2_1
+XRL6 RL6 REN VDD VDD VDD VSS sg13g2_nand3_1
+
+* copy the row gate and driver
+XRWB RWB REN VDD VDD VDD VSS sg13g2_nand3_1
+XRWL RWL RWB VDD VSS sg13g2_inv_4
 
 * enable the write drivers
 * inv_4 for 32 write-driver gates and the row wire
@@ -36,7 +58,7 @@ XWD WDEN WDB VDD VSS sg13g2_inv_4
 * a copy of the row path with a word line's load
 XDPB DPB WL_EN VDD VDD VDD VSS sg13g2_nand3_1
 XDP DP DPB VDD VSS sg13g2_inv_2
-XDWB DWB DP VDD VDD VSS sg13g2_nand2_1
+XDWB DWB DP VDD VDD VDD VSS sg13g2_nand3_1
 XDWL DWL DWB VDD VSS sg13g2_inv_4
 XCDWL DWL VSS cparasitic c=30f
 
@@ -47,5 +69,10 @@ XREL REL DUM DRST_B DWL VDD VSS sg13g2_a21o_1
 * buf_4 for 33 pull-up gates, buf_2 for 16 equalizer gates
 XPCH PCH_B REL VDD VSS sg13g2_buf_4
 XEQ EQ_B REL VDD VSS sg13g2_buf_2
+
+* release the replica bitline in reads only
+* WEQN is high in read and calibration cycles. The replica's pull-up and trip reset are two
+* gates, so and2_1 drives them.
+XRPC RPCH_B REL WEQN VDD VSS sg13g2_and2_1
 
 .ends control

@@ -1,6 +1,6 @@
 Row decoder
 
-.subckt decoder A0 A1 A2 A3 WL_EN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12
+.subckt decoder A0 A1 A2 A3 WL_EN WL_END_B WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12
 + WL13 WL14 WL15 VDD VSS
 
 * invert the address
@@ -42,25 +42,27 @@ XCH0 PH0 VSS cparasitic c=8f
 XCH1 PH1 VSS cparasitic c=8f
 XCH2 PH2 VSS cparasitic c=8f
 XCH3 PH3 VSS cparasitic c=8f
+XCEND WL_END_B VSS cparasitic c=8f
 
 * decode the rows
-* The gated low line takes the fast A pin.
-XN0 WLB0 PL0 PH0 VDD VSS sg13g2_nand2_1
-XN1 WLB1 PL1 PH0 VDD VSS sg13g2_nand2_1
-XN2 WLB2 PL2 PH0 VDD VSS sg13g2_nand2_1
-XN3 WLB3 PL3 PH0 VDD VSS sg13g2_nand2_1
-XN4 WLB4 PL0 PH1 VDD VSS sg13g2_nand2_1
-XN5 WLB5 PL1 PH1 VDD VSS sg13g2_nand2_1
-XN6 WLB6 PL2 PH1 VDD VSS sg13g2_nand2_1
-XN7 WLB7 PL3 PH1 VDD VSS sg13g2_nand2_1
-XN8 WLB8 PL0 PH2 VDD VSS sg13g2_nand2_1
-XN9 WLB9 PL1 PH2 VDD VSS sg13g2_nand2_1
-XN10 WLB10 PL2 PH2 VDD VSS sg13g2_nand2_1
-XN11 WLB11 PL3 PH2 VDD VSS sg13g2_nand2_1
-XN12 WLB12 PL0 PH3 VDD VSS sg13g2_nand2_1
-XN13 WLB13 PL1 PH3 VDD VSS sg13g2_nand2_1
-XN14 WLB14 PL2 PH3 VDD VSS sg13g2_nand2_1
-XN15 WLB15 PL3 PH3 VDD VSS sg13g2_nand2_1
+* The gated low line takes the fast A pin. WL_END_B falls at sense enable and closes the row
+* here, at the last gate, so the selected cell stops pulling its bitline right after SAE.
+XN0 WLB0 PL0 PH0 WL_END_B VDD VSS sg13g2_nand3_1
+XN1 WLB1 PL1 PH0 WL_END_B VDD VSS sg13g2_nand3_1
+XN2 WLB2 PL2 PH0 WL_END_B VDD VSS sg13g2_nand3_1
+XN3 WLB3 PL3 PH0 WL_END_B VDD VSS sg13g2_nand3_1
+XN4 WLB4 PL0 PH1 WL_END_B VDD VSS sg13g2_nand3_1
+XN5 WLB5 PL1 PH1 WL_END_B VDD VSS sg13g2_nand3_1
+XN6 WLB6 PL2 PH1 WL_END_B VDD VSS sg13g2_nand3_1
+XN7 WLB7 PL3 PH1 WL_END_B VDD VSS sg13g2_nand3_1
+XN8 WLB8 PL0 PH2 WL_END_B VDD VSS sg13g2_nand3_1
+XN9 WLB9 PL1 PH2 WL_END_B VDD VSS sg13g2_nand3_1
+XN10 WLB10 PL2 PH2 WL_END_B VDD VSS sg13g2_nand3_1
+XN11 WLB11 PL3 PH2 WL_END_B VDD VSS sg13g2_nand3_1
+XN12 WLB12 PL0 PH3 WL_END_B VDD VSS sg13g2_nand3_1
+XN13 WLB13 PL1 PH3 WL_END_B VDD VSS sg13g2_nand3_1
+XN14 WLB14 PL2 PH3 WL_END_B VDD VSS sg13g2_nand3_1
+XN15 WLB15 PL3 PH3 WL_END_B VDD VSS sg13g2_nand3_1
 
 * drive the word lines
 * inv_4 for 32 access gates and the row wire, about 30 fF a word line

@@ -19,7 +19,7 @@ def column():
     wordlines = words("WL", ROWS)
     lines = ["* Gemsift data column", HEADER, "",
              ".subckt column BL BLB " + " ".join(wordlines)
-             + " PCH_B EQ_B WDEN D DB SAE T0 T1 T2 T3 T4 DOUT VDD VSS", "",
+             + " PCH_B EQ_B WDEN D DB SAE T0 T1 T2 T3 T4 CAL DOUT VDD VSS", "",
              "* cells"]
     lines += [f"Xcell{row} BL BLB WL{row} Q{row} QB{row} VDD VSS bitcell" for row in range(ROWS)]
     wire = BITLINE_WIRE_FF * ROWS
@@ -31,7 +31,7 @@ def column():
     lines += ["", "* periphery",
               "Xprecharge BL BLB PCH_B EQ_B VDD VSS precharge",
               "Xwrite BL BLB WDEN D DB VDD VSS write_driver",
-              "Xsense BL BLB SAE SB RB T0 T1 T2 T3 T4 VDD VSS sense_amp",
+              "Xsense BL BLB SAE SB RB T0 T1 T2 T3 T4 CAL VDD VSS sense_amp",
               "Xlatch SB RB DOUT VDD VSS out_latch",
               ".ends column", ""]
     return "\n".join(lines)
@@ -47,17 +47,18 @@ def macro():
                   + ["DRST_B", "CKC", "ENQ", "WEQ", "WEQN", "DUM"] + words("RA", 4)
                   + words("D", COLUMNS) + words("DB", COLUMNS) + ["VDD", "VSS", "in_regs"])
     lines += ["", "* cycle control",
-              "Xcontrol CKC DUM ENQ WEQ WEQN SAE DRST_B WL_EN RWL PCH_B EQ_B WDEN VDD VSS control",
+              "Xcontrol CKC DUM ENQ WEQ WEQN SAE DRST_B WL_EN WL_END_B RWL PCH_B EQ_B RPCH_B WDEN",
+              "+ VDD VSS control",
               "", "* row decoder"]
-    lines += wrap("Xdecoder", words("RA", 4) + ["WL_EN"] + words("WL", ROWS) + ["VDD", "VSS", "decoder"])
+    lines += wrap("Xdecoder", words("RA", 4) + ["WL_EN", "WL_END_B"] + words("WL", ROWS) + ["VDD", "VSS", "decoder"])
     lines += ["", "* replica column and sense-enable driver",
-              "Xreplica RWL PCH_B SAE VDD VSS replica",
+              "Xreplica RWL RPCH_B WEQN SAE VDD VSS replica",
               "", "* data columns"]
     for index in range(COLUMNS):
         trim = [f"TRIM{5 * index + bit}" for bit in range(5)]
         lines += wrap(f"Xcolumn{index}", [f"BL{index}", f"BLB{index}"] + words("WL", ROWS)
                       + ["PCH_B", "EQ_B", "WDEN", f"D{index}", f"DB{index}", "SAE"] + trim
-                      + [f"DOUT{index}", "VDD", "VSS", "column"])
+                      + ["CAL", f"DOUT{index}", "VDD", "VSS", "column"])
     lines += [".ends gemsift_macro", ""]
     return "\n".join(lines)
 

@@ -10,10 +10,13 @@ Input registers
 XCKD CKD CLK VDD VSS sg13g2_buf_8
 XCKC CKC CLK VDD VSS sg13g2_buf_4
 
-* hold enable and write enable in reset during calibration
-XCALB CALB CAL VDD VSS sg13g2_inv_1
-XEN ENQ CKC EN CALB VDD VSS sg13g2_dfrbpq_1
-XWE WEQ WEQN CKC WE CALB VDD VSS sg13g2_dfrbp_1
+* gate enable and write enable with CAL
+* The gates sit ahead of the registers, not on their resets, so CAL rising inside a cycle
+* changes nothing until the next clock edge and the write in flight finishes.
+XENG ENG CAL EN VDD VSS sg13g2_nor2b_1
+XWEG WEG CAL WE VDD VSS sg13g2_nor2b_1
+XEN ENQ CKC ENG VDD VDD VSS sg13g2_dfrbpq_1
+XWE WEQ WEQN CKC WEG VDD VDD VSS sg13g2_dfrbp_1
 
 * register the dummy bit
 * It captures EN or CAL, which registers CAL with EN and WE, and it is also the cycle latch

@@ -48,8 +48,8 @@ The untrimmed offset sigma was about 35 mV
 A long source switch trimmed the wrong way
    With a finger's current set by a long switch (0.8 to 2.5 um), the charge held on the finger's
    source node flowed back into the inner node at sense enable and outweighed the finger's
-   current. A unit is now three minimum devices in series (bitline gate, magnitude switch, sign
-   switch), about 1 % of the input device's current, which is close to linear.
+   current. A unit was then made three minimum devices in series (bitline gate, magnitude switch,
+   sign switch), about 1 % of the input device's current, which is close to linear.
 
 A shared sign switch compressed the trim range
    One sign switch a side left the selected fingers of the off side on a floating node, whose
@@ -60,6 +60,42 @@ A shared sign switch compressed the trim range
 A sign switch directly under the bitline finger added offset
    The channel charge of the enabled switches gave 40 to 120 mV of offset from the sign bit
    alone. The sign switch was moved below the magnitude switch.
+
+The search left up to one whole step
+   Keeping the largest magnitude that does not flip the decision leaves a residual between 0 and
+   one local step. The first CI run measured steps of 4.7 to 5.9 mV at ff_cold, and the trimmed
+   offset reached 6.9 mV. The amplifier now has a CAL input and a half-unit finger a
+   side, enabled while CAL is high on the side opposite the sign. Every trial of the search is
+   therefore decided half a step further on, and the code kept when CAL falls is within half a
+   step of zero. The calibration logic is unchanged, and the macro's CAL input reaches every
+   column.
+
+Fingers gated by their own bitline lost their effect at ss_hot
+   With its gate on the bitline, an enabled finger pulled its own bitline down at sense enable,
+   which cancelled part of its current. The step was 2.0 to 2.3 mV at ss_hot and 4.8 to 5.6 mV at
+   ff_cold (2 samples each), so no size gave 45 mV of range at ss_hot and a small enough step at
+   ff_cold. The current device of each unit now has its gate on VDD, and the two switches are
+   0.2 um long to set the step. The trim then adds no gate to the bitlines. With 12 samples
+   (schematic) the step is 3.55 to 3.87 mV at ss_hot and 6.97 to 7.77 mV at ff_cold, whose means
+   differ by a factor of 1.96, and the range on the shorter side is 53.3 to 58.0 mV at ss_hot.
+
+A minimum sign inverter sagged during each firing
+   The channel charge of the BL side's sign switches pulled T4B down at sense enable, and the BL
+   side reached only 60 to 75 % of the BLB side's range in nominal runs at ss_hot. The inverter
+   is now 0.6 um (NMOS) and 1.2 um (PMOS), and with 0.13 um switches both sides then gave 64.5 mV
+   at ss_hot (nominal devices).
+
+Equal cells on floating bitlines are learned as offset
+   In a calibration firing the bitlines float for about 0.7 ns before SAE. When all 16 cells of a
+   column hold the same bit, the access devices on one side leak that bitline down, and the search
+   trims the leak as if it were offset. You can run the case with the ``sa_offset_equal`` bench,
+   which searches with 16 equal cells on bitlines released 0.7 ns before SAE (no level switches)
+   and then measures with alternate data. At fs_hot (12 samples, schematic) the offset at the code
+   found this way reaches 9.4 mV, and 2 samples exceed the 8 mV limit. The bench floats the
+   bitlines from VDD in these trials while reads sense about 30 mV lower, so part of the error can
+   come from the common mode rather than the leak. The amplifier cannot tell the leak from its
+   own offset. Holding the equalizer on in calibration firings until just before SAE would
+   remove the leak's differential.
 
 The output latch loaded the amplifier by its state
    With SB and RB on the NAND2 A pins, the load depended on the stored value and the amplifier
@@ -74,7 +110,7 @@ The first firing after a code change differs
    The first firing after the operating point or a code change does not match continuous
    operation, so every measured firing of the offset bisection follows one settle firing at its
    own code. The trim search itself keeps the calibration logic's three firings without a settle
-   firing, as the logic does.
+   firing, as the logic does, with CAL high. Every offset is then measured with CAL low.
 
 Read timing
 -----------
@@ -108,6 +144,85 @@ The trip point is lower than planned
    estimate of its share does not hold. The differential at sense enable is still 48 to 78 mV over
    the five corners in the periphery bench.
 
+The replica cells were weaker than the data cell
+   The replica's access devices were 1.5 um long and its pull-downs 0.15 um wide, against the
+   data cell's 1.2 um and 0.25 um, and the differential leaned on that weaker current. With the
+   data cell's devices and the old lead, SAE fired 66 ps after the word line at tt, on 5 mV.
+   REN now drives a copy of WL_EN's load plus one nand3 input, which brings the lead to about
+   120 ps at tt. Each extra input moves the differential by about 7 mV at tt.
+
+The differential at sf_cold is about 0.7 of tt's
+   The trip PMOS switches earlier where PMOS is fast and the supply is low, so the replica term
+   shrinks at sf_cold while the cell current falls too. The lead is therefore set so that tt
+   sits near 70 mV rather than 60 mV, which keeps sf_cold above the 40 mV floor. Reads that
+   follow a write get 4 to 10 mV more than reads that follow a read, so ff_cold is the corner
+   that approaches 100 mV.
+
+The replica bitline outweighed the data bitline by 2 fF
+   Once the write driver's data gate left the bitline (see below), a data bitline measured
+   13.4 fF at tt against 15.4 fF for the replica with a whole input-device copy. The copy is now
+   half an input device. The ``replica_cap`` bench steps both lines by 100 mV and compares their
+   charge, after taking out the leakage, which at fs_hot is about 8 % of the replica's charge.
+
+The word line stayed high 0.4 ns after SAE
+   The rows closed through DRST_B, WL_EN and the predecoder, so the selected cell kept pulling
+   its bitline while the amplifier's kickback pulled both lines down. WL_END_B, the inverted
+   SAE, now gates the last decoder stage, and the word line falls 141 to 324 ps after SAE. SAE
+   falls only after the dummy word line, a copy of the whole row path, so the predecoder is
+   closed before WL_END_B returns high.
+
+The slice benches give these read figures (``slice_read``, one run a corner, schematic). The
+differential is the smallest and largest of four reads of two columns.
+
+======= ============ ========== =========== ============ ======== =============
+Corner  ΔV at SAE    CLK to WL  CLK to SAE  CLK to DOUT  RWL lead WL after SAE
+======= ============ ========== =========== ============ ======== =============
+tt      66 to 72 mV  0.82 ns    0.96 ns     1.34 ns      120 ps   207 ps
+ss_hot  56 to 61 mV  1.30 ns    1.53 ns     2.15 ns      201 ps   324 ps
+ff_cold 74 to 84 mV  0.56 ns    0.66 ns     0.91 ns      79 ps    141 ps
+sf_cold 44 to 49 mV  1.05 ns    1.19 ns     1.68 ns      163 ps   257 ps
+fs_hot  70 to 80 mV  1.05 ns    1.25 ns     1.73 ns      151 ps   261 ps
+======= ============ ========== =========== ============ ======== =============
+
+Write and control
+-----------------
+
+Writes and calibration share the read's start. The registered WE holds the replica bitline
+precharged (RPCH_B, the precharge release ANDed with WEQN) and the SAE driver's first stage is
+a NAND of the trip node and WEQN, so SAE stays low through a write of any length. CAL gates EN
+and WE ahead of their registers, so a calibration cycle is a read with every word line low.
+
+Sense enable fired inside a long write
+   PCH_B stays released through a write's high phase and RWL stays low, so the replica bitline
+   floated and leaked to the trip point, about 100 ns after release at fs_hot and 30 ns at ff,
+   1.08 V and 100 C. The amplifiers then fired on the written bitlines and DOUT moved. The
+   replica bitline is now precharged in every write and the trip reset is held there. In the
+   ``sae_write_hold`` bench, whose write keeps the clock high for 300 ns, SAE rises at most
+   2.2 mV at any corner (0.3 mV at ff, 1.08 V and 100 C) and DOUT does not move.
+
+A reset tore the write in flight
+   EN and WE were cleared through CALB, so CAL rising 0.2 ns after a write edge collapsed WL_EN
+   and WDEN before the word line was fully up, and WEQN launched RWL into the write. EN and WE
+   are now gated by CAL ahead of their registers with kit nor2b gates, so the cycle in flight
+   finishes. In the ``reset_in_write`` bench at ss_hot the word line stays high 1.58 ns
+   against a flip time of 0.64 ns, and the word is written at every corner.
+
+A read after a write of the same bit lost differential
+   The data gate sat next to the bitline, so in a read with DIN low it connected the stack node,
+   discharged by the last write, to the bitline. WDEN now gates the device on the bitline. The
+   ``write_read`` bench writes a word, reads it twice, writes the opposite word and reads it
+   twice. A read after a write now gets 4.0 to 9.7 mV more than the read after it. With the old
+   order, a run of this bench at ss_hot gave the read of a 1 after a write of 1 about 9 mV less
+   than the read of a 0, which the bench reports as a loss of only 2.4 mV because the second read
+   is itself lower.
+
+The selected cell through a read
+   The ``read_disturb`` bench reads a written word twice with five fixed-seed mismatch samples
+   at ff_cold and fs_hot. The storage nodes move by at most 150 mV at ff_cold and 116 mV
+   at fs_hot, and every sample keeps its word. The bitlines still swing 677 to 703 mV at ff_cold and
+   529 to 550 mV at fs_hot, mostly from the amplifier's kickback, which pulls both lines down
+   together.
+
 Calibration logic in co-simulation
 ----------------------------------
 
@@ -140,3 +255,98 @@ Data sampled 50 ms before the clock edge
    The first measurement script subtracted 0.05 from a time in seconds where 50 ps was meant, so
    every read was sampled at the start of the run. Its test with a known waveform caught it
    before any run was judged.
+
+Layout
+------
+
+The data column is drawn by ``layout/column.py`` with KLayout's Python module. Run ``make
+layout`` and you get one GDS file per leaf block in ``build/gds`` (``bitcell``, ``precharge``,
+``write_driver``, ``sense_amp``) and ``column.gds``, whose top cell ``column`` holds 16 bitcells
+above the precharge, the write driver and the trimmed sense amplifier. The sense amplifier is
+regenerated from the list of device strips in ``layout/sense_amp.py``, so a change of its
+schematic means a change of that list. ``layout/picture.py`` renders ``doc/column_layout.png``,
+with the sense amplifier on the left.
+
+.. image:: column_layout.png
+
+Every device is drawn from plain layers (Activ, GatPoly, pSD, NWell, Cont and metal), not from
+the kit's PCells, because the 0.15 um devices need contacts that the PCells leave out. The
+bitcell uses the schematic's sizes under the ordinary logic rules. Its access and pull-down
+devices share one vertical strip on each side, the two pull-ups sit in an N-well in the middle,
+and the ends of the strips carry butted substrate and well ties, so every cell is tied and LU.b
+holds everywhere. The bitlines run on Metal2, the word line on Metal1, VDD on Metal3 in the
+middle and ground on Metal3 at both edges, which the cells in the next column share.
+
+The sense amplifier stacks one device strip a 0.5 um slot, centred in the column. Each gate
+has its contact on the left, each contact row leaves to the right, and every net is joined by
+Metal3 spurs to its own Metal4 tracks. The tracks mirror about the middle of the column, so
+each side of the latch sees the same neighbours, and P and Q lie side by side between two
+ground tracks. The input pair is one strip in ABBA order with dummy poly at both ends, and
+every trim finger keeps its BL side and its BLB side about one shared tail contact. The
+magnitude lines and CAL join their two gates on Metal2 beside their own strip. The bitlines
+stop below the input pair, which is the last device that they reach.
+
+.. list-table:: Drawn column
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Cell pitch
+     - 3.46 x 3.60 um
+   * - Column
+     - 3.46 x 132.56 um, of which the sense amplifier takes 67.00 um
+   * - Bitline wire, extracted
+     - 13.4 fF (BL), 14.7 fF (BLB)
+   * - Bitline load with its devices
+     - 21.6 fF at tt, 21.8 fF at ss_hot, 21.5 fF at ff_cold
+   * - Wire on the amplifier's inner nodes P and Q
+     - 30.5 fF and 29.2 fF, and 30.1 fF on the tail
+   * - Read of a stored 0, differential at SAE
+     - 100.4 mV at tt, 46.1 mV at ss_hot, 163.2 mV at ff_cold, all read correctly
+
+The bitline load comes from the ``column_bitline`` bench and the read from ``column_read``,
+both on the extracted column with the output latch as kit cells (``signoff/column.toml``, no
+mismatch). The wire figures are the sums of the capacitors in ``build/extracted/column.spice``.
+Every cell and the column have no error in the kit's DRC deck and match their schematics in
+``signoff run signoff/column.toml --only drc,lvs``. Antenna and density rules were not run.
+
+The column level cannot be matched as written
+   ``circuits/column.sp`` holds the output latch, which is kit cells and is not drawn, and the
+   estimated wire loads (``cparasitic``), which have no drawn counterpart. LVS refuses both.
+   The drawn top cell is therefore matched against ``layout/column.sp``, the same level without
+   the latch and the wire loads, whose ports carry SB and RB out in place of DOUT. To use the
+   extracted column inside the macro, you must place the latch beside it.
+
+Ground rails beside the bitlines
+   With ground on Metal2 next to each bitline, 0.26 um away over the whole column, the bitline
+   load was 39 fF at tt against the 20 to 25 fF that the plan budgets. Ground moved to Metal3 rails at
+   the cell edges, with a tall Metal2 step at each via for its minimum area, which brought the
+   load to 27 fF at tt.
+
+Bitlines through the whole sense amplifier
+   The bitlines first ran to the bottom of the sense amplifier. They now stop at the input pair,
+   and the trim fingers, whose gates moved from the bitlines to VDD, were placed below it. The
+   load fell to 21.6 fF.
+
+Unequal neighbours gave the amplifier an offset
+   The sense-amplifier offset bench was run once at tt without mismatch on the extracted
+   amplifier, through a trial configuration that is not kept. With tracks handed out in order
+   (P beside the tail, Q beside SAE and a supply, SB beside SAE) the amplifier had 80 mV of
+   offset where its schematic has 0.1 mV. Mirrored tracks with P and Q beside T4B and T4 left
+   23 mV, and the offset moved by about 25 mV when only the sign bit changed, because the two
+   sign lines are driven differently. With ground on both sides of P and Q, the sign inverter
+   next to the fingers and the tracks mirrored, the offset is 3.1 mV and the search ends at
+   2.1 mV.
+
+The drawn amplifier trims half the schematic's range
+   In the same runs the step is 2.8 mV (4.25 mV at most) and the range 42.3 mV, against 5.5 mV
+   and 82.5 mV for the schematic, and the amplifier resolves in 208 ps against 107 ps. A
+   separate run with ground between P and Q gave 41.5 mV, so the coupling between them is not
+   the cause. The amplifier is 67 um tall, and P, Q and the tail each carry about 30 fF of wire
+   that the schematic does not have. This is not mended; a shorter amplifier is the likely cure,
+   and until then the range at tt is below the 45 mV that calibration needs.
+
+Contacts on 0.15 um devices
+   A contact needs 0.30 um of active, so a 0.15 um strip widens at each contact. The contact is
+   kept 0.15 um from the gate, not the usual 0.11 um, so that the wide part stays 0.07 um from
+   the gate's end cap.

@@ -220,3 +220,53 @@ def test_main_fails_without_table(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert measure.main(["macro_measure.py", "typical"]) == 1
+
+
+def mapped_codes():
+    """Codes that follow the injections: sign by side, magnitude by coupling rank."""
+    ranks = {coupling: rank for rank, coupling in enumerate(schedules.INJECTED_FF)}
+    return [(1 if side == "BLB" else 0, 2 * ranks[coupling])
+            for _, (side, coupling) in sorted(schedules.INJECTIONS.items())]
+
+
+def test_trim_codes_that_follow_the_offsets_agree():
+    print("trim mapping, clean")
+    assert measure.trim_mismatches(mapped_codes(), schedules.INJECTIONS) == []
+
+
+def test_trim_sign_flip_is_found():
+    print("trim mapping, sign")
+    codes = mapped_codes()
+    codes[6] = (1, codes[6][1])
+    assert measure.trim_mismatches(codes, schedules.INJECTIONS) == [6]
+
+
+def test_exchanged_trim_groups_are_found_in_either_order():
+    print("trim mapping, exchange")
+    for first, second in ((4, 11), (11, 4), (0, 5)):
+        codes = mapped_codes()
+        codes[first], codes[second] = codes[second], codes[first]
+        assert set(measure.trim_mismatches(codes, schedules.INJECTIONS)) >= {first, second}
+
+
+def test_trim_codes_read_from_the_waveforms():
+    print("trim codes from waveforms")
+    time = np.array([0.0, 1e-9])
+    table = {"time": time}
+    for bit in range(5 * COLUMNS):
+        table[f"trim{bit}"] = np.zeros(2)
+    # column 2 at sign 1 magnitude 5, column 7 at sign 0 magnitude 8
+    for bit in (10, 12, 14):
+        table[f"trim{bit}"] = np.array([0.0, VDD])
+    table["trim38"] = np.array([0.0, VDD])
+    codes = measure.trim_codes(table, 1e-9, VDD)
+    assert codes[2] == (1, 5)
+    assert codes[7] == (0, 8)
+    assert codes[0] == (0, 0)
+
+
+def test_trim_mapping_needs_every_column():
+    print("trim mapping, missing column")
+    partial = dict(list(schedules.INJECTIONS.items())[:-1])
+    with pytest.raises(measure.MeasureError):
+        measure.trim_mismatches(mapped_codes(), partial)

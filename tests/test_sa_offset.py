@@ -17,23 +17,31 @@ from sa_offset import (  # noqa: E402
     Bisection,
     TrimSearch,
     bisect_offset,
+    largest_step,
     majority,
     parse_output,
     slowest,
+    step_pairs,
     trim_search,
 )
 
 
-def comparator(untrimmed_mv, step_mv):
+def comparator(untrimmed_mv, step_mv, half=0.5):
     """Fake amplifier: DOUT at equal bitlines for a code, fingers move the offset by step_mv a unit.
 
     BL-side fingers (T4=0) favour BL and pull the offset down, BLB-side fingers push it up.
+    With CAL high, a finger of half units sits on the side opposite the sign.
     """
-    def decide(code):
+    def decide(code, cal):
         sign = 1 if code & 16 else -1
-        offset = untrimmed_mv + sign * (code & 15) * step_mv
+        offset = untrimmed_mv + sign * ((code & 15) - half * cal) * step_mv
         return 1 if offset < 0 else 0
     return decide
+
+
+def residual(untrimmed_mv, step_mv, code):
+    sign = 1 if code & 16 else -1
+    return untrimmed_mv + sign * (code & 15) * step_mv
 
 
 # majority of three
@@ -56,30 +64,50 @@ def test_majority_refuses_bad_input(decisions):
 def test_search_positive_offset_trims_on_bl_side():
     tried = []
     decide = comparator(17.0, 3.0)
-    code = trim_search(lambda c: tried.append(c) or decide(c))
-    assert tried == [0, 8, 4, 6, 5]
-    assert code == 5
+    code = trim_search(lambda c, cal: tried.append((c, cal)) or decide(c, cal))
+    assert tried == [(0, 1), (8, 1), (4, 1), (6, 1), (7, 1)]
+    assert code == 6
 
 
 def test_search_negative_offset_trims_on_blb_side():
-    code = trim_search(comparator(-17.0, 3.0))
-    assert code == 16 + 5
+    assert trim_search(comparator(-17.0, 3.0)) == 16 + 6
 
 
 def test_search_step_twice_as_large_lands_elsewhere():
-    assert trim_search(comparator(17.0, 6.0)) == 2
+    assert trim_search(comparator(17.0, 6.0)) == 3
 
 
 def test_search_saturates_at_full_magnitude():
     assert trim_search(comparator(-80.0, 3.0)) == 16 + 15
 
 
-def test_search_residual_is_below_one_step():
-    for untrimmed in (-44.0, -30.5, -7.2, -0.4, 0.4, 2.9, 13.3, 44.0):
-        code = trim_search(comparator(untrimmed, 3.0))
-        sign = 1 if code & 16 else -1
-        residual = untrimmed + sign * (code & 15) * 3.0
-        assert abs(residual) < 3.0, (untrimmed, code)
+def test_search_rounds_where_truncation_would_not():
+    # 18.6 mV is 6.2 steps: the half unit keeps 6, a whole unit would keep 7
+    assert trim_search(comparator(18.6, 3.0)) == 6
+    assert trim_search(comparator(18.6, 3.0, half=1.0)) == 7
+    # 20.1 mV is 6.7 steps: the half unit keeps 7, none would keep 6
+    assert trim_search(comparator(20.1, 3.0)) == 7
+    assert trim_search(comparator(20.1, 3.0, half=0.0)) == 6
+
+
+@pytest.mark.parametrize("untrimmed", [-44.0, -30.5, -7.2, -1.6, -0.4, 0.4, 1.4, 2.9, 13.3, 44.0])
+def test_search_residual_is_within_half_a_step(untrimmed):
+    code = trim_search(comparator(untrimmed, 3.0))
+    assert abs(residual(untrimmed, 3.0, code)) <= 1.5, code
+
+
+def test_search_with_half_unit_on_the_wrong_side_misses():
+    misses = [u for u in (-20.1, -13.3, 2.9, 13.3, 20.1)
+              if abs(residual(u, 3.0, trim_search(comparator(u, 3.0, half=-0.5)))) > 1.5]
+    assert misses
+
+
+def test_search_holds_cal_until_done():
+    search = TrimSearch()
+    for decision in (0, 0, 0, 0, 0):
+        assert search.cal == 1
+        search.update(decision)
+    assert search.done and search.cal == 0
 
 
 def test_search_refuses_extra_or_bad_decisions():
@@ -91,6 +119,35 @@ def test_search_refuses_extra_or_bad_decisions():
     assert search.done and search.code == 15
     with pytest.raises(BenchError):
         search.update(0)
+
+
+# local steps
+@pytest.mark.parametrize("final, expected", [
+    (0, [(0, 1), (7, 8)]),
+    (16 + 5, [(4, 5), (5, 6), (7, 8)]),
+    (15, [(7, 8), (14, 15)]),
+    (8, [(7, 8), (8, 9)]),
+])
+def test_step_pairs(final, expected):
+    assert step_pairs(final) == expected
+
+
+def test_step_pairs_refuses_bad_code():
+    with pytest.raises(BenchError):
+        step_pairs(32)
+
+
+@pytest.mark.parametrize("offsets", [
+    {4: 10.0, 5: 7.0, 6: 2.5, 7: -1.0, 8: -4.0},
+    {4: -10.0, 5: -7.0, 6: -2.5, 7: 1.0, 8: 4.0},
+])
+def test_largest_step_picks_largest_either_sign(offsets):
+    assert largest_step(offsets, [(4, 5), (5, 6), (7, 8)]) == pytest.approx(4.5)
+
+
+def test_largest_step_refuses_missing_offset():
+    with pytest.raises(BenchError):
+        largest_step({7: 1.0}, [(7, 8)])
 
 
 # bisection against a comparator with a known offset
@@ -218,11 +275,52 @@ def test_script_fails_outside_signoff(tmp_path):
 
 def test_deck_has_every_cell_and_measure(tmp_path):
     column = sa_offset.Column(tmp_path, "header.spice", "cells.spice", 1.2)
-    text, names = column.deck([(5, 0.0), (21, 60.0)], timed=[1])
+    text, names = column.deck([(5, 0.0), (21 + sa_offset.CAL_BIT, 60.0)], timed=[1])
     assert text.count(" bitcell\n") == 16
     for cell in ("precharge", "sense_amp", "out_latch", "sg13g2_buf_8"):
         assert f" {cell}\n" in text
+    assert " t4 cal vdd 0 sense_amp" in text
     assert "resolve1" in names and "resolve0" not in names
     assert {"dout0", "dout1", "blmin1", "blbpre0"} <= set(names)
     cells = (tmp_path / "column_cells.spice").read_text()
     assert ".subckt bitcell" in cells and ".subckt out_latch" in cells
+
+
+def source_levels(text, name):
+    line = next(line for line in text.splitlines() if line.startswith(f"{name} "))
+    values = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    return [(float(t.rstrip("n")), float(v)) for t, v in zip(values[::2], values[1::2])]
+
+
+def test_deck_raises_cal_only_with_cal_bit(tmp_path):
+    column = sa_offset.Column(tmp_path, "header.spice", "cells.spice", 1.2)
+    text, _ = column.deck([(16 + 3, 0.0), (16 + 3 + sa_offset.CAL_BIT, 0.0)])
+    cal = source_levels(text, "VT5")
+    sign = source_levels(text, "VT4")
+    assert " cal control5 " in text
+    assert [v for t, v in cal if t < sa_offset.PERIOD] == [0.0]
+    assert cal[-1] == (pytest.approx(sa_offset.PERIOD + sa_offset.TRIM_AT + sa_offset.EDGE), 1.2)
+    assert sign[-1][1] == 1.2 and sign[-1][0] < sa_offset.PERIOD
+
+
+def test_deck_refuses_stimulus_out_of_range(tmp_path):
+    column = sa_offset.Column(tmp_path, "header.spice", "cells.spice", 1.2)
+    with pytest.raises(BenchError):
+        column.deck([(2 * sa_offset.CAL_BIT, 0.0)])
+
+
+def test_floating_firing_releases_late_without_level_switches(tmp_path):
+    column = sa_offset.Column(tmp_path, "header.spice", "cells.spice", 1.2)
+    text, _ = column.deck([(sa_offset.CAL_BIT, None)])
+    release = source_levels(text, "VREL")
+    assert release[1] == (pytest.approx(sa_offset.SAE_AT - 0.7), 0.0)
+    assert source_levels(text, "VSW") == [(0.0, 0.0)]
+
+
+@pytest.mark.parametrize("equal, zeros", [(False, 8), (True, 16)])
+def test_deck_cell_data(tmp_path, equal, zeros):
+    column = sa_offset.Column(tmp_path, "header.spice", "cells.spice", 1.2)
+    column.equal_cells = equal
+    text, _ = column.deck([(0, 0.0)])
+    held_low = [cell for cell in range(16) if f"v(q{cell})=0" in text]
+    assert len(held_low) == zeros
