@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 GENERATED := circuits/column.sp circuits/macro.sp benches/cal_logic.sp benches/typical.sp benches/checkerboard.sp benches/mapping.sp
 
-.PHONY: all rtl netlists layout sim test pytest signoff crossings offset-yield clean
+.PHONY: all rtl netlists layout rules sim test pytest signoff crossings offset-yield clean
 
 all: rtl netlists layout
 
@@ -56,8 +56,12 @@ signoff: all
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
+# own measure of LU.b and the wide-metal spacing on the drawn column
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/column.gds
+
 # every check, as CI runs it
-test: all pytest signoff
+test: all pytest rules signoff
 	@echo "pending rows:"; cat signoff/pending
 
 clean:

@@ -2,9 +2,11 @@ Design notes
 ============
 
 Each design failure met while building the macro is kept here with its cause and its fix. Figures
-are from schematic simulations at the corner named. Those that name the CI run of commit 3ddf34e
-come from the project's benches; the others come from scratch decks run while each block was
-designed, which are not kept in the repository, so they cannot be rerun from it.
+are from schematic simulations at the corner named, except in the Layout section, whose figures
+come from the extracted column. A figure that names the CI run of commit 3ddf34e comes from that
+run. A figure that names a bench comes from one ``signoff sim`` run of that bench made before
+the landing that added it. The remaining figures come from scratch decks run while each block
+was designed, which are not kept in the repository, so they cannot be rerun from it.
 
 Bitcell
 -------
@@ -245,6 +247,16 @@ The whole-macro runs are set by device evaluation
    reltol=1e-3 and KLU, which halves the points, while the block benches keep 1e-4. In the CI
    run of commit 3ddf34e the typical bench took 16 minutes and the checkerboard 36 to 45 minutes
    a corner, and the whole CI 45.7 minutes on 8 cores.
+
+The maximum time step did not set the run time
+   At tt, with the first cut's netlists, the checkerboard took 42 minutes with a 50 ps maximum
+   step and 41 minutes with 100 ps against 44 minutes with 25 ps in CI, and ``read_ns`` stayed
+   at 1.311 ns, so the time step is set by the edges, not by the limit. Trapezoidal integration
+   with a 50 ps limit took 34.5 minutes and gave 1.3095 ns and a smallest differential of
+   69.7 mV against 69.2 mV. A reltol of 2e-3 took 35.4 minutes and moved ``read_ns`` by 5 ps.
+   The whole-macro decks now use trapezoidal integration with reltol=1e-3 and a 50 ps limit.
+   These runs were made one a core while other work loaded the machine, so the minutes compare
+   only roughly.
 
 A typed-out level with a title line broke the deck
    An included file is read as part of the deck, so the title line of ``column.sp`` became an

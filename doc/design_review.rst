@@ -3,7 +3,7 @@ Design review
 
 Before design work, concrete cases were worked through the plan of the macro against the
 specification alone, and every fault that a case could show was recorded. A second reading of the
-plan added the cases C1 and C2.
+plan added the cases C1 and C2, and a reading of the first cut as built added A1 to A10.
 Each row gives the failing case, its severity, the fix in the design and the test or run that
 covers it. A row whose test is not built yet says so, and its case is on the pending list
 (``signoff/pending``).
@@ -91,6 +91,83 @@ covers it. A row whose test is not built yet says so, and its case is on the pen
      - With nominal devices all 16 amplifiers end at the same code, so exchanged TRIM groups or
        reversed magnitude bits in the macro pass every bench.
      - high
-     - Not built yet: the whole-macro benches need a different fixed offset in each column and
-       a comparison of the final codes with a per-column search.
-     - Open, on the pending list.
+     - Taken up as A3 below.
+     - The ``mapping`` bench (see A3).
+   * - A1
+     - The search keeps the largest magnitude that does not flip, so it leaves up to one local
+       step. Steps of 1.85 to 2.55 mV at ss_hot cover 28 to 38 mV, and 4.7 to 5.9 mV at ff_cold
+       leave up to 6.9 mV.
+     - high
+     - A half-unit finger a side, enabled by CAL on the side opposite the sign, so every trial is
+       decided half a step further on. The current device of each unit has its gate on VDD and
+       its step set by 0.2 um switches, which cut the step's spread between ss_hot and ff_cold
+       from about 2.4 to 1.96 and add no gate to the bitlines.
+     - The ``sa_offset`` bench prints ``range_mv`` and ``step_max_mv``, and the project row
+       ``sa_offset_range`` holds the range to at least 45 mV on the shorter side at every corner
+       and sample. ``make offset-yield`` (100 samples at ss_hot and ff_cold) is not run yet and
+       is on the pending list.
+   * - A2
+     - In a write the replica bitline floats, leaks to the trip point and fires SAE when the
+       clock stays high for about 30 to 100 ns.
+     - high
+     - The replica bitline is precharged outside reads (RPCH_B from the precharge release and
+       WEQN), and the SAE driver's first stage is gated by WEQN.
+     - The ``sae_write_hold`` bench (a 300 ns write at every corner, and at ff, 1.08 V and 100 C
+       in the crossings) with the project row ``sae_held_in_write``.
+   * - A3
+     - The real logic never trims an amplifier with an offset, so exchanged TRIM groups pass.
+     - high
+     - A whole-macro run in which the bench couples a known falling edge onto one bitline of
+       each column after release (0.08 to 0.48 fF, both sides), with the logic co-simulated.
+     - The ``mapping`` bench and the project row ``trim_mapping`` at tt, with the planted fault
+       ``trim_groups_exchanged``.
+   * - A4
+     - The replica's cells were weaker than the data cell, and its bitline load will not follow
+       the drawn column.
+     - medium
+     - Replica cells with the data cell's devices, the replica word line's lead set again, and
+       the replica bitline's load matched to the data bitline's.
+     - The ``replica_cap`` bench and the project row ``replica_load_match`` (schematic). The
+       drawn bitline (21.6 fF) is not yet carried into the replica, which is on the pending list.
+   * - A5
+     - A reset 0.2 ns after a write edge cleared EN and WE through their resets and tore the
+       write.
+     - medium
+     - EN and WE are gated by CAL ahead of their registers.
+     - The ``reset_in_write`` bench and the project row ``write_under_reset`` at every corner.
+   * - A6
+     - With 16 equal cells the bitlines leak apart in a calibration firing, and the search
+       learns the leak as offset.
+     - medium
+     - None yet. The planned fix holds the equalizer on in calibration firings until just before
+       SAE.
+     - The ``sa_offset_equal`` bench and the project row ``sa_offset_equal_cells`` at fs_hot,
+       which still fails (9.4 mV, 2 of 12 samples over 8 mV) and is on the pending list.
+   * - A7
+     - The word line stays about 0.5 ns past SAE, so the selected cell keeps discharging its
+       bitline through the amplifier's kickback.
+     - medium
+     - The inverted SAE gates the last decoder stage, so the word line falls 140 to 320 ps
+       after SAE.
+     - The ``read_disturb`` bench (five mismatch samples at ff_cold and fs_hot) with the project
+       row ``read_keeps_cell``. The bitline swing stays on the pending list.
+   * - A8
+     - Figures of the design notes came from decks that were not kept.
+     - medium
+     - Block benches for the read current, the bitline capacitance, the precharge restore and
+       the write flip, and the periphery bench replaced by a slice that includes the column
+       level.
+     - ``read_current``, ``replica_cap``, ``precharge_restore``, ``write_flip`` and
+       ``slice_read`` at every corner.
+   * - A9
+     - The whole-macro runs held CI at 46 to 49 minutes.
+     - medium
+     - Trapezoidal integration in the whole-macro decks with a 50 ps maximum step, measured at
+       tt against gear.
+     - The CI log, and the design notes for the measurement.
+   * - A10
+     - A read after a write of the same bit lost about 6 mV at SAE through the write driver's
+       stack node.
+     - medium
+     - The WDEN device sits next to the bitline.
+     - The ``write_read`` bench and the project row ``dv_after_write`` at every corner.

@@ -153,7 +153,9 @@ def main(argv=None):
                 continue
             value = f"{value:.3f}"
         print(f"{name} = {value}", flush=True)
-    return 0
+    clean = figures["lu_b_violations"] == 0 and figures["wide_space_violations"] == 0
+    print("rules: clean" if clean else "rules: violations found", file=sys.stderr)
+    return 0 if clean else 2
 
 
 if __name__ == "__main__":

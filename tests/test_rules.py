@@ -82,37 +82,36 @@ def spacing(tmp_path, layer, wide, narrow, space, run, name="case.gds"):
     return rules.measure(write(tmp_path, shapes, name))["wide_space_violations"]
 
 
-def test_metal1_beside_a_wide_line(tmp_path):
-    assert spacing(tmp_path, METAL1, 0.5, 0.2, 0.23, 5.0) == 0
-    assert spacing(tmp_path, METAL1, 0.5, 0.2, 0.21, 5.0) == 1
+# layer, wide width, narrow width, space, run, violations expected
+SPACING_CASES = [
+    (METAL1, 0.5, 0.2, 0.23, 5.0, 0),
+    (METAL1, 0.5, 0.2, 0.21, 5.0, 1),
+    (METAL1, 0.3, 0.3, 0.19, 5.0, 0),
+    (METAL1, 0.5, 0.2, 0.19, 0.9, 0),
+    (METAL2, 0.5, 0.2, 0.25, 5.0, 0),
+    (METAL2, 0.5, 0.2, 0.23, 5.0, 1),
+    (METAL2, 0.38, 0.2, 0.23, 5.0, 0),
+    (METAL2, 11.0, 0.5, 0.62, 12.0, 0),
+    (METAL2, 11.0, 0.5, 0.58, 12.0, 1),
+    (METAL2, 11.0, 0.5, 0.58, 9.0, 0),
+    (TOPMETAL2, 6.0, 2.0, 5.1, 60.0, 0),
+    (TOPMETAL2, 6.0, 2.0, 4.9, 60.0, 1),
+    (TOPMETAL2, 6.0, 2.0, 4.9, 40.0, 0),
+]
 
 
-def test_metal1_narrow_lines_and_short_runs_are_free(tmp_path):
-    assert spacing(tmp_path, METAL1, 0.3, 0.3, 0.19, 5.0) == 0
-    assert spacing(tmp_path, METAL1, 0.5, 0.2, 0.19, 0.9) == 0
+@pytest.mark.parametrize("layer, wide, narrow, space, run, expected", SPACING_CASES)
+def test_space_beside_wide_lines(tmp_path, layer, wide, narrow, space, run, expected):
+    assert spacing(tmp_path, layer, wide, narrow, space, run) == expected
 
 
-def test_metal2_beside_a_wide_line(tmp_path):
-    assert spacing(tmp_path, METAL2, 0.5, 0.2, 0.25, 5.0) == 0
-    assert spacing(tmp_path, METAL2, 0.5, 0.2, 0.23, 5.0) == 1
-    assert spacing(tmp_path, METAL2, 0.38, 0.2, 0.23, 5.0) == 0
-
-
-def test_very_wide_lines_need_more_space(tmp_path):
-    assert spacing(tmp_path, METAL2, 11.0, 0.5, 0.62, 12.0) == 0
-    assert spacing(tmp_path, METAL2, 11.0, 0.5, 0.58, 12.0) == 1
-    assert spacing(tmp_path, METAL2, 11.0, 0.5, 0.58, 9.0) == 0
-
-
-def test_topmetal2_beside_a_wide_line(tmp_path):
-    assert spacing(tmp_path, TOPMETAL2, 6.0, 2.0, 5.1, 60.0) == 0
-    assert spacing(tmp_path, TOPMETAL2, 6.0, 2.0, 4.9, 60.0) == 1
-    assert spacing(tmp_path, TOPMETAL2, 6.0, 2.0, 4.9, 40.0) == 0
+def run_rules(path):
+    return subprocess.run([sys.executable, str(ROOT / "layout/rules.py"), str(path)],
+                          capture_output=True, text=True)
 
 
 def test_missing_layout_fails(tmp_path):
-    run = subprocess.run([sys.executable, str(ROOT / "layout/rules.py"), str(tmp_path / "none.gds")],
-                         capture_output=True, text=True)
+    run = run_rules(tmp_path / "none.gds")
     assert run.returncode != 0
     assert "no layout" in run.stderr
 
@@ -120,16 +119,21 @@ def test_missing_layout_fails(tmp_path):
 def test_unreadable_layout_fails(tmp_path):
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"\x00\x06\x00\x02not a stream file")
-    run = subprocess.run([sys.executable, str(ROOT / "layout/rules.py"), str(garbled)],
-                         capture_output=True, text=True)
+    run = run_rules(garbled)
     assert run.returncode != 0
     assert "=" not in run.stdout
 
 
 def test_command_prints_the_figures(tmp_path):
     path = write(tmp_path, tie(0) + nplus(5))
-    run = subprocess.run([sys.executable, str(ROOT / "layout/rules.py"), str(path)],
-                         capture_output=True, text=True)
+    run = run_rules(path)
     assert run.returncode == 0
     assert "lu_b_violations = 0" in run.stdout
     assert "wide_space_violations = 0" in run.stdout
+
+
+def test_command_fails_on_a_violation(tmp_path):
+    path = write(tmp_path, tie(0) + nplus(30))
+    run = run_rules(path)
+    assert run.returncode != 0
+    assert "lu_b_violations = 1" in run.stdout
