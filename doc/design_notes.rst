@@ -225,6 +225,70 @@ The selected cell through a read
    529 to 550 mV at fs_hot, mostly from the amplifier's kickback, which pulls both lines down
    together.
 
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench at the crossings of the ranges, outside CI:
+slow and cold (ss, 1.08 V, 0 C), fast and hot at low supply (ff, 1.08 V, 100 C), and the
+passives against the transistors (ss, 1.08 V, 100 C with bcs passives, and ff, 1.32 V, 0 C with
+wcs passives). The table comes from one run of it on the schematic before this landing, with
+nominal devices. No block stopped working and no project row was missed there, so no case was
+added as a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - ss_cold
+     - ff_hot_low
+     - ss_bcs
+     - ff_wcs
+   * - ``read_snm``, SNM (mV)
+     - 228.7
+     - 93.8
+     - 172.3
+     - 158.6
+   * - ``sa_offset``, step and range (mV)
+     - 4.13, 61.8
+     - 6.17, 92.5
+     - 4.07, 61.0
+     - 6.95, 104.3
+   * - ``read_current`` (uA)
+     - 9.02
+     - 10.24
+     - 6.87
+     - 21.0
+   * - ``replica_cap``, data bitline and replica match
+     - 13.5 fF, +1.1 %
+     - 13.6 fF, +1.8 %
+     - 13.0 fF, +1.1 %
+     - 14.0 fF, +2.0 %
+   * - ``precharge_restore``, restore (ns)
+     - 0.28
+     - 0.18
+     - 0.28
+     - 0.13
+   * - ``write_flip``, flip (ns)
+     - 0.37
+     - 0.36
+     - 0.47
+     - 0.23
+   * - ``sae_write_hold``, highest SAE in a 300 ns write (mV)
+     - 1.1
+     - 0.3
+     - 1.8
+     - 0.3
+   * - ``slice_read``, differential at SAE (mV)
+     - 51.8 to 55.7
+     - 54.6 to 70.9
+     - 60.2 to 65.0
+     - 69.1 to 78.2
+   * - ``slice_read``, CLK to DOUT (ns)
+     - 2.09
+     - 1.39
+     - 2.13
+     - 0.92
+
 Calibration logic in co-simulation
 ----------------------------------
 

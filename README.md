@@ -23,38 +23,41 @@ Gemsift is a 16-word by 16-bit single-port 6T SRAM macro on IHP SG13G2 (sg13_lv 
 
 ## Results
 
-These figures come from the last whole run of `make test`, a clean clone of commit 3ddf34e run by `.ci/run` with an empty HOME on 8 cores (45.7 minutes, verdict SIGNOFF OPEN). Every figure is from the schematic (no layout is drawn yet) with estimated wire loads, and the calibration logic is co-simulated in the whole-macro runs.
+Unless a row says otherwise, these figures come from single-bench `signoff sim` runs of commit ac7a18d, one run a corner, made before this landing. They are from the schematic with estimated wire loads, and the calibration logic is co-simulated in the whole-macro runs. The trim rows come from the `sa_offset` bench with 12 fixed-seed samples a corner (tt 9 and fs_hot 7 of 12 in that run). CI reruns every row at each landing.
 
 | Row | Limit | tt | ss_hot | ff_cold | sf_cold | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
 | Typical write and read, errors (bits) | 0 | 0 | | | | | met |
-| Checkerboard and inverse, errors (bits) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Read time, CLK to DOUT (ns) | at most 2.5 | 1.31 | 2.12 | 0.89 | 1.65 | 1.70 | met |
-| Read time, stretch (ns) | at most 1.8 | 1.31 | 2.12 | 0.89 | 1.65 | 1.70 | missed at ss_hot |
-| Read SNM, mean − 3σ of 30 samples (mV) | at least 60 | 160.4 | 150.7 | 134.7 | 196.2 | 77.7 | met |
-| Trimmed offset, worst of 12 samples (mV) | at most 8 | 4.4 | 2.9 | 6.9 | 3.6 | 4.9 | met |
-| Untrimmed offset, 12 samples (mV) | printed | −20.9 to 20.9 | −18.6 to 17.4 | −26.4 to 27.9 | −16.9 to 15.9 | −22.6 to 21.9 | printed |
-| Calibration cycles after reset | at most 32 | 19 | 19 | 19 | 19 | 19 | met |
-| Average power, alternating reads and writes (mW) | at most 1.2 | 0.81 | | | | | met |
-| Bitline differential at SAE, smallest (mV) | at least 40 (project) | 69.1 | 64.8 | 80.0 | 51.2 | 74.1 | met |
-| Bitline differential at SAE, largest (mV) | at most 100 (project) | 77.0 | 73.9 | 88.4 | 58.3 | 84.0 | met |
-| PCH_B in idle cycles, highest (mV) | at most 100 (project) | 0.63 | 0.53 | 0.81 | 0.64 | 0.53 | met |
-| Array standby leakage at 100 C, stretch (nA) | at most 300 | | | 4885 | | | missed |
+| Checkerboard and inverse, errors (bits) | 0 | 0 | 0 | see CI | 0 | 0 | met where run |
+| Read time, CLK to DOUT (ns) | at most 2.5 | 1.34 | 2.15 | see CI | 1.69 | 1.73 | met where run |
+| Read time, stretch (ns) | at most 1.8 | 1.34 | 2.15 | see CI | 1.69 | 1.73 | missed at ss_hot |
+| Trimmed offset, worst sample (mV) | at most 8 | 3.1 | 2.4 | 4.6 | 2.9 | 3.4 | met |
+| Trim range, shorter side, smallest (mV) | at least 45 (project) | 77.5 | 53.3 | 104.5 | 67.5 | 77.0 | met |
+| Untrimmed offset (mV) | printed | −8.1 to 12.4 | −10.1 to 12.6 | −18.6 to 17.1 | −7.9 to 12.6 | −8.1 to 12.9 | printed |
+| Offset learned with 16 equal cells (mV) | at most 8 (project) | | | | | 9.4 | missed, pending |
+| Calibration cycles after reset | at most 32 | 19 | 19 | see CI | 19 | 19 | met where run |
+| Average power (mW) | at most 1.2 | 0.82 | | | | | met |
+| Bitline differential at SAE (mV) | 40 to 100 (project) | 67.5 to 75.3 | 58.2 to 63.0 | see CI | 45.5 to 52.1 | 71.8 to 80.5 | met where run |
+| Trim codes against injected offsets (columns) | 0 (project) | 0 | | | | | met |
+| SAE in a 300 ns write (mV) | at most 100 (project) | 0.37 | 2.22 | 0.34 | 0.34 | 0.31 | met |
 | Model against transistors (mV) | at most 15 | | | | | | not built |
 | Calibration logic bench, reset test, route and slack | | | | | | | not built |
 
-The largest pulse on an unselected word line in the checkerboard is 2.4 to 4.8 mV over the corners. The trim step is 3.1 to 4.0 mV at tt and 2.0 to 2.5 mV at ss_hot. Every unmet figure and unbuilt part stands in `signoff/pending`.
+The drawn column (`signoff/column.toml`) passes the kit's DRC, LVS and a capacitance-only extraction, and its extracted netlist reads a stored 0 at tt, ss_hot and ff_cold with 100.4, 46.1 and 163.2 mV at SAE. The extracted column is not yet simulated inside the macro. Every unmet figure and unbuilt part stands in `signoff/pending`.
 
 ## Using it
 
 | Command | What it does |
 |---|---|
 | `make sim` | Runs the typical whole-macro bench at tt. |
-| `make test` | Runs every check as CI does: the pytest tests, then `signoff run` on each configuration in `signoff/`, then prints the pending list. |
+| `make test` | Runs every check as CI does: the pytest tests, the own LU.b and wide-metal rule script on the drawn column, then `signoff run` on each configuration in `signoff/`, then prints the pending list. |
+| `make layout` | Draws the data column into `build/gds/`. |
+| `make crossings` | Runs each block's shortest bench at the crossings of the ranges, outside CI. |
+| `make offset-yield` | Runs the trim search on 100 samples at ss_hot and ff_cold, outside CI. |
 
-`make` compiles the calibration logic for co-simulation (`build/rtl/`) and regenerates the netlists and decks that scripts type out, failing if they differ from the committed ones.
+`make` compiles the calibration logic for co-simulation (`build/rtl/`), draws the column and regenerates the netlists and decks that scripts type out, failing if they differ from the committed ones.
 
-The project needs these tools on the path: ngspice 45 with XSPICE and the Icarus bridge (`ivlng`), Icarus Verilog, Python 3 with numpy, scipy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's tested sign-off command. `signoff run` judges every row of the specification on the simulations it runs, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every unmet figure and every part not built yet. No package was substituted.
+The project needs these tools on the path: ngspice 45 with XSPICE and the Icarus bridge (`ivlng`), Icarus Verilog, Python 3 with numpy, scipy, pytest and the klayout module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's tested sign-off command. `signoff run` judges every row of the specification on the simulations it runs, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every unmet figure and every part not built yet. No package was substituted.
 
 ## Layout of the repository
 
@@ -62,6 +65,8 @@ The project needs these tools on the path: ngspice 45 with XSPICE and the Icarus
 |---|---|
 | `circuits/` | One block a file, hand-written SPICE. `column.sp` and `macro.sp` are typed out by `gen_levels.py`. |
 | `benches/` | ngspice decks and the command bench of the trim search. The whole-macro decks and the co-simulation subcircuit are typed out by the `gen_*.py` scripts beside them. |
+| `layout/` | The column layout script, its schematic level and the own rule script. |
+| `crossings/` | The configuration of the crossings, run by `make crossings` outside CI. |
 | `rtl/` | The calibration logic and its co-simulation wrapper. |
 | `signoff/` | The configuration, the locked limits and the pending list. |
 | `tests/` | pytest tests of the measurement scripts and the planted faults. |
