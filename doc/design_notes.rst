@@ -386,6 +386,13 @@ mismatch). The wire figures are the sums of the capacitors in ``build/extracted/
 Every cell and the column have no error in the kit's DRC deck and match their schematics in
 ``signoff run signoff/column.toml --only drc,lvs``. Antenna and density rules were not run.
 
+The rule script runs outside the sign-off tool
+   ``layout/rules.py`` measures LU.b and the wide-metal spacing on ``build/gds/column.gds``.
+   The sign-off tool refuses a command bench that does not read the extracted netlist, so
+   ``make rules`` runs the script inside ``make test`` and fails on any violation. In the CI run
+   of commit ac51c26 it found no violation, with the farthest N+ diffusion 13.85 um from a
+   substrate tie.
+
 The column level cannot be matched as written
    ``circuits/column.sp`` holds the output latch, which is kit cells and is not drawn, and the
    estimated wire loads (``cparasitic``), which have no drawn counterpart. LVS refuses both.
