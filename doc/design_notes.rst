@@ -87,6 +87,15 @@ A minimum sign inverter sagged during each firing
    is now 0.6 um (NMOS) and 1.2 um (PMOS), and with 0.13 um switches both sides then gave 64.5 mV
    at ss_hot (nominal devices).
 
+Offset yield at the corners with the extreme steps
+   ``make offset-yield`` runs the trim search on 100 samples at ss_hot and at ff_cold. One run
+   of its command with 8 cores, on the commit after ac51c26, finished the 100 samples at ss_hot
+   and 45 of the 100 at ff_cold before it was stopped for lack of time. At ss_hot no sample
+   exceeded 8 mV (worst trimmed offset 2.375 mV), the largest untrimmed offset was 36.4 mV and
+   the smallest range on the shorter side 51.0 mV. In the 45 samples at ff_cold no sample
+   exceeded 8 mV (worst 4.625 mV), the largest untrimmed offset was 31.9 mV and the smallest
+   range 102.0 mV.
+
 Equal cells on floating bitlines are learned as offset
    In a calibration firing the bitlines float for about 0.7 ns before SAE. When all 16 cells of a
    column hold the same bit, the access devices on one side leak that bitline down, and the search
