@@ -42,6 +42,7 @@ XCH0 PH0 VSS cparasitic c=8f
 XCH1 PH1 VSS cparasitic c=8f
 XCH2 PH2 VSS cparasitic c=8f
 XCH3 PH3 VSS cparasitic c=8f
+* WL_END_B runs past the same 16 rows
 XCEND WL_END_B VSS cparasitic c=8f
 
 * decode the rows
