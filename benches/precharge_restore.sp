@@ -18,7 +18,8 @@ XHIGH high high_source vdd 0 sg13g2_buf_1
 
 * column with its rows closed, writing a 0 onto BL
 Xcolumn bl blb low low low low low low low low low low low low low low low low
-+ pch_b eq_b wden low high low low low low low low low dout vdd 0 column
++ pch_b eq_b wden low high low sb rb low low low low low low vdd 0 column
+XLATCH sb rb dout vdd 0 out_latch
 XLOAD dout_load dout vdd 0 sg13g2_buf_1
 
 .tran 2p 4n

@@ -88,9 +88,11 @@ Xreplica RWL RPCH_B WEQN SAE VDD VSS replica
 
 * place two data columns, trim at magnitude 0
 Xcolumn0 BL0 BLB0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_B
-+ EQ_B WDEN D0 DB0 SAE VSS VSS VSS VSS VSS CAL DOUT0 VDD VSS column
++ EQ_B WDEN D0 DB0 SAE SB0 RB0 VSS VSS VSS VSS VSS CAL VDD VSS column
+Xlatch0 SB0 RB0 DOUT0 VDD VSS out_latch
 Xcolumn1 BL1 BLB1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_B
-+ EQ_B WDEN D1 DB1 SAE VSS VSS VSS VSS VSS CAL DOUT1 VDD VSS column
++ EQ_B WDEN D1 DB1 SAE SB1 RB1 VSS VSS VSS VSS VSS CAL VDD VSS column
+Xlatch1 SB1 RB1 DOUT1 VDD VSS out_latch
 
 * load the shared lines with the other columns
 Xload WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_B EQ_B WDEN SAE

@@ -18,7 +18,8 @@ XHIGH high high_source vdd 0 sg13g2_buf_1
 
 * cell 0 holds a 1 and is written with a 0
 Xcolumn bl blb wl0 low low low low low low low low low low low low low low low
-+ pch_b eq_b wden low high low low low low low low low dout vdd 0 column
++ pch_b eq_b wden low high low sb rb low low low low low low vdd 0 column
+XLATCH sb rb dout vdd 0 out_latch
 XLOAD dout_load dout vdd 0 sg13g2_buf_1
 .ic v(xcolumn.q0)={vdd} v(xcolumn.qb0)=0
 

@@ -60,8 +60,9 @@ XF14 VDD RWL VDD VSS sg13_lv_nmos w=0.15u l=1.2u ng=1 as=0.051p ad=0.051p ps=0.9
 XF15 VDD RWL VDD VSS sg13_lv_nmos w=0.15u l=1.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * add the bitline wire
-* 0.35 fF a cell, the estimate that the data bitline carries until the column is extracted
-XCRBL RBL VSS cparasitic c=5.6f
+* The drawn data bitline carries 21.7 fF at tt with its devices, of which 13.6 fF is wire and
+* coupling that the replica's own devices do not give.
+XCRBL RBL VSS cparasitic c=13.6f
 
 * precharge the replica bitline
 * RPCH_B releases the line only in read and calibration cycles. In a write it stays low, so the
@@ -73,7 +74,7 @@ XPC RBL RPCH_B VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 * Half a sense-amplifier input device with its drain and source at VDD, as they sit before
 * SAE, and the drain of the write driver's idle WDEN device, whose gate is low outside a write.
 * With the data gate moved off the bitline, a whole 4 um input copy left the replica bitline
-* 2 fF heavier than a data bitline (13.4 fF at tt). The replica_cap bench holds the match.
+* 2 fF heavier than a data bitline. The replica_cap bench holds the match.
 XGSA VDD RBL VDD VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XGWD RBL VSS VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 * the equalizer's junction
