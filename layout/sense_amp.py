@@ -3,15 +3,21 @@
 from shapes import contact_row
 
 SLOT = 0.5            # every contact row and gate sits on its own slot
-LEFT_ZONE = 0.885     # gate contacts and via stacks, clear of the widest strip
-RIGHT_ZONE = 2.575    # row via stacks
-TRACKS = [0.22 + 0.41 * index for index in range(8)]   # Metal4
+LEFT_ZONE = 0.885     # gate contacts and via stacks left of the strips, clear of the widest
+RIGHT_ZONE = 2.575    # the same on the right
+TRACKS = [1.73 + 0.48 * index for index in range(-3, 4)]   # Metal4, wider than minimum spacing
 # Tracks mirror about the middle, so each side of the latch sees the same neighbours. Ground
-# shields P and Q, and the nets beside the shields have a track on each side. Nets that share
-# a track must not overlap along it.
-PLAN = {"P": [3], "Q": [4], "VSS": [2, 5], "T4B": [1], "T4": [6], "SAE": [1, 6], "TAIL": [0, 7],
-        "SB": [0], "RB": [7]}
+# shields P and Q from the sign lines, and the tail, which swings hardest, lies between P and Q
+# and away from the sign lines. Nets that share a track must not overlap along it.
+PLAN = {"T4B": [0], "VSS": [1, 5], "P": [2], "TAIL": [3], "Q": [4], "T4": [6], "SAE": [0, 6], "SB": [1], "RB": [5]}
 LOCAL = ("T0", "T1", "T2", "T3", "CAL")   # joined on Metal2 beside their own strip
+UNIT = 0.15           # trim unit channel
+SLIT = 0.21           # field between unit channels
+
+
+def comb(units):
+    """Width of a strip of unit channels, split between its contact rows."""
+    return units * UNIT + (units - 1) * SLIT
 
 
 def strips():
@@ -22,12 +28,15 @@ def strips():
     pair = half + half + [("c", "P")]
 
     # pair the BL and BLB sides of each trim finger about one tail contact
+    # Every unit is its own 0.15 um channel, split from its neighbours between the contact rows,
+    # because one wide channel carried only three quarters of the current of its narrow units.
     fingers = []
-    for bit, width in ((3, 1.2), (2, 0.6), (1, 0.3), (0, 0.15)):
+    for bit, units in ((3, 4), (3, 4), (2, 4), (1, 2), (0, 1)):
         if bit == 1:
             fingers.append(("ptap", 1.0, [("c", "VSS")]))
-        fingers.append(("n", width, [("c", "P"), ("g", "VDD", 0.13), ("g", f"T{bit}", 0.2), ("g", "T4B", 0.2), ("c", "TAIL"),
-                                     ("g", "T4", 0.2), ("g", f"T{bit}", 0.2), ("g", "VDD", 0.13), ("c", "Q")]))
+        fingers.append(("n", comb(units), [("c", "P"), ("g", "VDD", 0.13), ("g", f"T{bit}", 0.2), ("g", "T4B", 0.2),
+                                           ("c", "TAIL"), ("g", "T4", 0.2), ("g", f"T{bit}", 0.2), ("g", "VDD", 0.13),
+                                           ("c", "Q")], "comb"))
     fingers.append(("n", 0.15, [("c", "P"), ("g", "VDD", 0.13), ("g", "VDD", 0.13), ("g", "CAL", 0.3), ("g", "T4", 0.2),
                                 ("c", "TAIL"), ("g", "T4B", 0.2), ("g", "CAL", 0.3), ("g", "VDD", 0.13), ("g", "VDD", 0.13),
                                 ("c", "Q")]))
@@ -89,19 +98,29 @@ def draw(cell, width, top):
         x1, x2 = centre - strip_width / 2, centre + strip_width / 2
         wide = max(strip_width, 0.3)
         first = y
+        # take the supply gates below the tail to the right, so P and Q see the same supply wire
+        below_tail = False
         for item in items:
+            below_tail = below_tail or item == ("c", "TAIL")
             if item[0] == "c":
                 cell.box("Activ", centre - wide / 2, y - 0.15, centre + wide / 2, y + 0.15)
                 contact_row(cell, centre - wide / 2, centre + wide / 2, y)
-                row(cell, width, item[1], y, points)
+                row(cell, width, item[1], y, points, dummies)
             else:
                 length = item[2]
                 cell.box("GatPoly", x1 - 0.18, y - length / 2, x2 + 0.18, y + length / 2)
-                gate(cell, item[1], x1, x2, y, length, points)
+                gate(cell, item[1], x1, x2, y, length, points, below_tail)
             last = y
             y -= SLOT
         y += SLOT
         cell.box("Activ", x1, last, x2, first)
+
+        # split a trim strip into its unit channels between the contact rows
+        if "comb" in extra:
+            rows = [first - SLOT * index for index, item in enumerate(items) if item[0] == "c"]
+            for upper, lower in zip(rows, rows[1:]):
+                for left in frange(x1 + UNIT, x2, UNIT + SLIT):
+                    cell.cut("Activ", left, lower + 0.15, left + SLIT, upper - 0.15)
 
         # close with dummy poly below, and collect well and implant
         if dummies:
@@ -135,6 +154,14 @@ def draw(cell, width, top):
     return bottom, bitline_end, labels
 
 
+def frange(start, stop, step):
+    values = []
+    while start < stop - 1e-6:
+        values.append(start)
+        start += step
+    return values
+
+
 def band(cell, well, implant):
     """Cover a PMOS band, which ends with its well tie, with well and implant."""
     cell.box("NWell", min(w[0] for w in well) - 0.31, min(w[2] for w in well) - 0.31,
@@ -145,7 +172,7 @@ def band(cell, well, implant):
     implant.clear()
 
 
-def row(cell, width, net, y, points):
+def row(cell, width, net, y, points, under_track=False):
     centre = width / 2
     rails = points.get("ground rails")
     if net == "VSS" and rails is not None:
@@ -159,19 +186,33 @@ def row(cell, width, net, y, points):
     elif net == "VDD":
         cell.via1(centre, y)
         points.setdefault("VDD rows", []).append(y)
+    elif under_track and net in ("P", "Q"):
+        # In the input pair, P and Q rise straight to their tracks, which keeps their stacks
+        # away from the bitlines. Tall landings fit because the bitline gates are at the edges.
+        x = TRACKS[PLAN[net][0]]
+        cell.box("Metal1", centre, y - 0.08, x, y + 0.08)
+        cell.square("Via1", x, y, 0.19)
+        cell.square("Metal1", x, y, 0.31)
+        cell.box("Metal2", x - 0.145, y - 0.29, x + 0.145, y + 0.29)
+        cell.square("Via2", x, y, 0.19)
+        points.setdefault(net, []).append((x, y))
     else:
-        cell.box("Metal1", centre, y - 0.08, RIGHT_ZONE, y + 0.08)
-        stack(cell, RIGHT_ZONE, y, (2.11, 2.69))
-        points.setdefault(net, []).append((RIGHT_ZONE, y))
+        found = points.setdefault(net, [])
+        x = zone(net, len(found), RIGHT_ZONE)
+        cell.box("Metal1", centre, y - 0.08, x, y + 0.08)
+        stack(cell, x, y, landing(x))
+        found.append((x, y))
 
 
-def gate(cell, net, x1, x2, y, length, points):
+def gate(cell, net, x1, x2, y, length, points, below_tail=False):
     if net == "BLB" or net in LOCAL:
         x = 3.00
     elif net == "BL":
         x = 0.46
+    elif net == "VDD" and below_tail:
+        x = RIGHT_ZONE
     else:
-        x = LEFT_ZONE
+        x = zone(net, 0, LEFT_ZONE)
     if x > x2:
         cell.box("GatPoly", x2, y - length / 2, x, y + length / 2)
     else:
@@ -187,10 +228,30 @@ def gate(cell, net, x1, x2, y, length, points):
         # reach the supply spine on Metal2, which needs no track
         cell.square("Via1", x, y, 0.19)
         cell.square("Metal1", x, y, 0.31)
-        cell.box("Metal2", 0.77, y - 0.145, 1.83, y + 0.145)
+        span = (1.63, 2.69) if below_tail else (0.77, 1.83)
+        cell.box("Metal2", span[0], y - 0.145, span[1], y + 0.145)
     else:
-        stack(cell, x, y, (0.77, 1.35))
+        stack(cell, x, y, landing(x))
         points.setdefault(net, []).append((x, y))
+
+
+def zone(net, count, default):
+    """Side of the via stacks of a net, that of its tracks, so that its spurs cross no other track.
+
+    The tail alternates, because its track lies in the middle between P and Q.
+    """
+    tracks = [TRACKS[index] for index in PLAN.get(net, [])]
+    if net == "TAIL":
+        return (LEFT_ZONE, RIGHT_ZONE)[count % 2]
+    if tracks and max(tracks) < TRACKS[3]:
+        return LEFT_ZONE
+    if tracks and min(tracks) > TRACKS[3]:
+        return RIGHT_ZONE
+    return default
+
+
+def landing(x):
+    return (0.77, 1.35) if x == LEFT_ZONE else (2.11, 2.69)
 
 
 def slim_via1(cell, x, y):

@@ -27,9 +27,15 @@ class Sheet:
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.layers = {key: layout.layer(*value) for key, value in LAYERS.items()}
+        self.holes = {}
 
     def box(self, layer, x1, y1, x2, y2):
         self.cell.shapes(self.layers[layer]).insert(
+            db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+    def cut(self, layer, x1, y1, x2, y2):
+        """Leave a box of layer empty when the sheet is merged."""
+        self.holes.setdefault(layer, db.Region()).insert(
             db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
 
     def square(self, layer, x, y, size):
@@ -66,8 +72,10 @@ class Sheet:
         self.cell.insert(db.CellInstArray(other.cell.cell_index(), db.Trans(0 if not mirror else 2, mirror, nm(x), nm(y))))
 
     def merge(self):
-        for layer in self.layers.values():
+        for name, layer in self.layers.items():
             region = db.Region(self.cell.shapes(layer))
+            if name in self.holes:
+                region -= self.holes[name]
             texts = [shape.text for shape in self.cell.shapes(layer).each(db.Shapes.STexts)]
             self.cell.shapes(layer).clear()
             self.cell.shapes(layer).insert(region.merged())
