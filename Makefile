@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 GENERATED := circuits/column.sp circuits/macro.sp benches/cal_logic.sp benches/typical.sp benches/checkerboard.sp benches/mapping.sp
 
-.PHONY: all rtl netlists layout rules sim test pytest signoff crossings offset-yield clean
+.PHONY: all rtl netlists layout rules sim test pytest signoff crossings offset-yield periphery clean
 
 all: rtl netlists layout
 
@@ -49,6 +49,17 @@ CROSSING_BENCHES ?= read_snm sa_offset read_current replica_cap precharge_restor
 crossings: all
 	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --samples 0 \
 		--corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --out $(CROSSINGS_OUT) -j 4
+
+# slice cases of the periphery, outside CI: sense enable over mismatch, 40 % clock duty, and
+# power-up with the clock stopped in each state of the unreset registers
+PERIPHERY_OUT ?= build/work/periphery
+periphery: all
+	$(SIGNOFF) sim periphery/periphery.toml slice_read --corner sf_cold --samples 30 \
+		--out $(PERIPHERY_OUT)/sae_mismatch -j 2
+	$(SIGNOFF) sim periphery/periphery.toml duty_cycle --corner ss_hot \
+		--out $(PERIPHERY_OUT)/duty_cycle -j 2
+	$(SIGNOFF) sim periphery/periphery.toml power_up --corner ff_cold --at state=0,1,2,3 \
+		--out $(PERIPHERY_OUT)/power_up -j 2
 
 signoff: all
 	@for config in $(RUNS); do \
