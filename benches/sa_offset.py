@@ -25,15 +25,17 @@ SAE_AT = 1.8
 RESTORE_AT = 2.2
 SAE_OFF_AT = 2.4
 SAMPLE_AT = 3.8
-# a calibration firing in the macro leaves the bitlines floating this long before SAE
-FLOAT_NS = 0.7
+# EQ_B to SAE in a calibration firing, from the slice_read bench with the drawn column
+# The macro holds precharge and equalizer until RWL rises, so the lead follows the replica
+# bitline.
+EQ_LEAD_PS = {"tt": 98.9, "ss_hot": 187.0, "ff_cold": 68.5, "sf_cold": 94.6, "fs_hot": 148.1}
+# the bench's own lead must land this close to the slice's
+LEAD_TOLERANCE_PS = 15.0
 
 # bitline levels at sensing, both about 30 mV below VDD as halfway through a read
 COMMON_MV = -30.0
 READ_MV = 60.0
 
-# wire share of a 20 fF bitline, the cells, precharge and amplifier give about 8.6 fF
-WIRE_FF = 11.4
 # SAE wire and the gates of the other 15 amplifiers on the driver
 SAE_LOAD_FF = 135.0
 DOUT_LOAD_FF = 10.0
@@ -223,6 +225,63 @@ def parse_output(text, names):
     return result
 
 
+def equalizer_lead(corner):
+    """EQ_B-to-SAE lead of a calibration firing at a corner, in ps."""
+    lead = EQ_LEAD_PS.get(corner)
+    if lead is None or not math.isfinite(lead) or lead <= 0:
+        raise BenchError(f"no equalizer lead for corner {corner!r}")
+    return lead
+
+
+def lead_error(leads, target):
+    """Largest distance of the measured leads from the target; a missing lead raises."""
+    leads = list(leads)
+    if not leads or any(lead is None or not math.isfinite(lead) for lead in leads):
+        raise BenchError(f"equalizer lead missing: {leads}")
+    return max(abs(lead - target) for lead in leads)
+
+
+def storage_nodes(text, cells=CELLS):
+    """Storage nodes (BL side, BLB side) of each cell of the column subcircuit, found by the
+    access devices in an extracted netlist or by the bitcell instances in a schematic."""
+    lines = []
+    inside = False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "column"
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside and words[0] == "+" and lines:
+            lines[-1] += words[1:]
+        elif inside:
+            lines.append(words)
+    sides = {}
+    for words in lines:
+        plain = [word for word in words if "=" not in word]
+        name = plain[0].lower()
+        if name.startswith("x") and len(plain) == 9 and plain[-1].lower() == "bitcell":
+            bitline, bitline_b, word_line, node, node_b = plain[1:6]
+            match = re.fullmatch(r"wl(\d+)", word_line.lower())
+            if match and (bitline.lower(), bitline_b.lower()) == ("bl", "blb"):
+                sides.setdefault(int(match.group(1)), {}).update(bl=node, blb=node_b)
+        elif name[0] in "xm" and len(plain) == 6 and "nmos" in plain[-1].lower():
+            drain, gate, source = plain[1:4]
+            match = re.fullmatch(r"wl(\d+)", gate.lower())
+            for line_side, other in ((drain, source), (source, drain)):
+                if match and line_side.lower() in ("bl", "blb"):
+                    sides.setdefault(int(match.group(1)), {})[line_side.lower()] = other
+    wanted = range(cells)
+    broken = [cell for cell in wanted if set(sides.get(cell, {})) != {"bl", "blb"}]
+    if broken or set(sides) != set(wanted):
+        raise BenchError(f"storage nodes not found for cells {broken or sorted(set(sides) - set(wanted))}")
+    return [(sides[cell]["bl"], sides[cell]["blb"]) for cell in wanted]
+
+
 def strip_title(path):
     """Circuit file without its title line, fit for .include."""
     lines = Path(path).read_text().splitlines()
@@ -238,20 +297,25 @@ def pwl(points):
 
 
 class Column:
-    """One column in read conditions around the amplifier, fired from PWL sources."""
+    """The drawn column in read conditions, fired from PWL sources."""
 
-    def __init__(self, workdir, header, netlist, vdd):
+    def __init__(self, workdir, header, netlist, vdd, eq_lead_ps=None):
         self.workdir = Path(workdir)
         self.header = header
         self.netlist = netlist
         self.vdd = vdd
+        self.eq_lead_ps = eq_lead_ps
+        self.sae_lag_ps = 0.0
         self.runs = 0
         self.equal_cells = False
+        netlist_path = Path(netlist)
+        if not netlist_path.is_file():
+            raise BenchError(f"netlist missing: {netlist}")
+        self.storage = storage_nodes(netlist_path.read_text())
         self.cells = self.workdir / "column_cells.spice"
         stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-        text = "* column cells around the amplifier\n"
-        for cell in ("bitcell", "precharge", "out_latch"):
-            text += strip_title(ROOT / "circuits" / f"{cell}.sp")
+        text = "* output latch and kit cells\n"
+        text += strip_title(ROOT / "circuits" / "out_latch.sp")
         text += f".include {stdcells}\n"
         self.cells.write_text(text)
 
@@ -263,9 +327,11 @@ class Column:
 
     def deck(self, firings, timed=()):
         """Deck of (stimulus, differential) firings, where the stimulus is the trim code with
-        CAL_BIT added for CAL. A differential of None floats the precharged bitlines for
-        FLOAT_NS before SAE without the level switches, as a calibration firing in the macro."""
+        CAL_BIT added for CAL. A differential of None holds precharge and equalizer until
+        eq_lead_ps before SAE and uses no level switches, as a calibration firing in the macro."""
         vdd = self.vdd
+        if any(differential is None for _, differential in firings) and self.eq_lead_ps is None:
+            raise BenchError("a calibration firing needs the equalizer's lead")
         count = len(firings)
         stop = count * PERIOD
 
@@ -284,7 +350,7 @@ class Column:
                 level = vdd * ((stimulus >> bit) & 1)
                 controls[bit] += self.step(start, TRIM_AT, controls[bit][-1][1], level)
             if differential_mv is None:
-                release += self.step(start, SAE_AT - FLOAT_NS, 0.0, vdd)
+                release += self.step(start, SAE_AT - 1e-3 * (self.eq_lead_ps - self.sae_lag_ps), 0.0, vdd)
                 release += self.step(start, RESTORE_AT, vdd, 0.0)
             else:
                 high = vdd + 1e-3 * (COMMON_MV + 0.5 * differential_mv)
@@ -303,14 +369,8 @@ class Column:
             f".include {self.cells}",
             "VDD vdd 0 {vdd}",
             "",
-            "* column, word lines low",
-        ]
-        for cell in range(CELLS):
-            lines.append(f"XC{cell} bl blb 0 q{cell} qb{cell} vdd 0 bitcell")
-        lines += [
-            f"XWBL bl 0 cparasitic c={WIRE_FF}f",
-            f"XWBLB blb 0 cparasitic c={WIRE_FF}f",
-            "XPC bl blb pch_b eq_b vdd 0 precharge",
+            "* column with word lines and WDEN low, and the data of a read with DIN low",
+            f"XCOL bl blb {' '.join(['0'] * CELLS)} pch_b eq_b 0 0 vdd sae sb rb t0 t1 t2 t3 t4 cal vdd 0 column",
             "XPCH pch_b release vdd 0 sg13g2_buf_2",
             "XEQ eq_b release vdd 0 sg13g2_buf_2",
             f"VREL release 0 pwl({pwl(release)})",
@@ -335,20 +395,19 @@ class Column:
             lines.append(f"VT{bit} control{bit} 0 pwl({pwl(controls[bit])})")
         lines += [
             "",
-            "* amplifier, output latch and its load",
-            "XSA bl blb sae sb rb t0 t1 t2 t3 t4 cal vdd 0 sense_amp",
+            "* output latch and its load",
             "XOL sb rb dout vdd 0 out_latch",
             "XDL dout_load dout vdd 0 sg13g2_buf_1",
             f"XWD dout 0 cparasitic c={DOUT_LOAD_FF}f",
             "",
             "* storage nodes and output latch from explicit initial conditions",
         ]
-        for cell in range(CELLS):
-            if self.equal_cells:
-                one, zero = f"qb{cell}", f"q{cell}"
+        for cell, (node, node_b) in enumerate(self.storage):
+            if self.equal_cells or cell % 2 == 0:
+                one, zero = node_b, node
             else:
-                one, zero = (f"q{cell}", f"qb{cell}") if cell % 2 else (f"qb{cell}", f"q{cell}")
-            lines.append(f".ic v({one})={vdd} v({zero})=0")
+                one, zero = node, node_b
+            lines.append(f".ic v(xcol.{one})={vdd} v(xcol.{zero})=0")
         lines.append(f".ic v(xol.set)=0 v(xol.reset)={vdd} v(sb)={vdd} v(rb)={vdd}")
 
         # measure each firing
@@ -363,6 +422,12 @@ class Column:
             control.append(f"meas tran blmin{index} min v(bl) from={start + SAE_AT:.4f}n to={start + RESTORE_AT:.4f}n")
             control.append(f"meas tran blbmin{index} min v(blb) from={start + SAE_AT:.4f}n to={start + RESTORE_AT:.4f}n")
             names += [f"dout{index}", f"blpre{index}", f"blbpre{index}", f"blmin{index}", f"blbmin{index}"]
+            if differential_mv is None:
+                control.append(
+                    f"meas tran eqlead{index} trig v(eq_b) val={half} rise=1 td={start:.4f}n "
+                    f"targ v(sae) val={half} rise=1 td={start:.4f}n"
+                )
+                names.append(f"eqlead{index}")
             if index in timed:
                 if not differential_mv:
                     raise BenchError("a timed firing needs a nonzero differential")
@@ -374,6 +439,16 @@ class Column:
                 names.append(f"resolve{index}")
         control.append(".endc")
         return "\n".join(lines + [""] + control + [".end", ""]), names
+
+    def align_lead(self):
+        """Time one calibration firing and move the release so the lead at EQ_B and SAE
+        matches eq_lead_ps, because SAE's buffer and load lag the release buffers."""
+        fired = self.fire([(CAL_BIT, None)], settle=False)
+        measured = fired[0]["eq_lead_ps"]
+        if measured is None or not math.isfinite(measured):
+            raise BenchError(f"equalizer lead not measured: {measured}")
+        self.sae_lag_ps += measured - self.eq_lead_ps
+        return measured
 
     def fire(self, firings, resolve=False, settle=True):
         """Run one transient; per firing: DOUT, kickback on both bitlines, resolution time.
@@ -419,6 +494,7 @@ class Column:
                 "kickback_bl_mv": 1e3 * (values[f"blmin{index}"] - values[f"blpre{index}"]),
                 "kickback_blb_mv": 1e3 * (values[f"blbmin{index}"] - values[f"blbpre{index}"]),
                 "resolution_ps": 1e12 * values[f"resolve{index}"] if f"resolve{index}" in values else None,
+                "eq_lead_ps": 1e12 * values[f"eqlead{index}"] if f"eqlead{index}" in values else None,
             })
         return results
 
@@ -444,16 +520,23 @@ def main(argv=None):
     options = parser.parse_args(argv)
     env = environment()
     started = time.monotonic()
-    column = Column(env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], float(env["SIGNOFF_VDD"]))
+    lead = equalizer_lead(env["SIGNOFF_CORNER"]) if options.equal_cells else None
+    column = Column(env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], float(env["SIGNOFF_VDD"]), lead)
     label = f"{env['SIGNOFF_CORNER']} seed {os.environ.get('SIGNOFF_SEED') or 'nominal'}"
 
     # search the trim code as the calibration logic does, CAL high
     column.equal_cells = options.equal_cells
+    if options.equal_cells:
+        first = column.align_lead()
+        print(f"# {label}: lead {first:.1f} ps before alignment, SAE lags by {column.sae_lag_ps:.1f} ps",
+              file=sys.stderr, flush=True)
     trial_differential = None if options.equal_cells else 0.0
     search = TrimSearch()
+    leads = []
     while not search.done:
         code = search.code
         fired = column.fire([(code | CAL_BIT * search.cal, trial_differential)] * 3, settle=False)
+        leads += [result["eq_lead_ps"] for result in fired]
         decision = majority(result["dout"] for result in fired)
         print(f"# {label}: code {code:2d} with CAL gives DOUT {[r['dout'] for r in fired]}",
               file=sys.stderr, flush=True)
@@ -461,6 +544,10 @@ def main(argv=None):
     final = search.code
     sign = final & SIGN_BIT
     column.equal_cells = False
+    if options.equal_cells:
+        miss = lead_error(leads, lead)
+        if miss > LEAD_TOLERANCE_PS:
+            raise BenchError(f"equalizer lead {min(leads):.1f} to {max(leads):.1f} ps against {lead:.1f} ps")
 
     # bisect the offsets with CAL low at every magnitude needed on the final sign
     pairs = step_pairs(final)
@@ -500,6 +587,8 @@ def main(argv=None):
     report("kickback_blb_mv", f"{last[0]['kickback_blb_mv']:.2f}")
     report("kickback_full_bl_mv", f"{last[FULL_MAGNITUDE]['kickback_bl_mv']:.2f}")
     report("kickback_full_blb_mv", f"{last[FULL_MAGNITUDE]['kickback_blb_mv']:.2f}")
+    if options.equal_cells:
+        report("eq_lead_ps", f"{min(leads):.1f}")
     report("transients", column.runs)
     report("run_s", f"{time.monotonic() - started:.1f}")
 

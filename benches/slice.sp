@@ -42,23 +42,26 @@ XWO14 VDD WL14 VDD VSS sg13_lv_nmos w=2.1u l=1.2u ng=1 as=0.714p ad=0.714p ps=4.
 XWZ15 VDD WL15 VSS VSS sg13_lv_nmos w=2.1u l=1.2u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
 XWO15 VDD WL15 VDD VSS sg13_lv_nmos w=2.1u l=1.2u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
 
-* add the word-line wire of 14 columns
-XCW0 WL0 VSS cparasitic c=7f
-XCW1 WL1 VSS cparasitic c=7f
-XCW2 WL2 VSS cparasitic c=7f
-XCW3 WL3 VSS cparasitic c=7f
-XCW4 WL4 VSS cparasitic c=7f
-XCW5 WL5 VSS cparasitic c=7f
-XCW6 WL6 VSS cparasitic c=7f
-XCW7 WL7 VSS cparasitic c=7f
-XCW8 WL8 VSS cparasitic c=7f
-XCW9 WL9 VSS cparasitic c=7f
-XCW10 WL10 VSS cparasitic c=7f
-XCW11 WL11 VSS cparasitic c=7f
-XCW12 WL12 VSS cparasitic c=7f
-XCW13 WL13 VSS cparasitic c=7f
-XCW14 WL14 VSS cparasitic c=7f
-XCW15 WL15 VSS cparasitic c=7f
+* add the word-line wire of 14 drawn columns, 1.0 fF each in the extracted column
+XCW0 WL0 VSS cparasitic c=14f
+XCW1 WL1 VSS cparasitic c=14f
+XCW2 WL2 VSS cparasitic c=14f
+XCW3 WL3 VSS cparasitic c=14f
+XCW4 WL4 VSS cparasitic c=14f
+XCW5 WL5 VSS cparasitic c=14f
+XCW6 WL6 VSS cparasitic c=14f
+XCW7 WL7 VSS cparasitic c=14f
+XCW8 WL8 VSS cparasitic c=14f
+XCW9 WL9 VSS cparasitic c=14f
+XCW10 WL10 VSS cparasitic c=14f
+XCW11 WL11 VSS cparasitic c=14f
+XCW12 WL12 VSS cparasitic c=14f
+XCW13 WL13 VSS cparasitic c=14f
+XCW14 WL14 VSS cparasitic c=14f
+XCW15 WL15 VSS cparasitic c=14f
+
+* add the SAE wire of 14 drawn amplifiers, 12.6 fF each in the extracted column
+XCS SAE VSS cparasitic c=176f
 
 * load SAE with 14 amplifier tails and 56 reset devices
 XST VSS SAE VSS VSS sg13_lv_nmos w=42u l=0.13u ng=28 as=7.14p ad=7.14p ps=70u pd=70u

@@ -66,9 +66,21 @@ XCDWL DWL VSS cparasitic c=30f
 * The dummy bit releases them at once, and the dummy word line holds them released until
 * the rows are down.
 XREL REL DUM DRST_B DWL VDD VSS sg13g2_a21o_1
-* buf_4 for 33 pull-up gates, buf_2 for 16 equalizer gates
-XPCH PCH_B REL VDD VSS sg13g2_buf_4
-XEQ EQ_B REL VDD VSS sg13g2_buf_2
+
+* hold the bitlines in calibration until RWL rises
+* While REL is high, ENQ is low only in a calibration cycle, so there precharge and equalizer
+* stay on until RWL starts the replica bitline's discharge, and the release leads SAE by that
+* discharge at every corner. The leakage of 16 equal cells then has too little time to build a
+* differential. Both release together, as in a read, because PCH_B and EQ_B couple unequally
+* into BL and BLB, so a separate release would teach the trim a step that no read has.
+XHOLD HOLD ENQ RWL VDD VSS sg13g2_or2_1
+* inv_4 for 33 pull-up gates, inv_2 for 16 equalizer gates
+* Each first stage is a nand2_2, whose stack matches the input stage of the buffer it replaced.
+* The heavier REL load still moves a read's release 14 to 31 ps later.
+XPCG PCHN REL HOLD VDD VSS sg13g2_nand2_2
+XPCH PCH_B PCHN VDD VSS sg13g2_inv_4
+XEQG EQN REL HOLD VDD VSS sg13g2_nand2_2
+XEQ EQ_B EQN VDD VSS sg13g2_inv_2
 
 * release the replica bitline in reads only
 * WEQN is high in read and calibration cycles. The replica's pull-up and trip reset are two

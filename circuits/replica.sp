@@ -100,17 +100,18 @@ XRST TRIP PRE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 
 * gate sense enable with READ
 * READ is low in writes, so SAE stays low there even if TRIP were to rise.
-* 2u on TRIP as in the plain inverter, 4u on the static READ input to keep the stack fast
-XN1 SAEB TRIP NS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XN1R NS READ VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XP1 SAEB TRIP VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 4u on TRIP for the doubled last stage, 8u on the static READ input to keep the stack fast
+XN1 SAEB TRIP NS VSS sg13_lv_nmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XN1R NS READ VSS VSS sg13_lv_nmos w=8u l=0.13u ng=8 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+* 2u, so SAE falls well before the next edge with the drawn SAE wire at ss_hot
+XP1 SAEB TRIP VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * minimum, READ settles long before the cycle needs SAEB high
 XP1R SAEB READ VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * drive SAE
-* NMOS-light and PMOS-heavy, because only the rising edge of SAE is timed. It drives 16 sense
-* amplifiers, about 0.15 pF, with a 75 ps edge at tt.
-XN2 SAE SAEB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XP2 SAE SAEB VDD VDD sg13_lv_pmos w=12u l=0.13u ng=6 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* NMOS-light and PMOS-heavy, because only the rising edge of SAE is timed. It drives 16 drawn
+* sense amplifiers, about 0.15 pF of gates and 0.2 pF of their own SAE wire.
+XN2 SAE SAEB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XP2 SAE SAEB VDD VDD sg13_lv_pmos w=24u l=0.13u ng=12 as=8.16p ad=8.16p ps=49.36u pd=49.36u
 
 .ends replica

@@ -96,17 +96,44 @@ Offset yield at the corners with the extreme steps
    exceeded 8 mV (worst 4.625 mV), the largest untrimmed offset was 31.9 mV and the smallest
    range 102.0 mV.
 
-Equal cells on floating bitlines are learned as offset
-   In a calibration firing the bitlines float for about 0.7 ns before SAE. When all 16 cells of a
-   column hold the same bit, the access devices on one side leak that bitline down, and the search
-   trims the leak as if it were offset. You can run the case with the ``sa_offset_equal`` bench,
-   which searches with 16 equal cells on bitlines released 0.7 ns before SAE (no level switches)
-   and then measures with alternate data. At fs_hot (12 samples, schematic) the offset at the code
-   found this way reaches 9.4 mV, and 2 samples exceed the 8 mV limit. The bench floats the
-   bitlines from VDD in these trials while reads sense about 30 mV lower, so part of the error can
-   come from the common mode rather than the leak. The amplifier cannot tell the leak from its
-   own offset. Holding the equalizer on in calibration firings until just before SAE would
-   remove the leak's differential.
+Equal cells on floating bitlines were learned as offset
+   A calibration firing floated the bitlines for 0.3 to 0.76 ns before SAE. When all 16 cells of
+   a column hold the same bit, the access devices on one side leak that bitline down, and the
+   search trimmed the leak as if it were offset. The ``sa_offset_equal`` bench searches with 16
+   equal cells and no level switches and then measures with alternate data. At fs_hot (12
+   samples, schematic column, bitlines released 0.7 ns before SAE) the offset at the code found
+   this way reached 9.4 mV, and 2 samples exceeded the 8 mV limit. Calibration cycles now hold
+   precharge and equalizer until RWL rises (see Write and control), and the bench releases them
+   as the slice does, 69 ps (ff_cold) to 187 ps (ss_hot) before SAE. Before its search the bench
+   times one calibration firing and moves its release by SAE's buffer lag (about 75 ps at
+   fs_hot), and it stops if any firing misses the slice's lead by more than 15 ps. With the
+   drawn column at fs_hot (12 samples) the offset at the code found with equal cells is 0.4 to
+   7.4 mV, and every firing led by 147.2 to 148.4 ps. The same samples with the former release
+   (623 ps before SAE, a copy of the bench outside the repository) gave 1.6 to 7.1 mV, with five
+   samples above 4 mV against one now.
+
+The calibration firing still sees about one step more than the level firings
+   Seed 1 at fs_hot ends at code 3 in the ``sa_offset`` search with levels set by switches and at
+   code 4 with equal cells on released bitlines, under the former release as under the new one,
+   and seed 4 ends at code 6 in both releases with 7.1 to 7.4 mV left. Over the 148 ps lead the
+   leak of 16 cells gives less than 1 mV. A copy of the bench outside the repository that
+   searches with alternate data on the released bitlines ends at the same codes for seeds 1 to
+   4 (7.1 mV left on seed 4), so the leak is not the cause. In the slice's calibration read the
+   released bitlines sit 31 to 35 mV above VDD at SAE, pushed there unequally by PCH_B and EQ_B,
+   while the level firings sense 30 mV below VDD. A read is released the same way, so the macro's
+   own calibration may well suit its reads, and the gap may lie in the bench's level firings.
+   Which of the two sets the step is not yet separated, and the row holds it below 8 mV with
+   little margin.
+
+The trim bench fires the drawn column
+   The bench loaded each bitline with 11.4 fF of estimated wire around its own cells, precharge
+   and amplifier, for a 20 fF bitline. It now places the drawn column (``cell = "column"``, the
+   extracted netlist with its 16 cells, precharge, write driver and amplifier) with word lines and
+   WDEN low and DB high, and sets the storage nodes by initial conditions. The extractor leaves
+   those nodes unnamed, so the bench finds them from the access devices on BL and BLB, and it
+   stops if any of the 16 cells lacks either node. At fs_hot (3 samples) the trimmed offset is
+   0.1 to 2.4 mV, the untrimmed offset 0.6 to 14.4 mV and the range on the shorter side 67.5 to
+   70.0 mV. A sample takes 170 to 235 s with three runs in parallel on a shared machine.
 
 The output latch loaded the amplifier by its state
    With SB and RB on the NAND2 A pins, the load depended on the stored value and the amplifier
@@ -175,6 +202,37 @@ The replica bitline outweighed the data bitline by 2 fF
    half an input device. The ``replica_cap`` bench steps both lines by 100 mV and compares their
    charge, after taking out the leakage, which at fs_hot is about 8 % of the replica's charge.
 
+The drawn bitline is 8 fF heavier than its estimate
+   With the extracted column in the macro, a data bitline measures 21.7 fF at tt against 13.4 fF
+   with the estimated wire, and the smallest differential at SAE in the slice fell to 39.5 mV at
+   tt, because the replica still carried the estimate. The replica's wire went from 5.6 fF to
+   13.6 fF, and the slice then read 56.4 mV at tt, 55.1 mV at ss_hot and 44.9 mV at sf_cold
+   (``slice_read``, extracted column, no mismatch, before the amplifier was drawn again). The
+   replica word line's lead was left as it was. The
+   ``replica_cap`` bench first stepped both lines by 100 mV and integrated their charge. On the
+   extracted column, floating inner nodes were still settling 2 ns after the step, and the
+   charge read 15.3 fF. The bench now probes both lines at 10 MHz, which reads 21.7 fF, the same
+   as the ``column_bitline`` bench of the drawn column.
+
+Sense enable drives the drawn amplifiers' own SAE wire
+   Each drawn amplifier carries 12.6 fF of wire on SAE, so the SAE driver sees about 0.2 pF
+   more than the gates it was sized for. In the first whole-macro run with the extracted
+   columns, CLK to DOUT rose from 1.34 ns to 1.57 ns at tt and the differential at SAE rose to
+   82 to 90 mV (``checkerboard``, tt, an intermediate amplifier layout), because SAE rose late.
+   The slice's lumped array lacked that wire and still read 56 to 65 mV. The slice now carries
+   the SAE wire and the drawn word-line wire (1.0 fF a column) of the other 14 columns, and the
+   SAE driver's last stage is twice as wide (24 um PMOS), with its first stage doubled to match.
+   With only the last stage widened, SAE fell 47 ps before the next edge at ss_hot and the next
+   read did not start, so the pull-up of the first stage went from 0.5 um to 2 um.
+
+The replica's wire follows the passive corners, the drawn wire does not
+   The extracted column's wire is plain capacitance at every corner, while the replica's wire is
+   the kit's parasitic capacitor, which the wcs and bcs corners scale. The two lines then differ
+   by +5.7 % at ss_hot and -6.2 % at ff_cold and by less than 0.6 % at tt, sf_cold and fs_hot
+   (``replica_cap``, extracted column, no mismatch). On silicon the drawn data bitline would
+   follow the same corner, so the miss at ss_hot and ff_cold is a limit of the extraction. A
+   drawn replica column beside the data column would carry the same wire at every corner.
+
 The word line stayed high 0.4 ns after SAE
    The rows closed through DRST_B, WL_EN and the predecoder, so the selected cell kept pulling
    its bitline while the amplifier's kickback pulled both lines down. WL_END_B, the inverted
@@ -201,7 +259,35 @@ Write and control
 Writes and calibration share the read's start. The registered WE holds the replica bitline
 precharged (RPCH_B, the precharge release ANDed with WEQN) and the SAE driver's first stage is
 a NAND of the trip node and WEQN, so SAE stays low through a write of any length. CAL gates EN
-and WE ahead of their registers, so a calibration cycle is a read with every word line low.
+and WE ahead of their registers, so a calibration cycle is a read with every word line low, in
+which precharge and equalizer stay on until RWL rises.
+
+Calibration floated the bitlines for the whole release
+   The cycle latch released precharge and equalizer 0.30 to 0.76 ns before SAE in calibration
+   cycles too, and the leakage of 16 equal cells built a differential that the search trimmed
+   (see Sense amplifier and trim). ENQ, which is low only in a calibration cycle while REL is
+   high, is now ORed with RWL and gates both releases, so the bitlines float only while the
+   replica bitline discharges. A first fix held the equalizer alone. The drawn column couples
+   PCH_B into BLB (0.13 fF against 0.01 fF into BL) and EQ_B into BL (0.10 fF against 0.01 fF
+   into BLB), so releasing the equalizer alone moved the differential at SAE by 3.7 and 3.9 mV
+   at tt (two columns) against a release of both, and the trim would have learned a step that no
+   read has. Both now release together, as in a read.
+
+   The figures below come from the ``slice_read`` deck rerun with EQ_B saved (one run a corner,
+   drawn column, nominal devices). The lead is EQ_B to SAE at mid-rail in the calibration read,
+   where PCH_B follows EQ_B by 17 to 36 ps. In reads EQ_B now rises 14 to 31 ps later after CLK
+   than with the former buffers, because the nand2_2 stages load REL more than they did, and
+   the word line still rises 186 ps (ff_cold) to 437 ps (ss_hot) after it.
+
+   ======= ============ ========== ====================== =====================
+   Corner  Lead before  Lead now   ΔV 30 ps before SAE    EQ_B later in reads
+   ======= ============ ========== ====================== =====================
+   tt      460 ps       99 ps      -1.0 and -0.9 mV       20 ps
+   ss_hot  761 ps       187 ps     -2.1 and -1.8 mV       31 ps
+   ff_cold 317 ps       69 ps      -0.6 and -0.4 mV       14 ps
+   sf_cold 564 ps       95 ps      -0.8 and -0.7 mV       24 ps
+   fs_hot  623 ps       148 ps     -1.7 and -1.2 mV       27 ps
+   ======= ============ ========== ====================== =====================
 
 Sense enable fired inside a long write
    PCH_B stays released through a write's high phase and RWL stays low, so the replica bitline
@@ -341,6 +427,100 @@ Data sampled 50 ms before the clock edge
    every read was sampled at the start of the run. Its test with a known waveform caught it
    before any run was judged.
 
+Periphery cases
+~~~~~~~~~~~~~~~
+
+``make periphery`` runs three cases of the slice (registers, control, decoder, replica and two
+columns) outside CI, through the configuration in ``periphery/``. The drawn cells are extracted
+as in the signoff configuration and the rest is schematic. Each case is one command of the
+target, and the figures below come from one run of each, made before this landing with the
+control's calibration release and the amplifier as drawn at that time.
+
+Sense enable over mismatch
+   ``slice_read`` runs at sf_cold with 30 fixed-seed mismatch samples. Each sample's figure is
+   the smallest differential of its four reads.
+
+   ================================== =====================================
+   Figure                             Value
+   ================================== =====================================
+   Smallest differential at SAE       32.6 mV (sample 26)
+   Samples' smallest, range           32.6 to 53.3 mV
+   Samples' smallest, mean and sigma  41.1 mV, 5.2 mV
+   Samples under the 40 mV floor      12 of 30
+   RWL lead over the word line        143 to 196 ps
+   Read errors                        0
+   ================================== =====================================
+
+   The floor of 40 mV, which holds without mismatch (44.9 mV above), is missed. The samples with
+   the longest RWL lead give the smallest differentials (correlation -0.61, about 0.27 mV less
+   for each picosecond of lead), which points to the mismatch of the RWL and WL_EN gate chains
+   more than to the 16 replica cells, which average their own. The case stays pending until the lead's spread is cut or the nominal
+   differential at sf_cold is raised. An earlier run of the same sweep, before the control's
+   last change and the amplifier's new drawing, gave 31.6 mV at its smallest (sample 26 again)
+   and 13 samples under 40 mV. CLK to DOUT stays at 1.78 to 1.82 ns over the samples.
+
+Clock high for 40 % of the period
+   ``duty_cycle`` repeats the ``slice_read`` sequence at ss_hot with the clock high for 1.6 ns
+   of 4 ns (40.1 % at the slice's clock pin, nominal devices).
+
+   =========================================== ==============
+   Figure                                      Value
+   =========================================== ==============
+   Read errors                                 0
+   Differential at SAE                         56.1 to 58.6 mV
+   CLK to DOUT                                 2.31 ns
+   Write word line                             1.18 ns
+   SAE ahead of the falling-clock pulse        232 ps
+   =========================================== ==============
+
+   At ss_hot SAE rises 1.60 ns after CLK, within a few picoseconds of CLK falling at 40 %.
+   The read survives because FALL, which clears the cycle latch and the replica, follows the
+   clock pin's fall by about 0.23 ns (the clock buffer and the NOR). A high phase shorter than
+   about 1.37 ns (34 % at 250 MHz) would clear a read at ss_hot before SAE, so the datasheet
+   must give the clock's least high time. The write's 1.18 ns word line is well above the
+   0.64 ns flip time at ss_hot.
+
+Power-up with the clock stopped
+   ``power_up`` runs at ff_cold. A PWL source on VDD alone ramps the supply to 1.32 V in 20 ns,
+   and every kit buffer of the bench sits on that supply. RST_N is held low through the ramp
+   and released at 100 ns. CAL comes from a kit flip-flop that RST_N resets, as the calibration
+   logic's own register does, and it falls on the second clock edge. CLK stays low until 120 ns,
+   100 ns after the ramp, then the slice runs two calibration firings, two writes and two reads.
+   The EN, WE and dummy registers have no reset, so the bench runs four states. State 0 ramps
+   from 0 V and leaves every latch where the ramp puts it. States 1 to 3 ramp from 0.4 V, where
+   the kit latches already hold a state, and set the three registers through .ic: 1 is a read
+   left in EN and WE, 2 a write, 3 neither. The dummy bit is set in all three, because with it
+   clear nothing can start.
+
+   ===== ============= ================== ================== ============= ===========
+   State EN WE dummy   Highest word line  Replica bitline    SAE in ramp   First read
+         at 119 ns     (after, in ramp)   (lowest, in-ramp
+                                          droop)
+   ===== ============= ================== ================== ============= ===========
+   0     0 0 0         0.1 mV, 148 mV     1317 mV, 464 mV    230 mV        correct
+   1     1 0 0         0.1 mV, 12 mV      1318 mV, 1079 mV   865 mV        correct
+   2     1 1 1         1320 mV, 1319 mV   1318 mV, 32 mV     20 mV         correct
+   3     0 0 0         0.1 mV, 4 mV       1318 mV, 945 mV    843 mV        correct
+   ===== ============= ================== ================== ============= ===========
+
+   State 2 fails the case. With EN, WE and the dummy bit set, word line 0 (the row that the
+   address registers hold) and WDEN stay at the full supply from the ramp to the first clock
+   edge, so the write drivers write the data registers' unknown bits into that word for the
+   whole 100 ns. The cycle latch is cleared only by SAE, which a write gates off, or by CLK
+   falling, and neither comes without a clock. The first edge ends it, since CAL clears EN and
+   WE ahead of their registers, and the first read after calibration is correct. No word holds
+   defined data at power-up, but the open row is a fault of the design. A fix is to clear the
+   cycle latch at power-up, for example from the calibration logic's reset, which the macro does
+   not receive today. The supply current of the held write was not measured.
+
+   In states 1 and 3 the dummy bit starts a read or a calibration firing during the ramp. The
+   replica bitline discharges and SAE fires near 9 ns, and the cycle then ends through SAE,
+   so after the ramp no word line is up and the replica bitline is precharged. In state 0 the
+   ramp clears every register. Before the control's gates settle, near 9 ns, the word lines
+   follow the ramp to 148 mV, the replica bitline lags it by up to 464 mV and SAE reaches
+   230 mV while VDD is near 0.6 V. The first read after power-up is correct in every
+   state, with 65.3 to 65.4 mV at SAE.
+
 Layout
 ------
 
@@ -362,14 +542,18 @@ and the ends of the strips carry butted substrate and well ties, so every cell i
 holds everywhere. The bitlines run on Metal2, the word line on Metal1, VDD on Metal3 in the
 middle and ground on Metal3 at both edges, which the cells in the next column share.
 
-The sense amplifier stacks one device strip a 0.5 um slot, centred in the column. Each gate
-has its contact on the left, each contact row leaves to the right, and every net is joined by
-Metal3 spurs to its own Metal4 tracks. The tracks mirror about the middle of the column, so
-each side of the latch sees the same neighbours, and P and Q lie side by side between two
-ground tracks. The input pair is one strip in ABBA order with dummy poly at both ends, and
-every trim finger keeps its BL side and its BLB side about one shared tail contact. The
-magnitude lines and CAL join their two gates on Metal2 beside their own strip. The bitlines
-stop below the input pair, which is the last device that they reach.
+The sense amplifier stacks one device strip a 0.5 um slot, centred in the column. Every net
+is joined by Metal3 spurs to its own Metal4 tracks, which mirror about the middle of the
+column, so each side of the latch sees the same neighbours. From the left, seven tracks at
+0.48 um pitch carry T4B, ground, P, the tail, Q, ground and T4. SAE shares the outer tracks
+and SB and RB the ground tracks, over spans where those are free. Each via stack sits on the
+side of its own track, so no spur of P, Q or a sign line passes under another track, and the
+tail's stacks alternate between the two sides. The input pair is one strip in ABBA order with
+dummy poly at both ends, and every trim finger keeps its BL side and its BLB side about one
+shared tail contact. Each trim unit is a 0.15 um channel of its own, split from its
+neighbours by field between the contact rows, and the eight units of bit 3 take two strips.
+The magnitude lines and CAL join their two gates on Metal2 beside their own strip. The
+bitlines stop below the input pair, which is the last device that they reach.
 
 .. list-table:: Drawn column
    :header-rows: 1
@@ -379,19 +563,31 @@ stop below the input pair, which is the last device that they reach.
    * - Cell pitch
      - 3.46 x 3.60 um
    * - Column
-     - 3.46 x 132.56 um, of which the sense amplifier takes 67.00 um
+     - 3.46 x 137.56 um, of which the sense amplifier takes 72.00 um
    * - Bitline wire, extracted
-     - 13.4 fF (BL), 14.7 fF (BLB)
+     - 13.5 fF (BL), 14.3 fF (BLB)
    * - Bitline load with its devices
-     - 21.6 fF at tt, 21.8 fF at ss_hot, 21.5 fF at ff_cold
+     - 21.7 fF at tt, 21.9 fF at ss_hot, 21.5 fF at ff_cold
    * - Wire on the amplifier's inner nodes P and Q
-     - 30.5 fF and 29.2 fF, and 30.1 fF on the tail
+     - 26.0 fF and 25.5 fF, and 25.7 fF on the tail
    * - Read of a stored 0, differential at SAE
-     - 100.4 mV at tt, 46.1 mV at ss_hot, 163.2 mV at ff_cold, all read correctly
+     - 98.5 mV at tt, 44.6 mV at ss_hot, 161.0 mV at ff_cold, all read correctly
+   * - Trim range, extracted amplifier
+     - 71.3 mV at tt, 54.5 mV at ss_hot, 87.3 mV at ff_cold, 64.3 mV at sf_cold, 70.5 mV at fs_hot
+   * - Largest trim step
+     - 5.3 mV at tt, 4.0 mV at ss_hot, 6.3 mV at ff_cold, 4.8 mV at sf_cold, 5.0 mV at fs_hot
+   * - Offset before and after the trim search
+     - 5.1 to 6.6 mV untrimmed, 2.4 mV or less trimmed, at every corner
+   * - Resolution of a 60 mV read
+     - 197 ps at tt, 328 ps at ss_hot, 131 ps at ff_cold, 263 ps at sf_cold, 243 ps at fs_hot
+   * - Three mismatch samples
+     - range 52.0 to 54.5 mV at ss_hot and 84.5 to 87.5 mV at ff_cold, trimmed 2.9 mV or less
 
 The bitline load comes from the ``column_bitline`` bench and the read from ``column_read``,
 both on the extracted column with the output latch as kit cells (``signoff/column.toml``, no
-mismatch). The wire figures are the sums of the capacitors in ``build/extracted/column.spice``.
+mismatch). The amplifier figures come from the ``sa_offset`` bench of ``signoff/gemsift.toml``
+on the extracted column, without mismatch except in the last row (``--samples 3``). The wire
+figures are the sums of the capacitors in the extracted column netlist.
 Every cell and the column have no error in the kit's DRC deck and match their schematics in
 ``signoff run signoff/column.toml --only drc,lvs``. Antenna and density rules were not run.
 
@@ -430,13 +626,46 @@ Unequal neighbours gave the amplifier an offset
    next to the fingers and the tracks mirrored, the offset is 3.1 mV and the search ends at
    2.1 mV.
 
-The drawn amplifier trims half the schematic's range
-   In the same runs the step is 2.8 mV (4.25 mV at most) and the range 42.3 mV, against 5.5 mV
-   and 82.5 mV for the schematic, and the amplifier resolves in 208 ps against 107 ps. A
-   separate run with ground between P and Q gave 41.5 mV, so the coupling between them is not
-   the cause. The amplifier is 67 um tall, and P, Q and the tail each carry about 30 fF of wire
-   that the schematic does not have. This is not mended; a shorter amplifier is the likely cure,
-   and until then the range at tt is below the 45 mV that calibration needs.
+The drawn amplifier trimmed half the schematic's range
+   The first drawn amplifier, 67 um tall, gave a range of 42.3 mV and a step of 2.8 mV at tt
+   without mismatch, against 82.5 mV and 5.5 mV for the schematic, in the ``sa_offset`` bench
+   as it stood before it fired the drawn column (schematic bitcells and precharge around the
+   extracted amplifier). Edited copies of the extracted netlist were then run through that
+   bench at tt, and the copies are not kept. Without any wire capacitance the range was
+   60.0 mV. With the fingers' devices given the schematic's finger count it was 61.3 mV, and
+   without the 16 fF between the tail and the two sign lines it was 47.5 mV. Without the wire
+   of P and Q alone it fell to 36.3 mV, so that wire was not the cause. Two faults were found.
+   The fingers of 2, 4 and 8 units were drawn as one channel of 0.3, 0.6 and 1.2 um, and at tt
+   with 0.9 V across a finger a 1.2 um channel carries only 0.73 of the current of eight
+   0.15 um channels, because narrow devices of this kit conduct more per width. The tail tracks
+   also ran beside T4B and T4, so the tail's fall at SAE pulled the sign switches' gates down
+   while the units conducted. Every unit is now a 0.15 um channel of its own, and the tail runs
+   in the middle between P and Q, with ground between them and the sign lines. In the same
+   bench the drawn amplifier now trims 73.8 mV at tt and 55.0 mV at ss_hot with a step of
+   4.9 mV and 3.7 mV, and resolves in 198 ps at tt against 208 ps before. The table gives the
+   figures on the drawn column.
+
+Split unit channels left holes in the active
+   The first split cut field only under each gate, which left holes of 0.07 um2 in the active,
+   and the kit's Act.e rule needs 0.15 um2. The field now runs from one contact row to the next,
+   so every unit is a chain of three devices with inner nodes of its own. The schematic lists
+   each unit as such a chain, which LVS needs, and the sizes are unchanged. The eight units of
+   bit 3 do not fit across the column with their gate contacts, so they take two strips of four,
+   and the amplifier grew from 67 to 72 um. In the earlier bench the schematic gives 79.3 mV at
+   tt (82.5 mV with the shared fingers), 53.3 mV at ss_hot and 106.5 mV at ff_cold, with a step
+   of 7.1 mV at ff_cold and 0.1 mV left after the search at all three.
+
+Spurs under other tracks unbalanced P and Q
+   With the new tracks and every contact row leaving to the right, P's spurs passed under the
+   tail track, P carried 26.7 fF of wire against 25.3 fF on Q, and the untrimmed offset on the
+   drawn column at tt was 9.1 mV (``sa_offset``, no mismatch). Each via stack now sits on the
+   side of its own track, and the supply gates below the tail contact reach the supply spine
+   from the right, which brought P and Q within 0.5 fF and the offset to 6.6 mV. In the input
+   pair, P and Q rise straight to their tracks, which keeps their stacks clear of the
+   bitlines, so the wire of BL grew by only 0.05 fF and that of BLB fell by 0.4 fF. In the
+   earlier bench, whose bitlines are equal, the drawn amplifier has 1.9 mV of offset at tt and
+   2.1 mV at ss_hot. The rest of the 6.6 mV comes with the drawn column around it, most likely
+   from its bitlines, whose wire differs by 0.9 fF. This was not tested.
 
 Contacts on 0.15 um devices
    A contact needs 0.30 um of active, so a 0.15 um strip widens at each contact. The contact is

@@ -139,10 +139,13 @@ covers it. A row whose test is not built yet says so, and its case is on the pen
      - With 16 equal cells the bitlines leak apart in a calibration firing, and the search
        learns the leak as offset.
      - medium
-     - None yet. The planned fix holds the equalizer on in calibration firings until just before
-       SAE.
+     - Calibration cycles hold precharge and equalizer until RWL rises and release both
+       together, as a read does, so the bitlines float 69 to 187 ps before SAE instead of 0.3 to
+       0.76 ns. The offset bench releases them with the slice's lead at each corner and fires
+       the drawn column.
      - The ``sa_offset_equal`` bench and the project row ``sa_offset_equal_cells`` at fs_hot,
-       which still fails (9.4 mV, 2 of 12 samples over 8 mV) and is on the pending list.
+       met with 0.4 to 7.4 mV over 12 samples on the drawn column. About one step of error that
+       is not leakage remains in some samples (see the design notes).
    * - A7
      - The word line stays about 0.5 ns past SAE, so the selected cell keeps discharging its
        bitline through the amplifier's kickback.

@@ -17,11 +17,14 @@ from sa_offset import (  # noqa: E402
     Bisection,
     TrimSearch,
     bisect_offset,
+    equalizer_lead,
     largest_step,
+    lead_error,
     majority,
     parse_output,
     slowest,
     step_pairs,
+    storage_nodes,
     trim_search,
 )
 
@@ -191,6 +194,94 @@ def test_slowest_refuses_missing():
         slowest([120.0, None])
 
 
+# equalizer lead of a calibration firing
+def test_equalizer_lead_per_corner(monkeypatch):
+    monkeypatch.setattr(sa_offset, "EQ_LEAD_PS", {"tt": 180.0, "fs_hot": 240.0})
+    assert equalizer_lead("fs_hot") == 240.0
+    assert equalizer_lead("tt") == 180.0
+
+
+@pytest.mark.parametrize("corner", ["ss_cold", "", None])
+def test_equalizer_lead_refuses_unknown_corner(corner):
+    with pytest.raises(BenchError):
+        equalizer_lead(corner)
+
+
+@pytest.mark.parametrize("lead", [None, 0.0, -50.0, float("nan")])
+def test_equalizer_lead_refuses_unset_lead(monkeypatch, lead):
+    monkeypatch.setattr(sa_offset, "EQ_LEAD_PS", {"fs_hot": lead})
+    with pytest.raises(BenchError):
+        equalizer_lead("fs_hot")
+
+
+def test_every_corner_has_a_lead():
+    for corner in ("tt", "ss_hot", "ff_cold", "sf_cold", "fs_hot"):
+        assert 50.0 < equalizer_lead(corner) < 500.0
+
+
+@pytest.mark.parametrize("leads", [[230.0, 262.0, 236.0], [262.0, 236.0, 230.0]])
+def test_lead_error_picks_farthest(leads):
+    assert lead_error(leads, 240.0) == pytest.approx(22.0)
+
+
+@pytest.mark.parametrize("leads", [[230.0, None], [], [float("nan")]])
+def test_lead_error_refuses_missing(leads):
+    with pytest.raises(BenchError):
+        lead_error(leads, 240.0)
+
+
+# storage nodes of the column
+PORTS = "BL BLB " + " ".join(f"WL{row}" for row in range(16)) + " PCH_B EQ_B WDEN D DB SAE SB RB T0 T1 T2 T3 T4 CAL VDD VSS"
+
+
+def extracted_column(skip=None, swap_sides=False):
+    """Flat column as an extractor writes it, access devices with numbered nets."""
+    lines = ["* column, extracted", f".subckt column {PORTS}"]
+    for row in range(16):
+        if row == skip:
+            continue
+        near, far = f"net_{row}_a", f"net_{row}_b"
+        if swap_sides:
+            lines.append(f"X{2 * row} {near} WL{row} BL VSS sg13_lv_nmos ad=0.1p w=0.15u l=1.2u")
+        else:
+            lines.append(f"X{2 * row} BL WL{row} {near} VSS sg13_lv_nmos ad=0.1p w=0.15u l=1.2u")
+        lines.append(f"X{2 * row + 1} BLB WL{row}")
+        lines.append(f"+ {far} VSS sg13_lv_nmos ad=0.1p w=0.15u l=1.2u")
+        lines.append(f"X{100 + row} {far} {near} VDD VDD sg13_lv_pmos w=0.15u l=1.5u")
+    lines += ["X200 BL PCH_B VDD VDD sg13_lv_pmos w=0.5u l=0.13u", "C1 BL VSS 2f", ".ends", ""]
+    return "\n".join(lines)
+
+
+def schematic_column():
+    lines = [f".subckt column {PORTS}"]
+    lines += [f"Xcell{row} BL BLB WL{row} Q{row} QB{row} VDD VSS bitcell" for row in range(16)]
+    return "\n".join(lines + [".ends column", ""])
+
+
+@pytest.mark.parametrize("swap_sides", [False, True])
+def test_storage_nodes_from_extracted_column(swap_sides):
+    nodes = storage_nodes(extracted_column(swap_sides=swap_sides))
+    assert nodes[0] == ("net_0_a", "net_0_b")
+    assert nodes[15] == ("net_15_a", "net_15_b")
+    assert len(nodes) == 16
+
+
+def test_storage_nodes_from_schematic_column():
+    nodes = storage_nodes(schematic_column())
+    assert nodes[3] == ("Q3", "QB3") and len(nodes) == 16
+
+
+@pytest.mark.parametrize("text", [
+    extracted_column(skip=7),
+    extracted_column().replace("X15 BLB", "X15 BLX"),
+    extracted_column().replace(".subckt column", ".subckt sense_amp"),
+    "",
+])
+def test_storage_nodes_refuses_incomplete_column(text):
+    with pytest.raises(BenchError):
+        storage_nodes(text)
+
+
 # ngspice output
 GOOD_OUTPUT = """
 Circuit: sa_offset firing sequence
@@ -225,7 +316,7 @@ def test_parse_failure_or_garble_fails(text):
 
 
 # whole script
-def run_bench(tmp_path, ngspice_body, extra_env=None):
+def run_bench(tmp_path, ngspice_body, extra_env=None, arguments=()):
     tools = tmp_path / "tools"
     tools.mkdir()
     fake = tools / "ngspice"
@@ -234,6 +325,7 @@ def run_bench(tmp_path, ngspice_body, extra_env=None):
     work = tmp_path / "work"
     work.mkdir()
     env = dict(os.environ)
+    (work / "cells.spice").write_text(extracted_column())
     env.update({
         "PATH": f"{tools}{os.pathsep}{env.get('PATH', '')}",
         "SIGNOFF_DIR": str(work),
@@ -245,9 +337,15 @@ def run_bench(tmp_path, ngspice_body, extra_env=None):
     })
     env.update(extra_env or {})
     return subprocess.run(
-        [sys.executable, str(ROOT / "benches" / "sa_offset.py")],
+        [sys.executable, str(ROOT / "benches" / "sa_offset.py"), *arguments],
         cwd=ROOT, env=env, capture_output=True, text=True, timeout=120,
     )
+
+
+def netlist(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(extracted_column())
+    return path
 
 
 def test_script_fails_when_simulator_reports_error(tmp_path):
@@ -273,17 +371,31 @@ def test_script_fails_outside_signoff(tmp_path):
     assert "SIGNOFF_HEADER" in run.stderr
 
 
+def test_script_with_equal_cells_fails_at_a_corner_without_lead(tmp_path):
+    run = run_bench(tmp_path, "exit 0\n", {"SIGNOFF_CORNER": "typical"}, ["--equal-cells"])
+    assert run.returncode != 0
+    assert "no equalizer lead" in run.stderr
+
+
 def test_deck_has_every_cell_and_measure(tmp_path):
-    column = sa_offset.Column(tmp_path, "header.spice", "cells.spice", 1.2)
+    column = sa_offset.Column(tmp_path, "header.spice", netlist(tmp_path), 1.2)
     text, names = column.deck([(5, 0.0), (21 + sa_offset.CAL_BIT, 60.0)], timed=[1])
-    assert text.count(" bitcell\n") == 16
-    for cell in ("precharge", "sense_amp", "out_latch", "sg13g2_buf_8"):
+    assert text.count(" column\n") == 1
+    for cell in ("bitcell", "precharge", "sense_amp", "cparasitic c=11.4f"):
+        assert cell not in text
+    for cell in ("out_latch", "sg13g2_buf_8"):
         assert f" {cell}\n" in text
-    assert " t4 cal vdd 0 sense_amp" in text
+    assert f"XCOL bl blb {'0 ' * 16}pch_b eq_b 0 0 vdd sae sb rb t0 t1 t2 t3 t4 cal vdd 0 column" in text
     assert "resolve1" in names and "resolve0" not in names
     assert {"dout0", "dout1", "blmin1", "blbpre0"} <= set(names)
+    assert not any(name.startswith("eqlead") for name in names)
     cells = (tmp_path / "column_cells.spice").read_text()
-    assert ".subckt bitcell" in cells and ".subckt out_latch" in cells
+    assert ".subckt out_latch" in cells and ".subckt bitcell" not in cells
+
+
+def test_column_refuses_missing_netlist(tmp_path):
+    with pytest.raises(BenchError):
+        sa_offset.Column(tmp_path, "header.spice", tmp_path / "absent.spice", 1.2)
 
 
 def source_levels(text, name):
@@ -293,7 +405,7 @@ def source_levels(text, name):
 
 
 def test_deck_raises_cal_only_with_cal_bit(tmp_path):
-    column = sa_offset.Column(tmp_path, "header.spice", "cells.spice", 1.2)
+    column = sa_offset.Column(tmp_path, "header.spice", netlist(tmp_path), 1.2)
     text, _ = column.deck([(16 + 3, 0.0), (16 + 3 + sa_offset.CAL_BIT, 0.0)])
     cal = source_levels(text, "VT5")
     sign = source_levels(text, "VT4")
@@ -304,23 +416,61 @@ def test_deck_raises_cal_only_with_cal_bit(tmp_path):
 
 
 def test_deck_refuses_stimulus_out_of_range(tmp_path):
-    column = sa_offset.Column(tmp_path, "header.spice", "cells.spice", 1.2)
+    column = sa_offset.Column(tmp_path, "header.spice", netlist(tmp_path), 1.2)
     with pytest.raises(BenchError):
         column.deck([(2 * sa_offset.CAL_BIT, 0.0)])
 
 
 def test_floating_firing_releases_late_without_level_switches(tmp_path):
-    column = sa_offset.Column(tmp_path, "header.spice", "cells.spice", 1.2)
-    text, _ = column.deck([(sa_offset.CAL_BIT, None)])
+    column = sa_offset.Column(tmp_path, "header.spice", netlist(tmp_path), 1.2, eq_lead_ps=240.0)
+    text, names = column.deck([(sa_offset.CAL_BIT, None)])
     release = source_levels(text, "VREL")
-    assert release[1] == (pytest.approx(sa_offset.SAE_AT - 0.7), 0.0)
+    assert release[1] == (pytest.approx(sa_offset.SAE_AT - 0.24), 0.0)
+    assert release[2][1] == 1.2 and release[3] == (pytest.approx(sa_offset.RESTORE_AT), 1.2)
     assert source_levels(text, "VSW") == [(0.0, 0.0)]
+    assert "XEQ eq_b release " in text and "XPCH pch_b release " in text
+    assert "eqlead0" in names
+    assert "trig v(eq_b)" in text and "targ v(sae)" in text
+
+
+@pytest.mark.parametrize("measured, lag", [(223.0, 75.0), (130.0, -18.0)])
+def test_align_lead_moves_release_by_the_lag(tmp_path, monkeypatch, measured, lag):
+    column = sa_offset.Column(tmp_path, "header.spice", netlist(tmp_path), 1.2, eq_lead_ps=148.0)
+    fired = []
+    monkeypatch.setattr(column, "fire", lambda firings, settle: fired.append(firings) or [{"eq_lead_ps": measured}])
+    assert column.align_lead() == measured
+    assert column.sae_lag_ps == pytest.approx(lag)
+    assert fired == [[(sa_offset.CAL_BIT, None)]]
+    text, _ = column.deck([(sa_offset.CAL_BIT, None)])
+    assert source_levels(text, "VREL")[1][0] == pytest.approx(sa_offset.SAE_AT - 1e-3 * (148.0 - lag))
+
+
+def test_align_lead_refuses_missing_lead(tmp_path, monkeypatch):
+    column = sa_offset.Column(tmp_path, "header.spice", netlist(tmp_path), 1.2, eq_lead_ps=148.0)
+    monkeypatch.setattr(column, "fire", lambda firings, settle: [{"eq_lead_ps": None}])
+    with pytest.raises(BenchError):
+        column.align_lead()
+
+
+def test_floating_firing_needs_a_lead(tmp_path):
+    column = sa_offset.Column(tmp_path, "header.spice", netlist(tmp_path), 1.2)
+    with pytest.raises(BenchError):
+        column.deck([(sa_offset.CAL_BIT, None)])
+
+
+def test_level_firing_releases_early(tmp_path):
+    column = sa_offset.Column(tmp_path, "header.spice", netlist(tmp_path), 1.2, eq_lead_ps=240.0)
+    text, _ = column.deck([(0, 10.0)])
+    assert source_levels(text, "VREL")[1] == (pytest.approx(sa_offset.RELEASE_AT), 0.0)
 
 
 @pytest.mark.parametrize("equal, zeros", [(False, 8), (True, 16)])
 def test_deck_cell_data(tmp_path, equal, zeros):
-    column = sa_offset.Column(tmp_path, "header.spice", "cells.spice", 1.2)
+    column = sa_offset.Column(tmp_path, "header.spice", netlist(tmp_path), 1.2)
     column.equal_cells = equal
     text, _ = column.deck([(0, 0.0)])
-    held_low = [cell for cell in range(16) if f"v(q{cell})=0" in text]
+    held_low = [cell for cell in range(16) if f"v(xcol.net_{cell}_a)=0" in text]
     assert len(held_low) == zeros
+    assert held_low[:2] == ([0, 1] if equal else [0, 2])
+    if not equal:
+        assert "v(xcol.net_1_b)=0" in text
