@@ -13,9 +13,9 @@ TITLES = {
     "checkerboard": "Gemsift whole macro: checkerboard and its inverse over all words",
     "mapping": "Gemsift whole macro: trim codes against known column offsets",
 }
-# offset injection, after the equalizer releases and before SAE, undone under precharge
-KICK_FALL_NS = 0.75
-KICK_RISE_NS = 2.8
+# offset injection window, opened before the release and closed after SAE
+KICK_OPEN_NS = 0.3
+KICK_CLOSE_NS = 2.8
 MAX_STEP_PS = 50
 
 
@@ -67,12 +67,12 @@ def stimulus(schedule):
     signals["CLK"] = clock
     signals["RST_N"] = [(schedules.RESET_RELEASE_NS, 1)]
     if schedule.injections:
-        kick = [(0.0, 1)]
+        window = [(0.0, 0)]
         at = schedules.FIRST_EDGE_NS
         while at < stop:
-            kick += [(at + KICK_FALL_NS, 0), (at + KICK_RISE_NS, 1)]
+            window += [(at + KICK_OPEN_NS, 1), (at + KICK_CLOSE_NS, 0)]
             at += PERIOD_NS
-        signals["KICK"] = kick
+        signals["KICK_EN"] = window
     return {name: pwl(changes, stop) for name, changes in signals.items()}
 
 
@@ -107,7 +107,10 @@ def deck(schedule):
         cell = "sg13g2_buf_4" if name == "CLK" else "sg13g2_buf_1"
         lines.append(f"Xdrive_{name.lower()} {name} {name}_SOURCE VDD_BENCH 0 {cell}")
     if schedule.injections:
-        lines += ["", "* known offsets, a falling edge coupled onto one bitline of each column"]
+        lines += ["", "* known offsets, a falling edge coupled onto one bitline of each column",
+                  "* The edge follows the macro's own precharge release, because calibration cycles",
+                  "* release only about 100 ps before SAE, and precharge undoes it after SAE.",
+                  "Xkick KICK KICK_EN xmacro.pch_b VDD_BENCH 0 sg13g2_nand2_1"]
         for column, (side, coupling) in sorted(schedule.injections.items()):
             lines.append(f"Xkick{column} KICK xmacro.{side.lower()}{column} cparasitic c={coupling:g}f")
     lines += [

@@ -99,13 +99,14 @@ def checkerboard() -> Schedule:
 
 
 # known offsets, both signs and eight magnitudes, spread so that neighbours differ
-# A coupling of 0.08 to 0.48 fF onto a 15 fF bitline pulls it 6 to 38 mV at tt.
-INJECTED_FF = (0.08, 0.13, 0.18, 0.24, 0.30, 0.36, 0.42, 0.48)
+# A coupling of 0.25 to 0.81 fF onto a 21.7 fF bitline pulls it 14 to 44 mV at tt, so even the
+# smallest outweighs the drawn amplifier's own offset of about 7 mV.
+INJECTED_FF = (0.25, 0.33, 0.41, 0.49, 0.57, 0.65, 0.73, 0.81)
 INJECTIONS = {
-    0: ("BL", 0.30), 1: ("BLB", 0.08), 2: ("BL", 0.13), 3: ("BLB", 0.42),
-    4: ("BL", 0.18), 5: ("BLB", 0.30), 6: ("BL", 0.48), 7: ("BLB", 0.18),
-    8: ("BLB", 0.24), 9: ("BL", 0.42), 10: ("BLB", 0.13), 11: ("BL", 0.24),
-    12: ("BLB", 0.48), 13: ("BL", 0.08), 14: ("BLB", 0.36), 15: ("BL", 0.36),
+    0: ("BL", 0.57), 1: ("BLB", 0.25), 2: ("BL", 0.33), 3: ("BLB", 0.73),
+    4: ("BL", 0.41), 5: ("BLB", 0.57), 6: ("BL", 0.81), 7: ("BLB", 0.41),
+    8: ("BLB", 0.49), 9: ("BL", 0.73), 10: ("BLB", 0.33), 11: ("BL", 0.49),
+    12: ("BLB", 0.81), 13: ("BL", 0.25), 14: ("BLB", 0.65), 15: ("BL", 0.65),
 }
 
 

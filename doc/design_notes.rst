@@ -1,9 +1,11 @@
 Design notes
 ============
 
-Each design failure met while building the macro is kept here with its cause and its fix. Figures
-are from schematic simulations at the corner named, except in the Layout section, whose figures
-come from the extracted column. A figure that names the CI run of commit 3ddf34e comes from that
+Each design failure met while building the macro is kept here with its cause and its fix. Since
+commit 29a00e5 the sign-off simulations place the extracted drawn column (bitcells, precharge,
+write driver and sense amplifier) inside the macro, with the rest of the periphery from its
+schematic. A figure says whether it comes from the schematic or the extracted column, and figures
+from before that commit are schematic. A figure that names the CI run of a commit comes from that
 run. A figure that names a bench comes from one ``signoff sim`` run of that bench made before
 the landing that added it. The remaining figures come from scratch decks run while each block
 was designed, which are not kept in the repository, so they cannot be rerun from it.
@@ -15,6 +17,12 @@ The planted width swap changed nothing
    The first cut had access and pull-down devices both 0.15 um wide, so exchanging their widths
    left the cell unchanged and the planted fault could not fail the read SNM row. The pull-down was
    widened to 0.25 um (cell ratio 3.3), which also raised the SNM at fs_hot.
+
+The planted width swap left the drawn cell unchanged
+   Once the bitcell had its layout, the sign-off simulations used the extracted cell, so a swap
+   in the schematic alone no longer reached the read SNM bench (CI run of commit a375268). The
+   planted fault now swaps the widths in the schematic and in the drawing alike, which still
+   match, and the read SNM at fs_hot falls to -9.7 mV over 30 samples (``read_snm``, extracted).
 
 The first butterfly measure found squares outside the butterfly
    Forcing one node to the other plus a diagonal sweep pushed the forced node beyond the supply
@@ -240,17 +248,18 @@ The word line stayed high 0.4 ns after SAE
    falls only after the dummy word line, a copy of the whole row path, so the predecoder is
    closed before WL_END_B returns high.
 
-The slice benches give these read figures (``slice_read``, one run a corner, schematic). The
-differential is the smallest and largest of four reads of two columns.
+The slice benches give these read figures (``slice_read``, one run a corner, extracted column,
+the other periphery from its schematic, runs of commit a375268's circuits). The differential is
+the smallest and largest of four reads of two columns.
 
 ======= ============ ========== =========== ============ ======== =============
 Corner  ΔV at SAE    CLK to WL  CLK to SAE  CLK to DOUT  RWL lead WL after SAE
 ======= ============ ========== =========== ============ ======== =============
-tt      66 to 72 mV  0.82 ns    0.96 ns     1.34 ns      120 ps   207 ps
-ss_hot  56 to 61 mV  1.30 ns    1.53 ns     2.15 ns      201 ps   324 ps
-ff_cold 74 to 84 mV  0.56 ns    0.66 ns     0.91 ns      79 ps    141 ps
-sf_cold 44 to 49 mV  1.05 ns    1.19 ns     1.68 ns      163 ps   257 ps
-fs_hot  70 to 80 mV  1.05 ns    1.25 ns     1.73 ns      151 ps   261 ps
+tt      73 to 85 mV  0.82 ns    1.04 ns     1.47 ns      116 ps   221 ps
+ss_hot  71 to 76 mV  1.31 ns    1.68 ns     2.37 ns      197 ps   352 ps
+ff_cold 74 to 91 mV  0.56 ns    0.71 ns     1.00 ns      74 ps    148 ps
+sf_cold 55 to 67 mV  1.05 ns    1.29 ns     1.84 ns      158 ps   275 ps
+fs_hot  74 to 88 mV  1.06 ns    1.36 ns     1.91 ns      145 ps   278 ps
 ======= ============ ========== =========== ============ ======== =============
 
 Write and control
@@ -426,6 +435,15 @@ Data sampled 50 ms before the clock edge
    The first measurement script subtracted 0.05 from a time in seconds where 50 ps was meant, so
    every read was sampled at the start of the run. Its test with a known waveform caught it
    before any run was judged.
+
+The mapping offsets met precharge
+   In the CI run of commit a375268 every column of the ``mapping`` bench ended at the same code
+   and the ``trim_mapping`` row counted 8 columns wrong. The bench's coupled edge fell 0.75 ns
+   after the clock edge, where calibration cycles now still hold precharge until RWL rises, so
+   precharge absorbed it. The edge now comes from a kit nand2 of a bench window and the macro's
+   own PCH_B, so it follows the release at every corner. The couplings went from 0.08 to 0.48 fF
+   up to 0.25 to 0.81 fF, because the drawn amplifier has about 7 mV of its own offset, which
+   the smallest coupling on the opposite bitline did not outweigh on the 21.7 fF bitline.
 
 Periphery cases
 ~~~~~~~~~~~~~~~

@@ -104,8 +104,10 @@ covers it. A row whose test is not built yet says so, and its case is on the pen
        from about 2.4 to 1.96 and add no gate to the bitlines.
      - The ``sa_offset`` bench prints ``range_mv`` and ``step_max_mv``, and the project row
        ``sa_offset_range`` holds the range to at least 45 mV on the shorter side at every corner
-       and sample. ``make offset-yield`` (100 samples at ss_hot and ff_cold) is not run yet and
-       is on the pending list.
+       and sample, on the drawn amplifier. Drawn with one channel a trim unit, the extracted
+       amplifier trims 54.5 mV at ss_hot and 71.3 mV at tt without mismatch. ``make
+       offset-yield`` ran on the schematic amplifier only (100 samples at ss_hot, 45 at ff_cold,
+       none over 8 mV) and is on the pending list for the drawn one.
    * - A2
      - In a write the replica bitline floats, leaks to the trip point and fires SAE when the
        clock stays high for about 30 to 100 ns.
@@ -127,8 +129,11 @@ covers it. A row whose test is not built yet says so, and its case is on the pen
      - medium
      - Replica cells with the data cell's devices, the replica word line's lead set again, and
        the replica bitline's load matched to the data bitline's.
-     - The ``replica_cap`` bench and the project row ``replica_load_match`` (schematic). The
-       drawn bitline (21.6 fF) is not yet carried into the replica, which is on the pending list.
+     - The ``replica_cap`` bench and the project row ``replica_load_match``, against the
+       extracted data bitline (21.7 fF at tt), to which the replica's wire was set (13.6 fF). The
+       row misses at ss_hot and ff_cold by about 6 %, because the extracted wire does not follow
+       the wcs and bcs passive corners while the replica's kit capacitor does. That miss is on
+       the pending list.
    * - A5
      - A reset 0.2 ns after a write edge cleared EN and WE through their resets and tore the
        write.

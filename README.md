@@ -13,7 +13,7 @@ Gemsift is a 16-word by 16-bit single-port 6T SRAM macro on IHP SG13G2 (sg13_lv 
    | input registers -> control (cycle latch, WL_EN, PCH_B, EQ_B, RWL, WDEN)  |
    |        |                   |                                             |
    |   row decoder        replica column (16 fixed cells) -> trip -> SAE      |
-   |   16 WL drivers  -->  16 x 16 bitcell array with wire loads              |
+   |   16 WL drivers  -->  16 drawn columns of 16 bitcells                    |
    |                      per column: precharge+EQ, write driver,             |
    |                      trimmed StrongARM, SR output latch, DOUT driver     |
    +--------------------------------------------------------------------------+
@@ -58,6 +58,7 @@ The drawn column (`signoff/column.toml`) passes the kit's DRC, LVS and a capacit
 | `make layout` | Draws the data column into `build/gds/`. |
 | `make crossings` | Runs each block's shortest bench at the crossings of the ranges, outside CI. |
 | `make offset-yield` | Runs the trim search on 100 samples at ss_hot and ff_cold, outside CI. |
+| `make periphery` | Runs the slice at sf_cold over 30 mismatch samples, with a 40 % clock duty at ss_hot, and through power-up with no clock at ff_cold, outside CI. |
 
 `make` compiles the calibration logic for co-simulation (`build/rtl/`), draws the column and regenerates the netlists and decks that scripts type out, failing if they differ from the committed ones.
 
@@ -69,8 +70,9 @@ The project needs these tools on the path: ngspice 45 with XSPICE and the Icarus
 |---|---|
 | `circuits/` | One block a file, hand-written SPICE. `column.sp` and `macro.sp` are typed out by `gen_levels.py`. |
 | `benches/` | ngspice decks and the command bench of the trim search. The whole-macro decks and the co-simulation subcircuit are typed out by the `gen_*.py` scripts beside them. |
-| `layout/` | The column layout script, its schematic level and the own rule script. |
+| `layout/` | The column layout scripts and the own rule script. |
 | `crossings/` | The configuration of the crossings, run by `make crossings` outside CI. |
+| `periphery/` | The configuration of the periphery cases, run by `make periphery` outside CI. |
 | `rtl/` | The calibration logic and its co-simulation wrapper. |
 | `signoff/` | The configuration, the locked limits and the pending list. |
 | `tests/` | pytest tests of the measurement scripts and the planted faults. |
