@@ -445,6 +445,11 @@ The mapping offsets met precharge
    up to 0.25 to 0.81 fF, because the drawn amplifier has about 7 mV of its own offset, which
    the smallest coupling on the opposite bitline did not outweigh on the 21.7 fF bitline.
 
+The whole CI passed 80 minutes
+   With the extracted columns in the macro, the CI run of commit 739124c took 87.6 minutes on 8
+   cores against 63.9 minutes for the schematic macro, and the ``mapping`` bench alone took
+   14.7 minutes at tt against about 10. No time point of the whole-macro decks was cut again.
+
 Periphery cases
 ~~~~~~~~~~~~~~~
 
