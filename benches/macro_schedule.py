@@ -111,15 +111,15 @@ INJECTIONS = {
 
 
 def mapping() -> Schedule:
-    operations = (
-        Operation("write", 3, 0x5A5A), Operation("read", 3),
-        Operation("write", 12, 0xA5A5), Operation("read", 12),
-    )
+    # Two reads of preset words show the calibrated macro reading with the injected offsets.
+    # The row reads only the trim codes, and the run is the slowest of a fault check, so it
+    # carries no writes.
+    operations = (Operation("read", 3), Operation("read", 12))
     return Schedule(
         name="mapping",
         first_operation_edge=ready_edge() + 2,
         operations=operations,
-        preset={},
+        preset={3: 0x5A5A, 12: 0xA5A5},
         held_during_calibration=Operation("idle"),
         power_window=(0, len(operations) - 1),
         injections=INJECTIONS,

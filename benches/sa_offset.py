@@ -550,10 +550,17 @@ def main(argv=None):
             raise BenchError(f"equalizer lead {min(leads):.1f} to {max(leads):.1f} ps against {lead:.1f} ps")
 
     # bisect the offsets with CAL low at every magnitude needed on the final sign
-    pairs = step_pairs(final)
-    magnitudes = sorted({0, FULL_MAGNITUDE, final & FULL_MAGNITUDE} | {m for pair in pairs for m in pair})
+    # The case of equal cells asks only what its search learned: the offset at code 0 and at
+    # the final code. Range and steps are the plain bench's, at every corner.
+    if options.equal_cells:
+        pairs = []
+        magnitudes = sorted({0, final & FULL_MAGNITUDE})
+    else:
+        pairs = step_pairs(final)
+        magnitudes = sorted({0, FULL_MAGNITUDE, final & FULL_MAGNITUDE} | {m for pair in pairs for m in pair})
     codes = {magnitude: (sign | magnitude if magnitude else 0) for magnitude in magnitudes}
-    codes["opposite"] = (sign ^ SIGN_BIT) | FULL_MAGNITUDE
+    if not options.equal_cells:
+        codes["opposite"] = (sign ^ SIGN_BIT) | FULL_MAGNITUDE
     print(f"# {label}: final code {final}, measuring codes {sorted(set(codes.values()))}", file=sys.stderr, flush=True)
     searches = {name: Bisection(-BRACKET_MV, BRACKET_MV, BISECTION_STEPS) for name in codes}
     last = {}
@@ -574,19 +581,21 @@ def main(argv=None):
 
     # report, the range being the shorter of the two sides
     untrimmed = offsets[0]
-    span = abs(offsets[FULL_MAGNITUDE] - untrimmed)
-    span_opposite = abs(offsets["opposite"] - untrimmed)
     report("untrimmed_mv", f"{untrimmed:.3f}")
     report("trimmed_mv", f"{abs(offsets[final & FULL_MAGNITUDE]):.3f}")
     report("code", final)
-    report("step_mv", f"{span / FULL_MAGNITUDE:.3f}")
-    report("step_max_mv", f"{largest_step(offsets, pairs):.3f}")
-    report("range_mv", f"{min(span, span_opposite):.3f}")
+    if not options.equal_cells:
+        span = abs(offsets[FULL_MAGNITUDE] - untrimmed)
+        span_opposite = abs(offsets["opposite"] - untrimmed)
+        report("step_mv", f"{span / FULL_MAGNITUDE:.3f}")
+        report("step_max_mv", f"{largest_step(offsets, pairs):.3f}")
+        report("range_mv", f"{min(span, span_opposite):.3f}")
     report("resolution_ps", f"{resolution:.1f}")
     report("kickback_bl_mv", f"{last[0]['kickback_bl_mv']:.2f}")
     report("kickback_blb_mv", f"{last[0]['kickback_blb_mv']:.2f}")
-    report("kickback_full_bl_mv", f"{last[FULL_MAGNITUDE]['kickback_bl_mv']:.2f}")
-    report("kickback_full_blb_mv", f"{last[FULL_MAGNITUDE]['kickback_blb_mv']:.2f}")
+    if not options.equal_cells:
+        report("kickback_full_bl_mv", f"{last[FULL_MAGNITUDE]['kickback_bl_mv']:.2f}")
+        report("kickback_full_blb_mv", f"{last[FULL_MAGNITUDE]['kickback_blb_mv']:.2f}")
     if options.equal_cells:
         report("eq_lead_ps", f"{min(leads):.1f}")
     report("transients", column.runs)

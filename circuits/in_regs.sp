@@ -15,8 +15,18 @@ XCKC CKC CLK VDD VSS sg13g2_buf_4
 * changes nothing until the next clock edge and the write in flight finishes.
 XENG ENG CAL EN VDD VSS sg13g2_nor2b_1
 XWEG WEG CAL WE VDD VSS sg13g2_nor2b_1
-XEN ENQ CKC ENG VDD VDD VSS sg13g2_dfrbpq_1
-XWE WEQ WEQN CKC WEG VDD VDD VSS sg13g2_dfrbp_1
+XEN ENQ CKC ENG CLR_B VDD VSS sg13g2_dfrbpq_1
+XWE WEQ WEQN CKC WEG CLR_B VDD VSS sg13g2_dfrbp_1
+
+* clear EN and WE while CAL is high and the clock is low
+* These registers have no reset of their own, so at power-up, with reset holding CAL high and
+* no clock yet, a state left in them could hold a word line and the write drivers open. A cycle
+* under way when CAL rises keeps its registers until the clock falls, so a write in flight
+* finishes. The clear lets go as the clock rises, where the gates above already feed 0 while CAL
+* is high, so the register's recovery at that edge decides nothing.
+* inv_1 and nand2_1 drive two reset pins
+XCKN CKN CLK VDD VSS sg13g2_inv_1
+XCLR CLR_B CAL CKN VDD VSS sg13g2_nand2_1
 
 * register the dummy bit
 * It captures EN or CAL, which registers CAL with EN and WE, and it is also the cycle latch

@@ -335,9 +335,10 @@ Crossings
 ``make crossings`` runs each block's shortest bench at the crossings of the ranges, outside CI:
 slow and cold (ss, 1.08 V, 0 C), fast and hot at low supply (ff, 1.08 V, 100 C), and the
 passives against the transistors (ss, 1.08 V, 100 C with bcs passives, and ff, 1.32 V, 0 C with
-wcs passives). The table comes from one run of it on the schematic before this landing, with
-nominal devices. No block stopped working and no project row was missed there, so no case was
-added as a row.
+wcs passives). Its configuration extracts the drawn cells as the signoff configuration does,
+and ``sa_offset`` fires the drawn column. The table comes from one run of it with nominal
+devices, made with ``make crossings`` on the working tree of the commit that adds the EN and WE
+clear (extracted column, the rest schematic).
 
 .. list-table::
    :header-rows: 1
@@ -352,46 +353,73 @@ added as a row.
      - 93.8
      - 172.3
      - 158.6
-   * - ``sa_offset``, step and range (mV)
-     - 4.13, 61.8
-     - 6.17, 92.5
-     - 4.07, 61.0
-     - 6.95, 104.3
+   * - ``sa_offset``, untrimmed and trimmed offset (mV)
+     - 6.6, 1.6
+     - 4.9, 0.6
+     - 6.4, 1.6
+     - 6.4, 0.1
+   * - ``sa_offset``, mean and largest step, range (mV)
+     - 3.78, 4.25, 56.8
+     - 5.25, 5.50, 77.8
+     - 3.70, 4.00, 54.8
+     - 5.95, 6.50, 88.0
+   * - ``sa_offset``, resolution (ps)
+     - 309
+     - 210
+     - 317
+     - 135
    * - ``read_current`` (uA)
      - 9.02
      - 10.24
      - 6.87
      - 21.0
    * - ``replica_cap``, data bitline and replica match
-     - 13.5 fF, +1.1 %
-     - 13.6 fF, +1.8 %
-     - 13.0 fF, +1.1 %
-     - 14.0 fF, +2.0 %
+     - 21.8 fF, -0.7 %
+     - 21.7 fF, +0.4 %
+     - 21.9 fF, -7.1 %
+     - 21.6 fF, +6.9 %
    * - ``precharge_restore``, restore (ns)
-     - 0.28
-     - 0.18
-     - 0.28
-     - 0.13
+     - 0.42
+     - 0.27
+     - 0.44
+     - 0.19
    * - ``write_flip``, flip (ns)
-     - 0.37
-     - 0.36
      - 0.47
-     - 0.23
+     - 0.44
+     - 0.59
+     - 0.27
    * - ``sae_write_hold``, highest SAE in a 300 ns write (mV)
-     - 1.1
-     - 0.3
-     - 1.8
-     - 0.3
-   * - ``slice_read``, differential at SAE (mV)
-     - 51.8 to 55.7
-     - 54.6 to 70.9
-     - 60.2 to 65.0
-     - 69.1 to 78.2
+     - 3.8
+     - 0.1
+     - 5.6
+     - 0.1
+   * - ``slice_read``, smallest differential at SAE (mV)
+     - 66.5
+     - 59.8
+     - 64.2
+     - 80.2
    * - ``slice_read``, CLK to DOUT (ns)
-     - 2.09
-     - 1.39
-     - 2.13
-     - 0.92
+     - 2.30
+     - 1.55
+     - 2.34
+     - 1.02
+   * - ``slice_read``, read errors
+     - 0
+     - 0
+     - 0
+     - 0
+
+No block stopped working: every slice read was correct, the trim reached 54.8 mV or more a side
+and ended within 1.6 mV of zero, and a 300 ns write held SAE under 6 mV. The one project row
+missed is ``replica_load_match`` at the two passive crossings (-7.1 % at ss_bcs, +6.9 % at
+ff_wcs), for the reason it misses at ss_hot and ff_cold: the replica's estimated wire follows
+the passive corner and the extracted data bitline's wire does not. That row is already listed
+as pending, so no new case was added. The amplifier's resolution, 309 to 317 ps at the ss
+crossings, stands with the listed ``sa_resolution`` item.
+
+An earlier run of the same target, on the schematic before the column was drawn, gave the same
+SNM and read currents, a bitline of 13.0 to 14.0 fF, steps of 4.07 to 6.95 mV with ranges of
+61.0 to 104.3 mV (the amplifier as it was then), and 51.8 to 78.2 mV at SAE.
 
 Calibration logic in co-simulation
 ----------------------------------
@@ -450,58 +478,81 @@ The whole CI passed 80 minutes
    cores against 63.9 minutes for the schematic macro, and the ``mapping`` bench alone took
    14.7 minutes at tt against about 10. No time point of the whole-macro decks was cut again.
 
+   The timestamps of that run's folders show where the time went. The five checkerboards ran
+   from the start for 35 to 46 minutes, one core each; the 60 ``sa_offset`` samples took 160
+   to 252 s each and the 12 ``sa_offset_equal`` samples 157 to 233 s; and ``mapping`` started
+   only 57 minutes in, because signoff starts the runs of the project's rows in the order of
+   the rows and ``trim_mapping`` came late, so for its last 6 minutes it ran alone. Three
+   changes followed. ``trim_mapping`` is now the first of the project's rows. The case of 16
+   equal cells bisects only the two codes its row reads (code 0 and the final code) rather than
+   eight, which took two fs_hot samples from about 200 s to 70 s with the same codes and
+   offsets to the 0.125 mV. A firing period of 3 ns for ``sa_offset`` with a 100 ps step limit,
+   against 4 ns and 50 ps, cut only about 12 % of a transient and left DOUT at 0.31 V at its
+   sampling time after a firing within 0.25 mV of the offset, so it was not kept. A checkerboard
+   with a 100 ps step limit was not rerun, since an earlier measurement (below) showed the step
+   limit does not set its time.
+
 Periphery cases
 ~~~~~~~~~~~~~~~
 
 ``make periphery`` runs three cases of the slice (registers, control, decoder, replica and two
 columns) outside CI, through the configuration in ``periphery/``. The drawn cells are extracted
 as in the signoff configuration and the rest is schematic. Each case is one command of the
-target, and the figures below come from one run of each, made before this landing with the
-control's calibration release and the amplifier as drawn at that time.
+target. Each case below names the run its figures come from.
 
 Sense enable over mismatch
    ``slice_read`` runs at sf_cold with 30 fixed-seed mismatch samples. Each sample's figure is
-   the smallest differential of its four reads.
+   the smallest differential of its four reads. The table is from ``make periphery``'s first
+   command on the working tree of the commit that adds the EN and WE clear (extracted column,
+   the final SAE driver and the calibration release that holds precharge until RWL), beside the
+   first run, made before the SAE driver was doubled and the control's release was changed.
 
-   ================================== =====================================
-   Figure                             Value
-   ================================== =====================================
-   Smallest differential at SAE       32.6 mV (sample 26)
-   Samples' smallest, range           32.6 to 53.3 mV
-   Samples' smallest, mean and sigma  41.1 mV, 5.2 mV
-   Samples under the 40 mV floor      12 of 30
-   RWL lead over the word line        143 to 196 ps
-   Read errors                        0
-   ================================== =====================================
+   ================================== ===================== =====================
+   Figure                             Now                   First run
+   ================================== ===================== =====================
+   Smallest differential at SAE       39.97 mV (sample 2)   32.6 mV (sample 26)
+   Samples' smallest, range           39.97 to 64.8 mV      32.6 to 53.3 mV
+   Samples' smallest, mean and sigma  55.7 mV, 6.4 mV       41.1 mV, 5.2 mV
+   Samples under the 40 mV floor      1 of 30 (by 0.03 mV)  12 of 30
+   RWL lead over the word line        126 to 172 ps         143 to 196 ps
+   CLK to DOUT                        1.84 to 1.88 ns       1.78 to 1.82 ns
+   Read errors                        0                     0
+   ================================== ===================== =====================
 
-   The floor of 40 mV, which holds without mismatch (44.9 mV above), is missed. The samples with
-   the longest RWL lead give the smallest differentials (correlation -0.61, about 0.27 mV less
-   for each picosecond of lead), which points to the mismatch of the RWL and WL_EN gate chains
-   more than to the 16 replica cells, which average their own. The case stays pending until the lead's spread is cut or the nominal
-   differential at sf_cold is raised. An earlier run of the same sweep, before the control's
-   last change and the amplifier's new drawing, gave 31.6 mV at its smallest (sample 26 again)
-   and 13 samples under 40 mV. CLK to DOUT stays at 1.78 to 1.82 ns over the samples.
+   The doubled SAE driver and the release that waits for RWL raised the mean by 14.6 mV, and
+   the smallest sample now sits 0.03 mV under the project's 40 mV floor, which holds without
+   mismatch (52.8 mV at sf_cold in the checkerboard). Mean minus three sigma is 36.4 mV. The
+   samples with the longest RWL lead still give the smallest differentials (correlation -0.40,
+   against -0.61 in the first run), which points to the mismatch of the RWL and WL_EN gate
+   chains more than to the 16 replica cells, which average their own. The case stays listed
+   until the lead's spread is cut or the nominal differential at sf_cold is raised; raising it
+   by moving SAE later for every corner would take ff_cold's largest differential (89.9 mV)
+   toward the 100 mV ceiling and ss_hot's read (2.37 ns in the slice) toward the 2.5 ns limit.
 
 Clock high for 40 % of the period
    ``duty_cycle`` repeats the ``slice_read`` sequence at ss_hot with the clock high for 1.6 ns
-   of 4 ns (40.1 % at the slice's clock pin, nominal devices).
+   of 4 ns (40.1 % at the slice's clock pin, nominal devices). The figures are from ``make
+   periphery``'s second command on the working tree of the commit that adds the EN and WE clear
+   (extracted column), beside the first run, made before the SAE driver was doubled and the
+   control's release was changed.
 
-   =========================================== ==============
-   Figure                                      Value
-   =========================================== ==============
-   Read errors                                 0
-   Differential at SAE                         56.1 to 58.6 mV
-   CLK to DOUT                                 2.31 ns
-   Write word line                             1.18 ns
-   SAE ahead of the falling-clock pulse        232 ps
-   =========================================== ==============
+   =========================================== =============== ===============
+   Figure                                      Now             First run
+   =========================================== =============== ===============
+   Read errors                                 0               0
+   Differential at SAE                         70.5 to 76.3 mV 56.1 to 58.6 mV
+   CLK to SAE                                  1.66 to 1.69 ns 1.60 ns
+   CLK to DOUT                                 2.38 ns         2.31 ns
+   Write word line                             1.17 ns         1.18 ns
+   SAE ahead of the falling-clock pulse        164 ps          232 ps
+   =========================================== =============== ===============
 
-   At ss_hot SAE rises 1.60 ns after CLK, within a few picoseconds of CLK falling at 40 %.
-   The read survives because FALL, which clears the cycle latch and the replica, follows the
-   clock pin's fall by about 0.23 ns (the clock buffer and the NOR). A high phase shorter than
-   about 1.37 ns (34 % at 250 MHz) would clear a read at ss_hot before SAE, so the datasheet
-   must give the clock's least high time. The write's 1.18 ns word line is well above the
-   0.64 ns flip time at ss_hot.
+   At ss_hot SAE now rises 1.66 to 1.69 ns after CLK, after CLK has fallen at 40 %. The read
+   survives because FALL, which clears the cycle latch and the replica, follows the clock pin's
+   fall by about 0.23 ns (the clock buffer and the NOR), and SAE leads it by 164 ps. A high phase
+   shorter than about 1.44 ns (36 % at 250 MHz) would clear a read at ss_hot before SAE, so the
+   datasheet must give the clock's least high time. The write's 1.17 ns word line is well above
+   the 0.64 ns flip time at ss_hot.
 
 Power-up with the clock stopped
    ``power_up`` runs at ff_cold. A PWL source on VDD alone ramps the supply to 1.32 V in 20 ns,
@@ -515,6 +566,8 @@ Power-up with the clock stopped
    left in EN and WE, 2 a write, 3 neither. The dummy bit is set in all three, because with it
    clear nothing can start.
 
+   The first run, before the registers had a clear, gave this table:
+
    ===== ============= ================== ================== ============= ===========
    State EN WE dummy   Highest word line  Replica bitline    SAE in ramp   First read
          at 119 ns     (after, in ramp)   (lowest, in-ramp
@@ -526,23 +579,38 @@ Power-up with the clock stopped
    3     0 0 0         0.1 mV, 4 mV       1318 mV, 945 mV    843 mV        correct
    ===== ============= ================== ================== ============= ===========
 
-   State 2 fails the case. With EN, WE and the dummy bit set, word line 0 (the row that the
-   address registers hold) and WDEN stay at the full supply from the ramp to the first clock
-   edge, so the write drivers write the data registers' unknown bits into that word for the
+   State 2 failed the case. With EN, WE and the dummy bit set, word line 0 (the row that the
+   address registers hold) and WDEN stayed at the full supply from the ramp to the first clock
+   edge, so the write drivers wrote the data registers' unknown bits into that word for the
    whole 100 ns. The cycle latch is cleared only by SAE, which a write gates off, or by CLK
-   falling, and neither comes without a clock. The first edge ends it, since CAL clears EN and
-   WE ahead of their registers, and the first read after calibration is correct. No word holds
-   defined data at power-up, but the open row is a fault of the design. A fix is to clear the
-   cycle latch at power-up, for example from the calibration logic's reset, which the macro does
-   not receive today. The supply current of the held write was not measured.
+   falling, and neither comes without a clock.
 
-   In states 1 and 3 the dummy bit starts a read or a calibration firing during the ramp. The
-   replica bitline discharges and SAE fires near 9 ns, and the cycle then ends through SAE,
-   so after the ramp no word line is up and the replica bitline is precharged. In state 0 the
-   ramp clears every register. Before the control's gates settle, near 9 ns, the word lines
-   follow the ramp to 148 mV, the replica bitline lags it by up to 464 mV and SAE reaches
-   230 mV while VDD is near 0.6 V. The first read after power-up is correct in every
-   state, with 65.3 to 65.4 mV at SAE.
+   Fix: the EN and WE registers are cleared while CAL is high and CLK is low (``in_regs``, an
+   inv_1 and a nand2_1 on their reset pins). Reset holds CAL high from the start of the ramp, so
+   the clear closes WL_EN and WDEN without a clock. A write under way when CAL rises keeps its
+   registers until the clock falls, as the ``write_under_reset`` row asks, and the clear lets go
+   on a rising edge where CAL already feeds 0 to both registers. The rerun of ``power_up`` with
+   the clear (same bench, ff_cold, extracted column, ``make periphery``'s third command on the
+   commit that adds the clear):
+
+   ===== ============= ================== ================== ============= ===========
+   State EN WE dummy   Highest word line  Replica bitline    SAE (after,   First read
+         at 119 ns     (after, in ramp)   (lowest, in-ramp   in ramp)      (SAE)
+                                          droop)
+   ===== ============= ================== ================== ============= ===========
+   0     0 0 0         0.1 mV, 123 mV     1317 mV, 437 mV    0.7, 123 mV   correct, 86.8 mV
+   1     0 0 0         0.1 mV, 4 mV       1318 mV, 940 mV    0.5, 831 mV   correct, 86.7 mV
+   2     0 0 0         0.1 mV, 653 mV     1318 mV, 909 mV    0.5, 809 mV   correct, 86.8 mV
+   3     0 0 0         0.1 mV, 4 mV       1318 mV, 940 mV    0.5, 832 mV   correct, 86.7 mV
+   ===== ============= ================== ================== ============= ===========
+
+   After the ramp no word line, no WDEN (at most 0.1 mV) and no SAE is up in any state and the
+   replica bitline stays precharged, so the case is met. Inside the 20 ns ramp of state 2 word
+   line 0 still reaches 653 mV before the clear's gates have a supply to act on; the bench
+   starts that state from .ic at 0.4 V, which a real ramp from 0 V (state 0, 123 mV) does not
+   reach. In states 1 to 3 the dummy bit starts a read or calibration firing during the ramp,
+   the replica bitline discharges and SAE fires near 9 ns, and the cycle ends through SAE. The
+   first read after power-up is correct in every state.
 
 Layout
 ------
