@@ -492,6 +492,14 @@ The whole CI passed 80 minutes
    with a 100 ps step limit was not rerun, since an earlier measurement (below) showed the step
    limit does not set its time.
 
+   The CI run of commit 8473c12, with these three changes, took 80.1 minutes (4804 s; user time
+   509 minutes) against 87.6: the specification part 3954 s against 4270 and the planted faults
+   836 s against 969. The 12 equal-cell samples took 53 to 85 s each. ``mapping`` now started
+   52 minutes in, once the 60 offset samples of the locked rows had all started (signoff queues
+   the locked rows' runs first), ran 840 s and was again the last run by 3 minutes; the
+   slowest run was the ff_cold checkerboard, 2751 s. The 80 minutes asked for are missed by
+   4 s, which stays on the pending list.
+
 Periphery cases
 ~~~~~~~~~~~~~~~
 

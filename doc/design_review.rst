@@ -120,7 +120,8 @@ covers it. A row whose test is not built yet says so, and its case is on the pen
      - The real logic never trims an amplifier with an offset, so exchanged TRIM groups pass.
      - high
      - A whole-macro run in which the bench couples a known falling edge onto one bitline of
-       each column after release (0.08 to 0.48 fF, both sides), with the logic co-simulated.
+       each column after release (0.25 to 0.81 fF, both sides, from a kit nand2 of a bench
+       window and the macro's own PCH_B), with the logic co-simulated.
      - The ``mapping`` bench and the project row ``trim_mapping`` at tt, with the planted fault
        ``trim_groups_exchanged``.
    * - A4
@@ -168,11 +169,15 @@ covers it. A row whose test is not built yet says so, and its case is on the pen
      - ``read_current``, ``replica_cap``, ``precharge_restore``, ``write_flip`` and
        ``slice_read`` at every corner.
    * - A9
-     - The whole-macro runs held CI at 46 to 49 minutes.
+     - The whole-macro runs held CI at 46 to 49 minutes, and with the extracted column in the
+       macro at 87.6 minutes.
      - medium
      - Trapezoidal integration in the whole-macro decks with a 50 ps maximum step, measured at
-       tt against gear.
-     - The CI log, and the design notes for the measurement.
+       tt against gear. With the drawn column: the ``trim_mapping`` row first among the
+       project's rows, the case of 16 equal cells bisecting only its two codes, and the
+       ``mapping`` bench reading preset words instead of writing them first.
+     - The CI log: 80.1 minutes in the CI run of commit 8473c12, 4 s over the 80 minutes asked
+       for, which stays on the pending list. The design notes give the measurements.
    * - A10
      - A read after a write of the same bit lost about 6 mV at SAE through the write driver's
        stack node.

@@ -23,14 +23,14 @@ Gemsift is a 16-word by 16-bit single-port 6T SRAM macro on IHP SG13G2 (sg13_lv 
 
 ## Results
 
-These figures come from the whole run of `make test` by `.ci/run` on a clean clone of commit 739124c, with an empty HOME on 8 cores (87.6 minutes, verdict SIGNOFF OPEN for `gemsift`, SIGNOFF PASS for `column`). Every figure of the macro comes from the extracted drawn column (bitcells, precharge, write driver and sense amplifier, capacitance only) placed 16 times in a macro whose registers, control, decoder, replica and output latches are simulated from their schematics, and the calibration logic is co-simulated in the whole-macro runs. Offset rows have 12 fixed-seed samples a corner and the read SNM 30.
+These figures come from the whole run of `make test` by `.ci/run` on a clean clone of commit 8473c12, with an empty HOME on 8 cores (80.1 minutes, verdict SIGNOFF OPEN for `gemsift`, SIGNOFF PASS for `column`). Every figure of the macro comes from the extracted drawn column (bitcells, precharge, write driver and sense amplifier, capacitance only) placed 16 times in a macro whose registers, control, decoder, replica and output latches are simulated from their schematics, and the calibration logic is co-simulated in the whole-macro runs. Offset rows have 12 fixed-seed samples a corner and the read SNM 30.
 
 | Row | Limit | tt | ss_hot | ff_cold | sf_cold | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
 | Typical write and read, errors (bits) | 0 | 0 | | | | | met |
 | Checkerboard and inverse, errors (bits) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Read time, CLK to DOUT (ns) | at most 2.5 | 1.47 | 2.37 | 1.00 | 1.84 | 1.91 | met |
-| Read time, stretch (ns) | at most 1.8 | 1.47 | 2.37 | 1.00 | 1.84 | 1.91 | missed at ss_hot, sf_cold and fs_hot |
+| Read time, CLK to DOUT (ns) | at most 2.5 | 1.47 | 2.37 | 1.00 | 1.85 | 1.92 | met |
+| Read time, stretch (ns) | at most 1.8 | 1.47 | 2.37 | 1.00 | 1.85 | 1.92 | missed at ss_hot, sf_cold and fs_hot |
 | Read SNM, mean − 3σ (mV) | at least 60 | 160.7 | 151.2 | 134.3 | 197.5 | 77.8 | met |
 | Trimmed offset, worst sample (mV) | at most 8 | 2.6 | 2.1 | 3.6 | 1.9 | 2.6 | met |
 | Trim range, shorter side, smallest (mV) | at least 45 (project) | 67.8 | 51.5 | 83.5 | 60.3 | 66.5 | met |
@@ -38,10 +38,10 @@ These figures come from the whole run of `make test` by `.ci/run` on a clean clo
 | Offset learned with 16 equal cells (mV) | at most 8 (project) | | | | | 7.1 | met |
 | Calibration cycles after reset | at most 32 | 19 | 19 | 19 | 19 | 19 | met |
 | Average power (mW) | at most 1.2 | 1.05 | | | | | met |
-| Bitline differential at SAE (mV) | 40 to 100 (project) | 69.3 to 83.6 | 63.8 to 75.7 | 70.6 to 89.9 | 52.8 to 66.7 | 70.9 to 85.6 | met |
+| Bitline differential at SAE (mV) | 40 to 100 (project) | 69.0 to 83.3 | 63.8 to 75.3 | 70.9 to 90.3 | 52.7 to 66.2 | 70.6 to 85.0 | met |
 | Trim codes against injected offsets (columns) | 0 (project) | 0 | | | | | met |
-| SAE in a 300 ns write (mV) | at most 100 (project) | 0.12 | 17.9 | 0.14 | 0.21 | 2.2 | met |
-| Read after a write, differential lost (mV) | at most 2 (project) | −9.5 | −8.0 | −13.2 | −9.1 | −10.1 | met |
+| SAE in a 300 ns write (mV) | at most 100 (project) | 0.12 | 20.7 | 0.14 | 0.22 | 2.3 | met |
+| Read after a write, differential lost (mV) | at most 2 (project) | −9.5 | −8.0 | −13.1 | −9.1 | −10.2 | met |
 | Replica against data bitline (%) | ±5 (project) | −0.1 | 5.7 | −6.1 | 0.1 | −0.4 | missed at ss_hot and ff_cold, pending (tool) |
 | Data bitline load (fF) | printed | 21.7 | 21.9 | 21.6 | 21.8 | 21.8 | printed |
 | Array standby leakage at 100 C, stretch (nA) | at most 300 | | | 4877 | | | missed |
