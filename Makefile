@@ -37,10 +37,13 @@ pytest:
 	$(PYTHON) -m pytest -v tests
 
 # trim search over 100 samples at the two corners with the extreme steps, outside CI
+# It measures the offsets at codes 0, 15, the final code and the full opposite code, which give
+# the counts, and leaves out the local steps, which halves each sample.
 YIELD_OUT ?= build/work/offset_yield
-offset-yield:
-	$(SIGNOFF) sim signoff/gemsift.toml sa_offset --corner ss_hot,ff_cold --samples 100 \
-		--out $(YIELD_OUT) -j 3
+YIELD_JOBS ?= 8
+offset-yield: layout
+	$(SIGNOFF) sim signoff/gemsift.toml sa_offset_counts --corner ss_hot,ff_cold --samples 100 \
+		--out $(YIELD_OUT) -j $(YIELD_JOBS)
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS_OUT ?= build/work/crossings

@@ -517,6 +517,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Sense-amplifier trim search and offset")
     parser.add_argument("--equal-cells", action="store_true",
                         help="search with 16 equal cells on floating bitlines, measure with alternate data")
+    parser.add_argument("--no-steps", action="store_true",
+                        help="measure the untrimmed, trimmed and full-range offsets but not the local steps")
     options = parser.parse_args(argv)
     env = environment()
     started = time.monotonic()
@@ -555,6 +557,9 @@ def main(argv=None):
     if options.equal_cells:
         pairs = []
         magnitudes = sorted({0, final & FULL_MAGNITUDE})
+    elif options.no_steps:
+        pairs = []
+        magnitudes = sorted({0, FULL_MAGNITUDE, final & FULL_MAGNITUDE})
     else:
         pairs = step_pairs(final)
         magnitudes = sorted({0, FULL_MAGNITUDE, final & FULL_MAGNITUDE} | {m for pair in pairs for m in pair})
@@ -588,7 +593,8 @@ def main(argv=None):
         span = abs(offsets[FULL_MAGNITUDE] - untrimmed)
         span_opposite = abs(offsets["opposite"] - untrimmed)
         report("step_mv", f"{span / FULL_MAGNITUDE:.3f}")
-        report("step_max_mv", f"{largest_step(offsets, pairs):.3f}")
+        if pairs:
+            report("step_max_mv", f"{largest_step(offsets, pairs):.3f}")
         report("range_mv", f"{min(span, span_opposite):.3f}")
     report("resolution_ps", f"{resolution:.1f}")
     report("kickback_bl_mv", f"{last[0]['kickback_bl_mv']:.2f}")
