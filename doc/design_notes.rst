@@ -96,13 +96,31 @@ A minimum sign inverter sagged during each firing
    at ss_hot (nominal devices).
 
 Offset yield at the corners with the extreme steps
-   ``make offset-yield`` runs the trim search on 100 samples at ss_hot and at ff_cold. One run
-   of its command with 8 cores, on the commit after ac51c26, finished the 100 samples at ss_hot
-   and 45 of the 100 at ff_cold before it was stopped for lack of time. At ss_hot no sample
-   exceeded 8 mV (worst trimmed offset 2.375 mV), the largest untrimmed offset was 36.4 mV and
-   the smallest range on the shorter side 51.0 mV. In the 45 samples at ff_cold no sample
-   exceeded 8 mV (worst 4.625 mV), the largest untrimmed offset was 31.9 mV and the smallest
-   range 102.0 mV.
+   ``make offset-yield`` runs the trim search on 100 fixed-seed samples at ss_hot and at ff_cold
+   on the drawn column (extracted, capacitance only). Its bench, ``sa_offset_counts``, is
+   ``sa_offset`` without the local steps: it bisects the offsets at code 0, the final code, the
+   full code and the full opposite code, which halves a sample, and its first three ss_hot
+   samples gave the same untrimmed, trimmed, code and range figures as the ``sa_offset`` runs of
+   the same seeds in the CI run of commit 8473c12. One run of the target on commit df5832f,
+   8 samples at once, finished all 200 samples:
+
+   ================================== ==================== ====================
+   Count                              ss_hot               ff_cold
+   ================================== ==================== ====================
+   Samples run, failed                100, 0               100, 0
+   Samples over 8 mV after trim       0                    0
+   Worst trimmed offset               2.875 mV             4.125 mV
+   Untrimmed offset, range and sigma  -20.9 to 30.4, 8.93  -22.4 to 35.6, 9.70
+   Largest untrimmed magnitude        30.4 mV              35.6 mV
+   Smallest range, shorter side       50.25 mV             82.5 mV
+   Mean step                          3.35 to 4.07 mV      5.53 to 6.33 mV
+   Resolution                         318 to 338 ps        128 to 134 ps
+   ================================== ==================== ====================
+
+   The smallest range at ss_hot is 5.6 sigma of the untrimmed offset there. An earlier run on
+   the schematic amplifier, before it was drawn (commit after ac51c26), finished 100 samples at
+   ss_hot and 45 at ff_cold: none over 8 mV, worst 2.375 and 4.625 mV, largest untrimmed 36.4
+   and 31.9 mV, smallest range 51.0 and 102.0 mV.
 
 Equal cells on floating bitlines were learned as offset
    A calibration firing floated the bitlines for 0.3 to 0.76 ns before SAE. When all 16 cells of

@@ -106,8 +106,8 @@ covers it. A row whose test is not built yet says so, and its case is on the pen
        ``sa_offset_range`` holds the range to at least 45 mV on the shorter side at every corner
        and sample, on the drawn amplifier. Drawn with one channel a trim unit, the extracted
        amplifier trims 54.5 mV at ss_hot and 71.3 mV at tt without mismatch. ``make
-       offset-yield`` ran on the schematic amplifier only (100 samples at ss_hot, 45 at ff_cold,
-       none over 8 mV) and is on the pending list for the drawn one.
+       offset-yield`` on the drawn column: 100 samples at ss_hot and 100 at ff_cold, none over
+       8 mV (worst 2.875 and 4.125 mV), smallest range 50.25 and 82.5 mV.
    * - A2
      - In a write the replica bitline floats, leaks to the trip point and fires SAE when the
        clock stays high for about 30 to 100 ns.
