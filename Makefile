@@ -38,7 +38,7 @@ pytest:
 
 # trim search over 100 samples at the two corners with the extreme steps, outside CI
 # It measures the offsets at codes 0, 15, the final code and the full opposite code, which give
-# the counts, and leaves out the local steps, which halves each sample.
+# the counts, and leaves out the local steps, which takes each sample to about 0.6 of its time.
 YIELD_OUT ?= build/work/offset_yield
 YIELD_JOBS ?= 8
 offset-yield: layout
