@@ -519,6 +519,15 @@ The whole CI passed 80 minutes
    slowest run was the ff_cold checkerboard, 2751 s. The 80 minutes asked for are missed by
    4 s, which stays on the pending list.
 
+   The CI run of commit 5995f1c, whose circuits and benches are those of 8473c12, ran on 8
+   cores that took twice the user time for the same work (1005.5 minutes against 509) and gave
+   the same figure in every row. It took 146.0 minutes: the specification part 7581 s and the
+   planted faults 1141 s. The checkerboards took 3387 to 4510 s (ff_cold the slowest), the 60
+   offset samples 375 to 633 s each and the 12 equal-cell samples 108 to 201 s, and
+   ``mapping`` started 102 minutes in and ran 1450 s as the last run. On such cores the whole
+   run passes the 120-minute hard limit as well as the 80 minutes asked for; both stand on the
+   pending list.
+
 Periphery cases
 ~~~~~~~~~~~~~~~
 

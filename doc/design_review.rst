@@ -177,7 +177,9 @@ covers it. A row whose test is not built yet says so, and its case is on the pen
        project's rows, the case of 16 equal cells bisecting only its two codes, and the
        ``mapping`` bench reading preset words instead of writing them first.
      - The CI log: 80.1 minutes in the CI run of commit 8473c12, 4 s over the 80 minutes asked
-       for, which stays on the pending list. The design notes give the measurements.
+       for, and 146.0 minutes for the same runs in the CI run of commit 5995f1c on cores that
+       took twice the user time, past the 120-minute hard limit. Both stay on the pending list.
+       The design notes give the measurements.
    * - A10
      - A read after a write of the same bit lost about 6 mV at SAE through the write driver's
        stack node.

@@ -23,7 +23,7 @@ Gemsift is a 16-word by 16-bit single-port 6T SRAM macro on IHP SG13G2 (sg13_lv 
 
 ## Results
 
-These figures come from the whole run of `make test` by `.ci/run` on a clean clone of commit 8473c12, with an empty HOME on 8 cores (80.1 minutes, verdict SIGNOFF OPEN for `gemsift`, SIGNOFF PASS for `column`). Every figure of the macro comes from the extracted drawn column (bitcells, precharge, write driver and sense amplifier, capacitance only) placed 16 times in a macro whose registers, control, decoder, replica and output latches are simulated from their schematics, and the calibration logic is co-simulated in the whole-macro runs. Offset rows have 12 fixed-seed samples a corner and the read SNM 30.
+These figures come from the whole run of `make test` by `.ci/run` on a clean clone of commit 8473c12, with an empty HOME on 8 cores (80.1 minutes, verdict SIGNOFF OPEN for `gemsift`, SIGNOFF PASS for `column`). Every figure of the macro comes from the extracted drawn column (bitcells, precharge, write driver and sense amplifier, capacitance only) placed 16 times in a macro whose registers, control, decoder, replica and output latches are simulated from their schematics, and the calibration logic is co-simulated in the whole-macro runs. Offset rows have 12 fixed-seed samples a corner and the read SNM 30. The CI run of commit 5995f1c, whose circuits and benches are those of 8473c12, gave the same figure in every row of the table and took 146.0 minutes on 8 cores that did the same work in twice the user time (1005.5 against 509 minutes).
 
 | Row | Limit | tt | ss_hot | ff_cold | sf_cold | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
