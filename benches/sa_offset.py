@@ -593,7 +593,7 @@ def main(argv=None):
         span = abs(offsets[FULL_MAGNITUDE] - untrimmed)
         span_opposite = abs(offsets["opposite"] - untrimmed)
         report("step_mv", f"{span / FULL_MAGNITUDE:.3f}")
-        if pairs:
+        if not options.no_steps:
             report("step_max_mv", f"{largest_step(offsets, pairs):.3f}")
         report("range_mv", f"{min(span, span_opposite):.3f}")
     report("resolution_ps", f"{resolution:.1f}")

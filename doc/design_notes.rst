@@ -505,7 +505,7 @@ The whole CI passed 80 minutes
    changes followed. ``trim_mapping`` is now the first of the project's rows. The case of 16
    equal cells bisects only the two codes its row reads (code 0 and the final code) rather than
    eight, which took two fs_hot samples from about 200 s to 70 s with the same codes and
-   offsets to the 0.125 mV. A firing period of 3 ns for ``sa_offset`` with a 100 ps step limit,
+   offsets to the 0.125 mV. In trial runs made before commit 8473c12 and not kept, a firing period of 3 ns for ``sa_offset`` with a 100 ps step limit,
    against 4 ns and 50 ps, cut only about 12 % of a transient and left DOUT at 0.31 V at its
    sampling time after a firing within 0.25 mV of the offset, so it was not kept. A checkerboard
    with a 100 ps step limit was not rerun, since an earlier measurement (below) showed the step

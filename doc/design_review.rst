@@ -105,9 +105,10 @@ covers it. A row whose test is not built yet says so, and its case is on the pen
      - The ``sa_offset`` bench prints ``range_mv`` and ``step_max_mv``, and the project row
        ``sa_offset_range`` holds the range to at least 45 mV on the shorter side at every corner
        and sample, on the drawn amplifier. Drawn with one channel a trim unit, the extracted
-       amplifier trims 54.5 mV at ss_hot and 71.3 mV at tt without mismatch. ``make
-       offset-yield`` on the drawn column: 100 samples at ss_hot and 100 at ff_cold, none over
-       8 mV (worst 2.875 and 4.125 mV), smallest range 50.25 and 82.5 mV.
+       amplifier trims 54.5 mV at ss_hot and 71.3 mV at tt without mismatch (``sa_offset``,
+       figures recorded with commit e725728). ``make offset-yield`` on the drawn column, one run
+       on commit df5832f: 100 samples at ss_hot and 100 at ff_cold, none over 8 mV (worst 2.875
+       and 4.125 mV), smallest range 50.25 and 82.5 mV.
    * - A2
      - In a write the replica bitline floats, leaks to the trip point and fires SAE when the
        clock stays high for about 30 to 100 ns.
@@ -120,7 +121,7 @@ covers it. A row whose test is not built yet says so, and its case is on the pen
      - The real logic never trims an amplifier with an offset, so exchanged TRIM groups pass.
      - high
      - A whole-macro run in which the bench couples a known falling edge onto one bitline of
-       each column after release (0.25 to 0.81 fF, both sides, from a kit nand2 of a bench
+       each column after release (couplings of 0.25 to 0.81 fF set in the bench, both sides, from a kit nand2 of a bench
        window and the macro's own PCH_B), with the logic co-simulated.
      - The ``mapping`` bench and the project row ``trim_mapping`` at tt, with the planted fault
        ``trim_groups_exchanged``.
