@@ -80,3 +80,16 @@ test: all pytest rules signoff
 
 clean:
 	rm -rf build
+
+# datasheet plots from signoff run folders, for example
+#   signoff sim signoff/gemsift.toml slice_read --corner tt --out /tmp/plots-slice -j 1
+#   signoff sim signoff/gemsift.toml sa_offset --corner tt --samples 4 --out /tmp/plots-offset -j 2
+#   make plots PLOT_SLICE=/tmp/plots-slice PLOT_OFFSET=/tmp/plots-offset
+# Each folder given makes its PNG in doc/, and a folder whose data is missing fails the target.
+PLOT_SLICE ?=
+PLOT_OFFSET ?=
+PLOT_MODEL ?=
+.PHONY: plots
+plots:
+	$(PYTHON) doc/plots.py $(if $(PLOT_SLICE),--slice $(PLOT_SLICE)) \
+		$(if $(PLOT_OFFSET),--offset $(PLOT_OFFSET)) $(if $(PLOT_MODEL),--model $(PLOT_MODEL))

@@ -46,6 +46,11 @@ XWDOUT1 DOUT1 0 cparasitic c=10f
 save VDD CLK DOUT0 DOUT1 xslice.sae xslice.rwl xslice.wl5 xslice.wl6 xslice.pch_b xslice.rpch_b
 save xslice.bl0 xslice.blb0 xslice.bl1 xslice.blb1 xslice.wl3 xslice.wl_en
 tran 2p 24n 0 10p
+
+* dump the waveforms for the datasheet plots
+set wr_singlescale
+set wr_vecnames
+wrdata slice_read_waves.txt v(clk) v(xslice.wl5) v(xslice.wl6) v(xslice.rwl) v(xslice.sae) v(xslice.pch_b) v(xslice.bl0) v(xslice.blb0) v(xslice.bl1) v(xslice.blb1) v(dout0) v(dout1)
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 
 * time the read of word 5
