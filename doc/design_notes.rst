@@ -798,3 +798,17 @@ Contacts on 0.15 um devices
    A contact needs 0.30 um of active, so a 0.15 um strip widens at each contact. The contact is
    kept 0.15 um from the gate, not the usual 0.11 um, so that the wide part stays 0.07 um from
    the gate's end cap.
+
+Datasheet plots
+---------------
+
+``doc/plots.py`` draws the datasheet's figures from ``signoff sim`` run folders, and ``make
+plots`` runs it with ``PLOT_SLICE``, ``PLOT_OFFSET`` and ``PLOT_MODEL``. ``slice_read`` writes
+its waveforms to ``slice_read_waves.txt`` in its run folder with ``wrdata``, about 0.6 MB at tt.
+
+The clock's overshoot moved SAE's mid-rail
+   The first version of the script took half the clock's peak as SAE's mid-rail. The clock
+   buffer overshoots to 1.25 V at tt, so the script placed SAE 2 ps late and read 73.8 mV
+   between BL1 and BLB1, against 72.5 mV from the deck's own measure
+   (``dv_read6_col1_mv``). The script now takes the clock's settled high level, and both give
+   72.5 mV (``slice_read``, tt, extracted column).

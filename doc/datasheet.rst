@@ -1,0 +1,425 @@
+Gemsift datasheet
+=================
+
+Gemsift is a 16-word by 16-bit single-port 6T SRAM macro on IHP SG13G2 (sg13_lv devices). It
+runs from one supply of 1.08 to 1.32 V at 0 to 100 C and is clocked at 250 MHz. A read is
+self-timed by a replica bitline, so sense enable (SAE) fires once the bitlines have developed
+about 60 to 80 mV. Each column's StrongARM sense amplifier carries a 5-bit sign-magnitude trim,
+and a calibration state machine sets all 16 trims after every reset, so the amplifiers can
+resolve that small a differential. The macro reads in 1.47 ns at tt and 2.37 ns at the slowest
+corner, against a limit of 2.5 ns.
+
+The macro is delivered as two parts that you place together: the analog macro
+(``gemsift_macro``, hand-written SPICE with one drawn column) and the calibration logic
+(``gemsift_cal``, SystemVerilog). The calibration logic drives CAL and TRIM and reads DOUT.
+
+Ports
+-----
+
+These are the ports of the macro with its calibration logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 8 77
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - in
+     - Clock, 250 MHz. Every input is sampled on the rising edge.
+   * - RST_N
+     - in
+     - Asynchronous reset, active low. Its release starts calibration.
+   * - EN
+     - in
+     - Enable. With EN high a cycle reads (WE low) or writes (WE high). With EN low the cycle
+       is idle and the bitlines stay precharged.
+   * - WE
+     - in
+     - Write enable.
+   * - ADDR[3:0]
+     - in
+     - Word address (A0 to A3 on the analog macro).
+   * - DIN[15:0]
+     - in
+     - Write data. A write always writes the whole word.
+   * - DOUT[15:0]
+     - out
+     - Read data. DOUT holds the last read through writes and idle cycles.
+   * - READY
+     - out
+     - High once calibration is complete. Operations before READY are ignored.
+   * - VDD, VSS
+     - supply
+     - One supply for the array, the periphery and the logic.
+
+Between the two parts run CAL, high while the logic calibrates, and TRIM[79:0]. Column c takes
+TRIM[5c+4:5c], where bit 4 is the sign and bits 3 to 0 the magnitude.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply VDD
+     - 1.08 to 1.32 V
+   * - Temperature
+     - 0 to 100 C
+   * - Clock
+     - 250 MHz (4 ns period)
+   * - Clock high time
+     - at least 1.44 ns at ss_hot (36 % of the period)
+   * - DOUT load
+     - one kit buffer input and 10 fF of wire, as in the testbenches
+
+The high time comes from the ``duty_cycle`` case of ``make periphery`` (slice at ss_hot with a
+40 % duty, extracted column, schematic periphery). At 40 % a read still passes, with SAE
+164 ps ahead of the falling edge's clear, and a high phase shorter than about 1.44 ns clears a
+read at ss_hot before SAE fires. No setup or hold time has been characterized. The testbenches
+change the inputs at the falling clock edge, 2 ns from the rising edges on either side.
+
+Operation
+---------
+
+Every operation starts on the rising clock edge, when the input registers capture EN, WE, CAL,
+ADDR and DIN.
+
+Read
+   With EN high and WE low, precharge and the equalizer release, the decoder raises one word
+   line, and the replica word line (RWL) rises slightly ahead of it. The replica column's 16
+   cells discharge the replica bitline, and once it trips, SAE fires all 16 amplifiers. Their
+   outputs set the output latches, which drive DOUT. SAE also ends the cycle, so the word
+   line falls first, precharge returns after it, and SAE falls last.
+
+Write
+   With EN and WE high the write drivers pull BL (data 0) or BLB (data 1) low while the word
+   line is high. The word line stays high until the clock falls, 1.73 ns at tt. SAE is held off
+   in writes, so DOUT keeps the last read, and the replica bitline stays precharged through a
+   write of any length.
+
+Idle
+   With EN low nothing is released, and DOUT holds.
+
+The diagram gives the read of word 6 at tt, from the run of ``slice_read`` shown in the figure
+below it. Each character is 0.1 ns.
+
+::
+
+                  0         1         2         3         4   ns after CLK rises
+                  |         |         |         |         |
+   CLK        ____/-------------------\___________________/----
+   PCH_B      __________/---------\____________________________
+   RWL        ___________/------\______________________________
+   WL         ____________/---\________________________________
+   SAE        ______________/----------\_______________________
+   DOUT       ===================X==============================
+
+.. list-table:: Read at tt, times from CLK rising at mid-rail
+   :header-rows: 1
+
+   * - Event
+     - Time (ns)
+   * - Precharge released (PCH_B rises)
+     - 0.58
+   * - RWL rises
+     - 0.69
+   * - Word line rises
+     - 0.82 to 0.83
+   * - SAE rises
+     - 1.02 to 1.05
+   * - Word line falls
+     - 1.24 to 1.27
+   * - Precharge restored (PCH_B falls)
+     - 1.60
+   * - DOUT settles (CLK to DOUT)
+     - 1.48
+   * - SAE falls
+     - 2.13 to 2.15
+
+These times come from one run of ``slice_read`` at tt (two drawn columns extracted, the
+registers, control, decoder, replica and output latches from their schematics, nominal
+devices), made with ``signoff sim`` on the working tree of this datasheet's commit, whose
+circuits are those of commit 8473c12. The ranges cover the reads of words 5 and 6. The same
+run gives 72.5 to 85.3 mV at SAE and no read error.
+
+.. image:: read_waveform.png
+
+The figure is made by ``make plots`` from that run. BLB1 falls toward the stored 1 of column
+1, and the 72.5 mV between the lines at SAE is the smallest of the run's four reads. The large
+swing after SAE is the amplifier's kickback, which pulls both lines down until precharge
+returns.
+
+Calibration
+-----------
+
+After RST_N rises the calibration logic holds CAL high, and every cycle is a calibration read.
+The decoder and the write drivers stay off, precharge and the equalizer are held until RWL
+rises, and each amplifier then senses two equal, released bitlines with the same kickback and
+SAE timing that a read has. It resolves the sign of its own offset onto DOUT. The logic first
+fires at magnitude 0 to choose the sign, then tries the magnitude bits 8, 4, 2 and 1, and keeps
+a bit while the decision does not flip. Each decision is the majority of three firings. All 16
+columns are searched at once.
+
+.. list-table:: Calibration, rising CLK edges after RST_N rises
+   :header-rows: 1
+
+   * - Edges
+     - Step
+   * - 1 and 2
+     - Reset synchronizer
+   * - 3
+     - Settle
+   * - 4 to 6
+     - Three votes on the sign at magnitude 0
+   * - 7 to 9
+     - Three votes with magnitude bit 8 on
+   * - 10 to 12
+     - Three votes with bit 4 on
+   * - 13 to 15
+     - Three votes with bit 2 on
+   * - 16 to 18
+     - Three votes with bit 1 on
+   * - 19
+     - CAL falls and READY rises
+
+An operation presented on the edge that raises READY is still ignored. The whole-macro
+testbenches leave the next edge idle and issue their first operation on the edge after it. A
+reset in the middle of a write lets that write finish.
+
+Electrical characteristics
+--------------------------
+
+The figures below come from the CI run of commit 8473c12 (``make test`` on 8 cores), unless a
+row names another run. The whole-macro benches (``typical``, ``checkerboard``) place the
+extracted drawn column 16 times in a macro whose registers, control, decoder, replica and
+output latches are simulated from their schematics, with the calibration logic co-simulated.
+The block benches use the extracted cells. Corners are tt (1.20 V, 27 C), ss_hot (1.08 V,
+100 C), ff_cold (1.32 V, 0 C), sf_cold (1.08 V, 0 C) and fs_hot (1.08 V, 100 C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 9 9 9 9 9 21
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf_cold
+     - fs_hot
+     - Bench, source
+   * - Read time, CLK to DOUT (ns)
+     - at most 2.5
+     - 1.47
+     - 2.37
+     - 1.00
+     - 1.85
+     - 1.92
+     - ``checkerboard``, extracted column
+   * - Bitline differential at SAE (mV)
+     - 40 to 100
+     - 69.0 to 83.3
+     - 63.8 to 75.3
+     - 70.9 to 90.3
+     - 52.7 to 66.2
+     - 70.6 to 85.0
+     - ``checkerboard``, extracted column
+   * - Trimmed offset, worst sample (mV)
+     - at most 8
+     - 2.6
+     - 2.1
+     - 3.6
+     - 1.9
+     - 2.6
+     - ``sa_offset``, 12 samples, extracted column
+   * - Untrimmed offset (mV)
+     - printed
+     - −0.6 to 21.4
+     - −0.9 to 20.6
+     - −0.9 to 22.4
+     - −0.9 to 20.6
+     - −1.9 to 20.6
+     - ``sa_offset``, 12 samples, extracted column
+   * - Trim range, shorter side, smallest (mV)
+     - at least 45
+     - 67.8
+     - 51.5
+     - 83.5
+     - 60.3
+     - 66.5
+     - ``sa_offset``, 12 samples, extracted column
+   * - Offset learned with 16 equal cells (mV)
+     - at most 8
+     -
+     -
+     -
+     -
+     - 7.1
+     - ``sa_offset_equal``, 12 samples, extracted column
+   * - Read SNM, mean − 3σ (mV)
+     - at least 60
+     - 160.7
+     - 151.2
+     - 134.3
+     - 197.5
+     - 77.8
+     - ``read_snm``, 30 samples, extracted bitcell
+   * - Calibration cycles after reset
+     - at most 32
+     - 19
+     - 19
+     - 19
+     - 19
+     - 19
+     - ``checkerboard``, extracted column
+   * - Average power, reads and writes alternating at 250 MHz (mW)
+     - at most 1.2
+     - 1.05
+     -
+     -
+     -
+     -
+     - ``typical``, extracted column
+   * - Array standby leakage at 100 C (nA)
+     - at most 300 (stretch)
+     -
+     -
+     - 4877
+     -
+     -
+     - ``leakage``, extracted bitcell
+   * - Checkerboard and inverse, errors (bits)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - ``checkerboard``, extracted column
+
+The 40 to 100 mV window at SAE, the 45 mV trim range and the 8 mV bound with equal cells are
+the project's own limits. The leakage figure is taken at the fast corner at 100 C.
+
+The offset before and after the trim search over four mismatch samples at tt is shown below
+(``sa_offset``, ``--samples 4``, extracted column, run with ``signoff sim`` on the working tree
+of this datasheet's commit, whose circuits are those of commit 8473c12). The plot takes the
+magnitude of the untrimmed offset, which the table gives with its sign.
+
+.. image:: offset_trim.png
+
+Over 100 fixed-seed samples each at ss_hot and ff_cold, the corners with the smallest and
+largest trim steps, no sample stays above 8 mV after the search. The worst trimmed offsets are
+2.875 mV at ss_hot and 4.125 mV at ff_cold, and the untrimmed offset reaches 30.4 mV and
+35.6 mV (``make offset-yield`` on commit df5832f, extracted column).
+
+Model against transistors
+-------------------------
+
+The read model (t = C_BL·ΔV/I) predicts the bitline differential at SAE from block runs at each
+corner. It must agree with the transistors within 15 mV at every corner. The model bench is
+not built yet, and its figures are entered here from its run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model (mV)
+     - Transistors (mV)
+     - Difference (mV)
+   * - tt
+     - pending
+     - pending
+     - pending
+   * - ss_hot
+     - pending
+     - pending
+     - pending
+   * - ff_cold
+     - pending
+     - pending
+     - pending
+   * - sf_cold
+     - pending
+     - pending
+     - pending
+   * - fs_hot
+     - pending
+     - pending
+     - pending
+
+Once the model bench has run, ``make plots PLOT_MODEL=DIR`` draws ``model_dv.png`` from its
+run folder.
+
+Limits not met
+--------------
+
+These rows and items are open, and the macro carries no release while they are. Each stands on
+the project's pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Figure and state
+   * - Read time, stretch
+     - 2.37 ns at ss_hot, 1.85 ns at sf_cold and 1.92 ns at fs_hot against 1.8 ns
+       (``checkerboard``, extracted column, CI run of commit 8473c12). The 2.5 ns limit is met.
+   * - Array standby leakage, stretch
+     - 4877 nA at ff_cold and 100 C against 300 nA, about 19 nA a cell (``leakage``, extracted
+       bitcell, CI run of commit 8473c12). The stretch row gates nothing.
+   * - Model against transistors
+     - The read model and its bench are not built, so the 15 mV row has no figure.
+   * - Calibration logic
+     - Its self-checking bench, its reset test, its OpenROAD flow with route and slack, and
+       the clock gate after READY are not built. The logic is co-simulated in the
+       whole-macro benches, where it calibrates in 19 cycles.
+   * - Replica against data bitline
+     - +5.7 % at ss_hot and −6.1 % at ff_cold against ±5 % (``replica_cap``, extracted
+       column). The extracted wire of the data column stays fixed at every corner while the
+       replica's estimated wire follows the passive corner, and the lines agree within 0.6 % at
+       tt, sf_cold and fs_hot.
+   * - Differential at SAE over mismatch
+     - 39.97 mV on one of 30 samples at sf_cold against the 40 mV floor, mean 55.7 mV and
+       sigma 6.4 mV (``slice_read``, ``make periphery``, extracted column). Every read is
+       correct.
+   * - Trim step
+     - The largest local step is 4.75 to 6.75 mV at tt and 6.0 to 8.0 mV at ff_cold, against
+       about 3 mV in the specification and 6 mV at most in the plan (``sa_offset``, 12
+       samples). The trimmed offset is met at every corner.
+   * - Trim with equal cells
+     - With 16 equal cells the search can end one step off, 7.1 mV at worst at fs_hot
+       against 8 mV.
+   * - Amplifier resolution
+     - 197 ps at tt and 328 ps at ss_hot against the 0.20 ns budgeted (``sa_offset``,
+       extracted, no mismatch).
+   * - Read budget at ss_hot
+     - 2.37 ns in the slice against the 2.0 ns budgeted. The 2.5 ns limit is met.
+   * - Write time
+     - The cell flips in 0.64 ns at ss_hot through the macro's own timing (``reset_in_write``,
+       schematic) against the 0.5 ns planned. The write word line is 1.17 ns long at ss_hot
+       with a 40 % duty.
+   * - Bitline swing in a read
+     - The word line closes 141 to 324 ps after SAE, and the bitlines swing 529 to 703 mV in
+       a read, mostly from kickback (``read_disturb``, schematic). Every mismatch sample keeps
+       its word.
+   * - Planted faults
+     - The second circuit fault, which must move a figure of the model, and the logic fault
+       are not built.
+   * - CI time
+     - The whole CI run takes 80.1 minutes on 8 cores (commit 8473c12) against the 80 minutes
+       asked for.
+
+Layout
+------
+
+One data column is drawn: 16 bitcells at a pitch of 3.46 x 3.60 um, the precharge and
+equalizer, the write driver and the trimmed sense amplifier, 3.46 x 137.56 um in all. It is
+clean in the kit's DRC and matches its schematic in LVS. A drawn bitline carries 21.7 fF at tt
+with its devices. The picture shows the column with the sense amplifier on the left.
+
+.. image:: column_layout.png

@@ -50,6 +50,8 @@ These figures come from the whole run of `make test` by `.ci/run` on a clean clo
 
 The drawn column (`signoff/column.toml`) passes the kit's DRC, LVS and a capacitance-only extraction in the same run, and its extracted netlist reads a stored 0 at tt, ss_hot and ff_cold. Every unmet figure and unbuilt part stands in `signoff/pending`.
 
+The datasheet (`doc/datasheet.rst`) gives the ports, the operation, the calibration and these figures by corner, with the plots that `make plots` draws.
+
 ## Using it
 
 | Command | What it does |
