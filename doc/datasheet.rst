@@ -3,8 +3,8 @@ Gemsift datasheet
 
 Gemsift is a 16-word by 16-bit single-port 6T SRAM macro on IHP SG13G2 (sg13_lv devices). It
 runs from one supply of 1.08 to 1.32 V at 0 to 100 C and is clocked at 250 MHz. A read is
-self-timed by a replica bitline, so sense enable (SAE) fires once the bitlines have developed
-about 60 to 80 mV. Each column's StrongARM sense amplifier carries a 5-bit sign-magnitude trim,
+self-timed by a replica bitline, so sense enable (SAE) fires on a bitline differential of 53 to
+90 mV over the corners. Each column's StrongARM sense amplifier carries a 5-bit sign-magnitude trim,
 and a calibration state machine sets all 16 trims after every reset, so the amplifiers can
 resolve that small a differential. The macro reads in 1.47 ns at tt and 2.37 ns at the slowest
 corner, against a limit of 2.5 ns.
@@ -97,9 +97,9 @@ Read
 
 Write
    With EN and WE high the write drivers pull BL (data 0) or BLB (data 1) low while the word
-   line is high. The word line stays high until the clock falls, 1.73 ns at tt. SAE is held off
-   in writes, so DOUT keeps the last read, and the replica bitline stays precharged through a
-   write of any length.
+   line is high. The falling clock edge ends the cycle, and the word line is high for 1.73 ns
+   at tt. SAE is held off in writes, so DOUT keeps the last read, and the replica bitline
+   stays precharged through a write of any length.
 
 Idle
    With EN low nothing is released, and DOUT holds.
@@ -126,30 +126,35 @@ below it. Each character is 0.1 ns.
    * - Precharge released (PCH_B rises)
      - 0.58
    * - RWL rises
-     - 0.69
+     - 0.70 to 0.71
    * - Word line rises
-     - 0.82 to 0.83
+     - 0.83
    * - SAE rises
-     - 1.02 to 1.05
+     - 1.03 to 1.05
    * - Word line falls
-     - 1.24 to 1.27
+     - 1.25 to 1.27
+   * - RWL falls
+     - 1.38 to 1.39
+   * - DOUT switches
+     - 1.42 to 1.48
    * - Precharge restored (PCH_B falls)
-     - 1.60
-   * - DOUT settles (CLK to DOUT)
-     - 1.48
+     - 1.60 to 1.62
+   * - CLK falls
+     - 2.00
    * - SAE falls
      - 2.13 to 2.15
 
 These times come from one run of ``slice_read`` at tt (two drawn columns extracted, the
 registers, control, decoder, replica and output latches from their schematics, nominal
 devices), made with ``signoff sim`` on the working tree of this datasheet's commit, whose
-circuits are those of commit 8473c12. The ranges cover the reads of words 5 and 6. The same
-run gives 72.5 to 85.3 mV at SAE and no read error.
+circuits are those of commit 8473c12. The times are taken from its waveforms at 0.6 V, and
+the ranges cover the reads of words 5 and 6. The deck's own measures in the same run give
+1.48 ns from CLK to DOUT, 72.5 to 85.3 mV at SAE and no read error.
 
 .. image:: read_waveform.png
 
-The figure is made by ``make plots`` from that run. BLB1 falls toward the stored 1 of column
-1, and the 72.5 mV between the lines at SAE is the smallest of the run's four reads. The large
+The figure is made by ``make plots`` from that run. Column 1 holds a 1 in word 6, so BLB1
+falls, and the 72.5 mV between the lines at SAE is the smallest of the run's four reads. The large
 swing after SAE is the amplifier's kickback, which pulls both lines down until precharge
 returns.
 
@@ -357,8 +362,8 @@ run folder.
 Limits not met
 --------------
 
-These rows and items are open, and the macro carries no release while they are. Each stands on
-the project's pending list.
+These rows and items are open, and each stands on the project's pending list. The budgets
+named below are those of the Gemsift architecture (sections Blocks and Budgets).
 
 .. list-table::
    :header-rows: 1
@@ -385,24 +390,27 @@ the project's pending list.
        tt, sf_cold and fs_hot.
    * - Differential at SAE over mismatch
      - 39.97 mV on one of 30 samples at sf_cold against the 40 mV floor, mean 55.7 mV and
-       sigma 6.4 mV (``slice_read``, ``make periphery``, extracted column). Every read is
-       correct.
+       sigma 6.4 mV (``slice_read``, ``make periphery`` on the circuits of commit 8473c12,
+       extracted column). Every read is correct.
    * - Trim step
      - The largest local step is 4.75 to 6.75 mV at tt and 6.0 to 8.0 mV at ff_cold, against
-       about 3 mV in the specification and 6 mV at most in the plan (``sa_offset``, 12
-       samples). The trimmed offset is met at every corner.
+       the specification's steps of about 3 mV and the budget's 6 mV at most (``sa_offset``,
+       12 samples, extracted column, CI runs of commits 739124c and 8473c12). The trimmed
+       offset is met at every corner.
    * - Trim with equal cells
      - With 16 equal cells the search can end one step off, 7.1 mV at worst at fs_hot
-       against 8 mV.
+       against 8 mV (``sa_offset_equal``, 12 samples, extracted column, CI run of commit
+       8473c12).
    * - Amplifier resolution
-     - 197 ps at tt and 328 ps at ss_hot against the 0.20 ns budgeted (``sa_offset``,
-       extracted, no mismatch).
+     - 197 ps at tt and 328 ps at ss_hot against the budget's 0.20 ns (``sa_offset``,
+       extracted column, no mismatch).
    * - Read budget at ss_hot
-     - 2.37 ns in the slice against the 2.0 ns budgeted. The 2.5 ns limit is met.
+     - CLK to DOUT is 2.37 ns at ss_hot against the budget's 2.0 ns (``slice_read``,
+       extracted column). The 2.5 ns limit is met.
    * - Write time
      - The cell flips in 0.64 ns at ss_hot through the macro's own timing (``reset_in_write``,
-       schematic) against the 0.5 ns planned. The write word line is 1.17 ns long at ss_hot
-       with a 40 % duty.
+       schematic) against the budget's 0.5 ns. The write word line is high for 1.17 ns at
+       ss_hot with a 40 % duty, so the write completes.
    * - Bitline swing in a read
      - The word line closes 141 to 324 ps after SAE, and the bitlines swing 529 to 703 mV in
        a read, mostly from kickback (``read_disturb``, schematic). Every mismatch sample keeps
@@ -411,8 +419,9 @@ the project's pending list.
      - The second circuit fault, which must move a figure of the model, and the logic fault
        are not built.
    * - CI time
-     - The whole CI run takes 80.1 minutes on 8 cores (commit 8473c12) against the 80 minutes
-       asked for.
+     - The whole CI run took 80.1 minutes on 8 cores (commit 8473c12) against the 80 minutes
+       asked for, and 146.0 minutes on 8 slower cores (commit 5995f1c), past the 120-minute
+       hard limit.
 
 Layout
 ------
