@@ -312,7 +312,11 @@ the project's own limits. The leakage figure is taken at the fast corner at 100 
 The offset before and after the trim search over four mismatch samples at tt is shown below
 (``sa_offset``, ``--samples 4``, extracted column, run with ``signoff sim`` on the working tree
 of this datasheet's commit, whose circuits are those of commit 8473c12). The plot takes the
-magnitude of the untrimmed offset, which the table gives with its sign.
+magnitude of the untrimmed offset, which the table gives with its sign. The four samples have
+2.4 to 21.4 mV before the search and 1.6 to 2.6 mV after it, with a mean step of 4.65 to
+4.90 mV and a range of 69.0 to 71.5 mV on the shorter side. Sample 3 started at 2.375 mV, and
+the search ended at code 1 with −2.625 mV, 0.25 mV farther from zero than code 0. Both lie
+about half a step from zero, where a fraction of a millivolt decides the search.
 
 .. image:: offset_trim.png
 
@@ -359,8 +363,8 @@ not built yet, and its figures are entered here from its run.
 Once the model bench has run, ``make plots PLOT_MODEL=DIR`` draws ``model_dv.png`` from its
 run folder.
 
-Limits not met
---------------
+Open items and limits not met
+-----------------------------
 
 These rows and items are open, and each stands on the project's pending list. The budgets
 named below are those of the Gemsift architecture (sections Blocks and Budgets).
