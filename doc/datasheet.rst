@@ -9,9 +9,10 @@ and a calibration state machine sets all 16 trims after every reset, so the ampl
 resolve that small a differential. The macro reads in 1.47 ns at tt and 2.37 ns at the slowest
 corner, against a limit of 2.5 ns.
 
-The macro is delivered as two parts that you place together: the analog macro
-(``gemsift_macro``, hand-written SPICE with one drawn column) and the calibration logic
-(``gemsift_cal``, SystemVerilog). The calibration logic drives CAL and TRIM and reads DOUT.
+The macro comes as two parts that you place together: the analog macro (``gemsift_macro``, a
+SPICE netlist whose 16 data columns are one drawn column placed 16 times) and the calibration
+logic (``gemsift_cal``, SystemVerilog). The calibration logic drives CAL and TRIM and reads
+DOUT.
 
 Ports
 -----
