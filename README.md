@@ -65,7 +65,7 @@ The datasheet (`doc/datasheet.rst`) gives the ports, the operation, the calibrat
 
 `make` compiles the calibration logic for co-simulation (`build/rtl/`), draws the column and regenerates the netlists and decks that scripts type out, failing if they differ from the committed ones.
 
-The project needs these tools on the path: ngspice 45 with XSPICE and the Icarus bridge (`ivlng`), Icarus Verilog, Python 3 with numpy, scipy, pytest and the klayout module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's tested sign-off command. `signoff run` judges every row of the specification on the simulations it runs, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every unmet figure and every part not built yet. No package was substituted.
+The project needs these tools on the path: ngspice 45 with XSPICE and the Icarus bridge (`ivlng`), Icarus Verilog, Yosys and OpenROAD with the kit's stock OpenROAD flow under `$FLOW_HOME`, Python 3 with numpy, scipy, pytest, matplotlib and the klayout module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's tested sign-off command. `signoff run` judges every row of the specification on the simulations it runs, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every unmet figure and every part not built yet. No package was substituted.
 
 ## Layout of the repository
 
