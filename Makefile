@@ -13,9 +13,14 @@ all: rtl netlists layout
 # compile the calibration logic for co-simulation
 rtl: build/rtl/gemsift_cal_cosim.vvp
 
+# The clock gate is the kit's own cell, read from the kit as a library. Icarus prints a
+# 'sorry' line for each ifnone path of the kit's specify blocks, which it ignores anyway.
+CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+CELL_LIBRARY := -l $(CELL_VERILOG)/sg13g2_udp.v -l $(CELL_VERILOG)/sg13g2_stdcell.v
+
 build/rtl/gemsift_cal_cosim.vvp: rtl/gemsift_cal.sv rtl/gemsift_cal_cosim.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -o $@ $^ $(CELL_LIBRARY)
 
 # draw the data column into build/gds (the klayout module comes with the tools' own Python)
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))

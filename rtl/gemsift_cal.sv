@@ -1,5 +1,7 @@
 // Gemsift start-up trim calibration
 
+`timescale 1ns / 1ps
+
 module gemsift_cal #(
     parameter int COLUMNS = 16,
     parameter int VOTES = 3
@@ -16,6 +18,7 @@ module gemsift_cal #(
 
     logic [1:0] reset_sync;
     logic       run_n;
+    logic       search_clock;
 
     state_t state;
     logic [2:0] step;
@@ -33,6 +36,15 @@ module gemsift_cal #(
     end
     assign run_n = reset_sync[1];
 
+    // stop the search registers' clock once READY is up
+    // The kit's latch-based gate samples the enable while CLK is low, so a READY raised on a
+    // rising edge ends the clock from the next edge and a reset restarts it within a cycle.
+    sg13g2_lgcp_1 search_gate (
+        .GCLK(search_clock),
+        .CLK(clk),
+        .GATE(~ready)
+    );
+
     // majority of the two stored votes and the one on DOUT now
     always_comb begin
         for (int c = 0; c < COLUMNS; c++)
@@ -42,7 +54,7 @@ module gemsift_cal #(
     end
 
     // sign first, then magnitude bits 8, 4, 2, 1, each kept while the decision does not flip
-    always_ff @(posedge clk or negedge run_n) begin
+    always_ff @(posedge search_clock or negedge run_n) begin
         if (!run_n) begin
             state <= SETTLE;
             step <= 3'd0;
