@@ -85,3 +85,12 @@ test: all pytest rules signoff
 
 clean:
 	rm -rf build
+
+# calibration logic bench and stock flow, each on its own
+.PHONY: logic-bench logic-flow
+LOGIC_OUT ?= build/work/logic_bench
+logic-bench:
+	$(SIGNOFF) sim signoff/gemsift.toml fsm_bench --out $(LOGIC_OUT) -j 1
+
+logic-flow:
+	bash flow/run_flow.sh

@@ -37,6 +37,7 @@ FINISH_EDGES = 1
 FIRST_VOTE_EDGE = SYNC_EDGES + SETTLE_EDGES + 1
 
 SIMULATION_SECONDS = 90
+MIN_ICARUS = 13
 CELL_VERILOG = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 SOURCES = ("rtl/gemsift_cal.sv", "tb/gemsift_cal_tb.sv")
 
@@ -181,6 +182,13 @@ def simulate(workdir, stimulus):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} not found")
+
+    # Refuse Icarus before 13, which leaves the kit latch's delayed GATE undriven, so the clock
+    # gate never passes an edge and the search registers stand still.
+    version = subprocess.run(["iverilog", "-V"], capture_output=True, text=True).stdout
+    major = re.search(r"Icarus Verilog version (\d+)", version)
+    if not major or int(major.group(1)) < MIN_ICARUS:
+        raise BenchError(f"iverilog is not Icarus {MIN_ICARUS} or later: {version.splitlines()[:1]}")
     cells = Path(os.environ.get("PDK_ROOT", "")) / CELL_VERILOG
     libraries = [cells / "sg13g2_udp.v", cells / "sg13g2_stdcell.v"]
     for path in libraries:
