@@ -798,3 +798,78 @@ Contacts on 0.15 um devices
    A contact needs 0.30 um of active, so a 0.15 um strip widens at each contact. The contact is
    kept 0.15 um from the gate, not the usual 0.11 um, so that the wide part stays 0.07 um from
    the gate's end cap.
+
+Calibration logic bench and flow
+--------------------------------
+
+The search registers of the calibration logic (state, step, votes, sign, magnitude, CAL and
+READY) run on a clock gated by the kit's ``sg13g2_lgcp_1``, whose enable is the inverse of READY.
+The reset synchroniser stays on the free clock. The cell's latch samples its enable while CLK is
+low, so the edge that raises READY is the last one passed. A reset clears READY at once, which
+opens the gate again before the next rising edge. The platform of the stock flow lists this cell
+among its don't-use cells, which only keeps synthesis and the resizer from choosing it, and the
+instance is kept (one clock-gate cell in the synthesis and final reports).
+
+You run the logic bench with ``make logic-bench``. It compiles the logic with the kit's cell
+Verilog, runs it in Icarus, and compares every final code and the READY edge with the trim search
+of the offset bench, which it imports. Each column has a fixed-seed offset and Gaussian decision
+noise on every firing. The reset test then asserts RST_N at seeded times after release, holds it
+for 0.47 to 11.9 ns, and runs the whole search again. Seven of these times are chosen: the second
+synchroniser edge, the first vote, the edge that raises READY, 1 ps either side of it, half a
+period after it and the edge before it. While RST_N is low every output must hold its reset value,
+and after READY no gated clock edge may reach the registers. The figures below come from
+``signoff sim`` of ``fsm_bench`` on commit 4ea3994 (RTL in Icarus 13).
+
+============================================= =========
+Figure                                        Value
+============================================= =========
+Columns with known offsets (13 groups of 16)  208
+Split votes in the reference                  104
+Reset trials                                  64
+Reset before the first vote                   7
+Reset during the search                       48
+Reset on or after the READY edge              9
+READY edge after release, every search        19
+Gated clock edges after READY                 0
+``failures``                                  0
+``unknown_outputs``                           0
+============================================= =========
+
+With the deliberate fault ``majority_term_missing`` applied to a copy of commit 6931d8c, the same
+bench gave ``failures = 74``. The bench exits non-zero without ``iverilog`` or ``vvp``, and on a
+testbench log cut short between lines or inside one.
+
+You run the stock flow with ``make logic-flow`` (the ``fsm_flow`` bench). It builds in
+``build/flow`` on two cores, with the slow and fast Liberty corners in every repair, a clock of
+4 ns and a derate of 0.95 early and 1.05 late. The script reads the routed design and its
+extracted parasitics back into OpenROAD with both corners and the project's own constraints, and
+fails on any missing stage, report or figure. The run of ``fsm_flow`` on commit 4ea3994 took
+5.4 minutes and gave these figures (routed layout, OpenRCX parasitics).
+
+====== =========== ==========
+Corner Setup slack Hold slack
+====== =========== ==========
+slow   1.642 ns    0.105 ns
+fast   2.575 ns    0.117 ns
+====== =========== ==========
+
+The router left no violation and no antenna net. The worst setup path runs from the firing counter
+to a trim register at the slow corner, and the worst hold check is the removal of RST_N at the
+synchroniser, also at slow.
+
+The co-simulated logic was checked in the mapping deck at tt, in a scratch copy of the deck that
+``signoff sim`` wrote (extracted column, the rest of the macro from its schematic), cut to 46 ns
+and not kept. CAL was high from 0.8 ns, and after the three sign firings every column took its
+sign and the trial magnitude 8 at 36.5 ns (codes 8 and 24 in the pattern of the injected
+offsets). The rest of the search was not run there.
+
+Icarus 12 stops the gated clock
+   The machine also carries Icarus 12, whose compiler leaves the delayed GATE signal of the
+   kit's latch model undriven because it does not support timing checks. Under it the gate
+   passed no edge, READY never rose and every trim code stayed 0, so the bench reported 1344
+   failures. The bench now refuses an ``iverilog`` older than 13.
+
+The timing report takes no corner
+   In this OpenROAD the corners are scenes, and ``report_worst_slack -corner`` stops with
+   STA-0562. The report asks each scene for its own worst slack instead, and prints the time unit
+   of the library, which the figure script checks is 1 ns.
