@@ -15,7 +15,7 @@ class FlowError(Exception):
 
 
 TIME_UNIT_S = 1e-9
-MARKED = ("corner", "worst slack", "time unit")
+MARKED = ("corner", "worst slack", "time unit", "setup issues")
 
 
 def corner_slacks(text):
@@ -23,6 +23,7 @@ def corner_slacks(text):
     slacks = {}
     corner = None
     unit = None
+    checked = None
     for line in text.splitlines():
         line = line.strip()
         if not line.startswith(MARKED):
@@ -30,6 +31,7 @@ def corner_slacks(text):
         heading = re.fullmatch(r"corner (slow|fast)", line)
         slack = re.fullmatch(r"worst slack (max|min) (-?\d+(?:\.\d+)?)", line)
         scale = re.fullmatch(r"time unit (\S+)", line)
+        issues = re.fullmatch(r"setup issues (\d+)", line)
         if heading:
             corner = heading.group(1)
         elif slack:
@@ -44,10 +46,16 @@ def corner_slacks(text):
                 unit = float(scale.group(1))
             except ValueError:
                 raise FlowError(f"unreadable time unit: {line!r}") from None
+        elif issues and checked is None:
+            checked = int(issues.group(1))
         else:
             raise FlowError(f"unparsed report line: {line!r}")
 
-    # every corner's two figures, in ns
+    # every register clocked and every endpoint constrained, then each corner's two figures in ns
+    if checked is None:
+        raise FlowError("the report lacks its count of setup issues")
+    if checked:
+        raise FlowError(f"check_setup found {checked} lines of unclocked or unconstrained pins, see the report")
     if unit is None or not math.isclose(unit, TIME_UNIT_S, rel_tol=1e-6):
         raise FlowError(f"report time unit is {unit}, not 1 ns")
     missing = [f"{kind} at {corner}" for corner in CORNERS for kind in ("setup", "hold")

@@ -15,6 +15,16 @@ read_sdc $::env(GEMSIFT_ROOT)/flow/constraint.sdc
 set_propagated_clock [all_clocks]
 read_spef $results/6_final.spef
 
+# count unclocked registers, unconstrained endpoints and loops
+# A clock that stops at the clock gate leaves the search registers untimed, and their slack
+# would then be missing from the figures rather than negative.
+sta::with_output_to_variable setup_issues {
+    check_setup -verbose -unconstrained_endpoints -no_clock -multiple_clock -loops -generated_clocks
+}
+set issue_lines [split [string trim $setup_issues] "\n"]
+puts "setup issues [llength $issue_lines]"
+puts $setup_issues
+
 # report each corner's worst setup and hold slack in ns
 # report_worst_slack takes no corner in this OpenSTA, whose corners are scenes, so the scene's
 # own worst slack is asked for and printed in the library's time unit.

@@ -5,7 +5,6 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/flow
 : "${FLOW_HOME:?FLOW_HOME is not set}"
-: "${PDK_ROOT:?PDK_ROOT is not set}"
 
 # start from an empty work area
 rm -rf "$work"

@@ -97,6 +97,16 @@ def test_missing_simulator_is_an_error(tmp_path, monkeypatch):
         fsm_bench.simulate(tmp_path, tmp_path / "stimulus.txt")
 
 
+def test_old_icarus_is_an_error(tmp_path, monkeypatch):
+    for tool in ("iverilog", "vvp"):
+        fake = tmp_path / tool
+        fake.write_text("#!/bin/sh\necho 'Icarus Verilog version 12.0 (stable) ()'\n")
+        fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
+    with pytest.raises(BenchError, match="Icarus 13"):
+        fsm_bench.simulate(tmp_path, tmp_path / "stimulus.txt")
+
+
 # the whole bench on the logic as committed
 def test_bench_passes_on_the_logic(tmp_path):
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
@@ -130,6 +140,8 @@ def test_flow_figures_take_the_worse_corner():
     ("flow_report_no_fast_hold.log", "flow_route.json"),
     ("flow_report_garbled.log", "flow_route.json"),
     ("flow_report_ps.log", "flow_route.json"),
+    ("flow_report_unclocked.log", "flow_route.json"),
+    ("flow_report_no_check.log", "flow_route.json"),
     ("flow_report.log", "flow_route_no_count.json"),
     ("flow_report.log", "missing.json"),
 ])
