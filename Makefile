@@ -18,7 +18,10 @@ rtl: build/rtl/gemsift_cal_cosim.vvp
 CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 CELL_LIBRARY := -l $(CELL_VERILOG)/sg13g2_udp.v -l $(CELL_VERILOG)/sg13g2_stdcell.v
 
+# Icarus 12 leaves the latch's delayed GATE undriven, so the gated clock would never pulse.
 build/rtl/gemsift_cal_cosim.vvp: rtl/gemsift_cal.sv rtl/gemsift_cal_cosim.sv
+	@iverilog -V 2>/dev/null | grep -Eq '^Icarus Verilog version (1[3-9]|[2-9][0-9])' \
+		|| { echo "rtl: iverilog is older than Icarus 13"; exit 1; }
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^ $(CELL_LIBRARY)
 

@@ -843,8 +843,10 @@ You run the stock flow with ``make logic-flow`` (the ``fsm_flow`` bench). It bui
 ``build/flow`` on two cores, with the slow and fast Liberty corners in every repair, a clock of
 4 ns and a derate of 0.95 early and 1.05 late. The script reads the routed design and its
 extracted parasitics back into OpenROAD with both corners and the project's own constraints, and
-fails on any missing stage, report or figure. The run of ``fsm_flow`` on commit 4ea3994 took
-5.4 minutes and gave these figures (routed layout, OpenRCX parasitics).
+fails on any missing stage, report or figure. It also fails when ``check_setup`` finds an
+unclocked register or an unconstrained endpoint, which keeps the registers behind the clock gate
+in the figures. The run of ``fsm_flow`` on commit b2ade52 took 5.4 minutes, found no such pin and
+gave these figures (routed layout, OpenRCX parasitics), the same as the run of commit 4ea3994.
 
 ====== =========== ==========
 Corner Setup slack Hold slack
@@ -867,7 +869,7 @@ Icarus 12 stops the gated clock
    The machine also carries Icarus 12, whose compiler leaves the delayed GATE signal of the
    kit's latch model undriven because it does not support timing checks. Under it the gate
    passed no edge, READY never rose and every trim code stayed 0, so the bench reported 1344
-   failures. The bench now refuses an ``iverilog`` older than 13.
+   failures. The bench and ``make rtl`` now refuse an ``iverilog`` older than 13.
 
 The timing report takes no corner
    In this OpenROAD the corners are scenes, and ``report_worst_slack -corner`` stops with
