@@ -835,8 +835,8 @@ Gated clock edges after READY                 0
 ``unknown_outputs``                           0
 ============================================= =========
 
-With the deliberate fault ``majority_term_missing`` applied to a copy of commit 6931d8c, the same
-bench gave ``failures = 74``. The bench exits non-zero without ``iverilog`` or ``vvp``, and on a
+With the deliberate fault ``majority_term_missing`` applied to copies of commits 6931d8c and
+3849a45, the same bench gave ``failures = 74`` both times. The bench exits non-zero without ``iverilog`` or ``vvp``, and on a
 testbench log cut short between lines or inside one.
 
 You run the stock flow with ``make logic-flow`` (the ``fsm_flow`` bench). It builds in
