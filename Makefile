@@ -13,9 +13,17 @@ all: rtl netlists layout
 # compile the calibration logic for co-simulation
 rtl: build/rtl/gemsift_cal_cosim.vvp
 
+# The clock gate is the kit's own cell, read from the kit as a library. Icarus prints a
+# 'sorry' line for each ifnone path of the kit's specify blocks, which it ignores anyway.
+CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+CELL_LIBRARY := -l $(CELL_VERILOG)/sg13g2_udp.v -l $(CELL_VERILOG)/sg13g2_stdcell.v
+
+# Icarus 12 leaves the latch's delayed GATE undriven, so the gated clock would never pulse.
 build/rtl/gemsift_cal_cosim.vvp: rtl/gemsift_cal.sv rtl/gemsift_cal_cosim.sv
+	@iverilog -V 2>/dev/null | grep -Eq '^Icarus Verilog version (1[3-9]|[2-9][0-9])' \
+		|| { echo "rtl: iverilog is older than Icarus 13"; exit 1; }
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -o $@ $^ $(CELL_LIBRARY)
 
 # draw the data column into build/gds (the klayout module comes with the tools' own Python)
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
@@ -93,3 +101,12 @@ PLOT_MODEL ?=
 plots:
 	$(PYTHON) doc/plots.py $(if $(PLOT_SLICE),--slice $(PLOT_SLICE)) \
 		$(if $(PLOT_OFFSET),--offset $(PLOT_OFFSET)) $(if $(PLOT_MODEL),--model $(PLOT_MODEL))
+
+# calibration logic bench and stock flow, each on its own
+.PHONY: logic-bench logic-flow
+LOGIC_OUT ?= build/work/logic_bench
+logic-bench:
+	$(SIGNOFF) sim signoff/gemsift.toml fsm_bench --out $(LOGIC_OUT) -j 1
+
+logic-flow:
+	bash flow/run_flow.sh
