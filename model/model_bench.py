@@ -35,11 +35,12 @@ CURRENT_AT_PS = 500
 
 # row 0 of a floating column rises at RAMP_AT_PS, and its lag is read at LAG_DV_MV
 RAMP_AT_PS = 300
-RAMP_SPAN_PS = 700
+RAMP_SPAN_PS = 2000
 LAG_DV_MV = 60.0
 
 # RWL launch in the replica deck
 RWL_AT_PS = 300
+REPLICA_SPAN_PS = 2500
 
 # noise band of the amplifier, up to about 1 / (2 x 50 ps of regeneration)
 NOISE_START_HZ = 1e6
@@ -55,6 +56,8 @@ READ_WORDS = (5, 6)
 PELGROM_NMOS = 3.9
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+# an operating point that gmin stepping missed and source stepping then found
+STEPPING = re.compile(r"^\s*Warning: (dynamic|true) gmin stepping failed\s*$", re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -63,7 +66,10 @@ class BenchError(Exception):
 
 def parse_figures(text, names):
     """Named numbers from ngspice output; an error line, a missing or garbled name raises."""
+    recovered = "stepping completed" in text.lower()
     for line in text.splitlines():
+        if recovered and STEPPING.search(line):
+            continue
         if sa_offset.FAILURE.search(line):
             raise BenchError(f"simulator reported: {line.strip()}")
     found = {}
@@ -361,7 +367,7 @@ class Simulator:
                  self.column_line("Xsae1", "bl1", "blb1", "low", "sae", "1").replace(" high high ", " low low ", 1),
                  "Xsae_array " + " ".join(["low"] * CELLS) + " low low low sae vdd 0 array_load",
                  ".control",
-                 f"tran 2p {RWL_AT_PS + 900}p",
+                 f"tran 2p {RWL_AT_PS + REPLICA_SPAN_PS}p",
                  f"meas tran rwl_half when v(rwl)={0.5 * self.vdd} rise=1",
                  f"meas tran trip_half when v(xreplica.trip)={0.5 * self.vdd} rise=1",
                  f"meas tran sae_half when v(sae)={0.5 * self.vdd} rise=1",

@@ -125,3 +125,13 @@ def test_mismatch_header():
     assert "seed=11" in derived and "seed=1 " not in derived
     with pytest.raises(model_bench.BenchError):
         model_bench.mismatch_header(".lib /kit/cornerRES.lib res_wcs\n", 11)
+
+
+def test_parser_accepts_source_stepping_only_when_it_completed():
+    print("parsing gmin stepping notes")
+    stepped = "Warning: Dynamic gmin stepping failed\nNote: Source stepping completed\ncell_ua = 13.0\n"
+    assert model_bench.parse_figures(stepped, ["cell_ua"]) == {"cell_ua": 13.0}
+    with pytest.raises(model_bench.BenchError):
+        model_bench.parse_figures("Warning: Dynamic gmin stepping failed\ncell_ua = 13.0\n", ["cell_ua"])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.parse_figures(stepped + "Error: source stepping failed\n", ["cell_ua"])
