@@ -798,3 +798,106 @@ Contacts on 0.15 um devices
    A contact needs 0.30 um of active, so a 0.15 um strip widens at each contact. The contact is
    kept 0.15 um from the gate, not the usual 0.11 um, so that the wide part stays 0.07 um from
    the gate's end cap.
+
+Read model
+----------
+
+The read model (``model/read_model.py``) predicts the bitline differential at sense enable
+from block figures, and the ``model`` bench (``model/model_bench.py``) measures those figures
+at each corner with decks of its own and holds the prediction against one transistor read of
+the slice. The data cell discharges its bitline at I_cell/C_BL (t = C_BL·ΔV/I) for as long as
+it has before SAE, so
+
+   ΔV = (I_cell / C_BL) · (t_replica + t_chain − t_lead − t_lag)
+
+where t_replica runs from RWL at mid-rail to the trip stage's output at mid-rail, t_chain from
+there to SAE at mid-rail, t_lead from RWL to the word line at mid-rail, and t_lag is the time
+by which the data bitline's discharge trails its word line's mid-rail point. With an ideal
+replica (k cells of constant current on a data bitline's load) t_replica is
+C_BL·ΔV_trip/(k·I_cell), and with steps on both word lines t_lag is zero, which gives the
+architecture's ΔV_trip/k + (I_cell/C_BL)(t_chain − t_lead). The bench prints that form too
+(``dv_ideal_mv``).
+
+Each parameter comes from its own deck in the run folder, on the corner's models, with the
+drawn column extracted and the other blocks from their schematics:
+
+================ ==================================================================================
+Parameter        Deck
+================ ==================================================================================
+cell_ua          Read current into BLB held at the supply, 400 ps after row 0 rises through a kit
+                 buffer
+cell_sigma_ua    The same current in five columns of one mismatch run (seed 11), standard deviation
+bitline_ff       BLB of the drawn column probed at 10 MHz, precharge and equalizer released
+lag_ps           A floating column whose row 0 is driven by a nand3 and an inv_4 as in the decoder,
+                 loaded by a second drawn column and the lumped array; the time from the word line
+                 at mid-rail to 60 mV of differential, less 60 mV·C_BL/I_cell
+replica_cells    Replica cells counted in the netlist
+replica_ps,      The replica with its RWL from a nand3 and an inv_4 as in the control block, SAE
+chain_ps,        loaded by two drawn columns and the lumped array; trip_mv is the replica bitline's
+trip_mv          fall when the trip stage's output passes mid-rail
+lead_ps          The timed read below
+noise_mv         ``.noise`` of the drawn amplifier with SAE high, inputs 30 mV below the supply and
+                 both outputs held at the supply, input-referred and integrated from 1 MHz to
+                 10 GHz
+step_mv,         Offsets at trim magnitudes 0 and 15 on both signs, each found by nine halvings of
+range_mv         ±256 mV with the firing of the ``sa_offset`` bench, no mismatch
+offset_sigma_mv  The kit's threshold mismatch (3.9 mV·um) on the input and latch pairs of the
+                 amplifier's schematic, the latch referred to the input at a gain of one
+================ ==================================================================================
+
+The noise figure is an estimate. ngspice's devices are silent in transient, so the noise of a
+firing cannot be simulated, and the figure takes the amplifier at the start of its evaluation
+as a linear stage over a 10 GHz band, about 1/(2·50 ps) of integration. The untrimmed offset
+sigma is an estimate from the kit's coefficients, not a mismatch run. The model's read failure
+rate takes ΔV as Gaussian with the spread of the cell current over the window, adds the noise,
+and compares it with half a trim step, which a search leaves at most. The share beyond the
+trim range is that of untrimmed offsets larger than the shorter side of the range.
+
+The timed read is the slice of the macro (registers, control, decoder, replica, two drawn
+columns and the lumped array) reading word 5 and then word 6 at 250 MHz, with every input
+through kit buffers. The second read gives ``dv_sim_mv``, BL against BLB at SAE's mid-rail
+point on column 0, where BLB discharges. The bench takes 3.6 to 5.8 minutes a corner, one
+ngspice at a time, and exits non-zero when a deck fails or a figure is missing.
+
+The model meets the transistors at every corner (``model``, working tree of commit 8ad7b2e,
+one run a corner, extracted column, no mismatch except in cell_sigma_ua):
+
+======= ========= ======= ======= ========== ========= ============ ==============
+Corner  ΔV model  ΔV sim  Error   ΔV, ideal  Lead      Read fail    Beyond range
+                                  replica               (log10)      (log10)
+======= ========= ======= ======= ========== ========= ============ ==============
+tt      72.0 mV   72.6 mV 0.6 mV  44.2 mV    132 ps    −113.6       −13.3
+ss_hot  66.0 mV   70.3 mV 4.3 mV  39.4 mV    220 ps    −63.8        −8.0
+ff_cold 74.2 mV   74.5 mV 0.3 mV  46.0 mV    89 ps     −131.2       −19.6
+sf_cold 53.8 mV   55.0 mV 1.2 mV  32.6 mV    178 ps    −95.0        −10.9
+fs_hot  75.5 mV   76.0 mV 0.6 mV  41.9 mV    169 ps    −79.1        −12.9
+======= ========= ======= ======= ========== ========= ============ ==============
+
+The ``replica_lead_loads_removed`` fault deletes the seven load gates on REN, whose outputs
+go nowhere. At sf_cold the lead grows from 178 to 258 ps, the model gives 17.3 mV against
+21.2 mV on transistors, and the ``model_dv_floor`` row fails (``model`` at sf_cold on a copy of
+the working tree with the patch applied).
+
+The ideal replica missed the transistors by 28 mV
+   The first model used ΔV_trip/k with the replica's measured trip and gave 44.2 mV at tt
+   against 72.6 mV in the read. The replica's current falls as its bitline drops to 0.32 V,
+   and both word lines take about 120 ps to rise from 10 to 90 %, during which the cells
+   conduct little. A DC sweep of the replica's current over its fall gave a harmonic mean of
+   191 uA against 214 uA at the top, which lengthened the replica's time from 93 to 100 ps,
+   while the read took 217 ps. The model now takes the replica's time from its own deck and
+   subtracts the data cell's lag behind its word line, each driven by a copy of its real
+   driver and load. No factor was fitted.
+
+The two bitlines differ by 1.2 fF
+   BLB measures 22.9 fF at tt and BL 21.7 fF, with D low and DB high or with both low. The
+   timed read discharges BLB, so the model uses BLB's load and current.
+
+The amplifier's noise at its balanced point was meaningless
+   With SAE high and the outputs free, the operating point was latched, the gain from the
+   input was 0.005, and ``.noise`` gave 110 mV. The outputs are now held at the supply and read
+   through noiseless transresistors, which gives 18 to 25 nV/√Hz from 100 MHz to 10 GHz at tt.
+
+The cells lost their state under mismatch
+   With ``.nodeset`` and an operating point, two of five mismatch columns settled with the
+   other state and read almost no current. The current decks now start from ``.ic`` with the
+   word line low and open it through a kit buffer.
