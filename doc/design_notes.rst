@@ -821,29 +821,35 @@ architecture's ΔV_trip/k + (I_cell/C_BL)(t_chain − t_lead). The bench prints 
 Each parameter comes from its own deck in the run folder, on the corner's models, with the
 drawn column extracted and the other blocks from their schematics:
 
-================ ==================================================================================
-Parameter        Deck
-================ ==================================================================================
-cell_ua          Read current into BLB held at the supply, 400 ps after row 0 rises through a kit
-                 buffer
-cell_sigma_ua    The same current in five columns of one mismatch run (seed 11), standard deviation
-bitline_ff       BLB of the drawn column probed at 10 MHz, precharge and equalizer released
-lag_ps           A floating column whose row 0 is driven by a nand3 and an inv_4 as in the decoder,
-                 loaded by a second drawn column and the lumped array; the time from the word line
-                 at mid-rail to 60 mV of differential, less 60 mV·C_BL/I_cell
-replica_cells    Replica cells counted in the netlist
-replica_ps,      The replica with its RWL from a nand3 and an inv_4 as in the control block, SAE
-chain_ps,        loaded by two drawn columns and the lumped array; trip_mv is the replica bitline's
-trip_mv          fall when the trip stage's output passes mid-rail
-lead_ps          The timed read below
-noise_mv         ``.noise`` of the drawn amplifier with SAE high, inputs 30 mV below the supply and
-                 both outputs held at the supply, input-referred and integrated from 1 MHz to
-                 10 GHz
-step_mv,         Offsets at trim magnitudes 0 and 15 on both signs, each found by nine halvings of
-range_mv         ±256 mV with the firing of the ``sa_offset`` bench, no mismatch
-offset_sigma_mv  The kit's threshold mismatch (3.9 mV·um) on the input and latch pairs of the
-                 amplifier's schematic, the latch referred to the input at a gain of one
-================ ==================================================================================
+============================== ==================================================================
+Parameter                      Deck
+============================== ==================================================================
+cell_ua                        Read current into BLB held at the supply, 400 ps after row 0 rises
+                               through a kit buffer
+cell_sigma_ua                  The same current in five columns of one mismatch run (seed 11),
+                               standard deviation
+bitline_ff                     BLB of the drawn column probed at 10 MHz, precharge and equalizer
+                               released
+lag_ps                         A floating column whose row 0 is driven by a nand3 and an inv_4 as
+                               in the decoder, loaded by a second drawn column and the lumped
+                               array. The time from the word line at mid-rail to 60 mV of
+                               differential, less 60 mV·C_BL/I_cell
+replica_cells                  Replica cells counted in the netlist
+replica_ps, chain_ps, trip_mv  The replica with its RWL from a nand3 and an inv_4 as in the
+                               control block, SAE loaded by two drawn columns and the lumped
+                               array. trip_mv is the replica bitline's fall when the trip stage's
+                               output passes mid-rail
+lead_ps                        The timed read below
+noise_mv                       ``.noise`` of the drawn amplifier with SAE high, inputs 30 mV
+                               below the supply and both outputs held at the supply, input-
+                               referred and integrated from 1 MHz to 10 GHz
+step_mv, range_mv              Offsets at trim magnitudes 0 and 15 on both signs, each found by
+                               nine halvings of ±256 mV with the firing of the ``sa_offset``
+                               bench, no mismatch
+offset_sigma_mv                The kit's threshold mismatch (3.9 mV·um) on the input and latch
+                               pairs of the amplifier's schematic, the latch referred to the
+                               input at a gain of one
+============================== ==================================================================
 
 The noise figure is an estimate. ngspice's devices are silent in transient, so the noise of a
 firing cannot be simulated, and the figure takes the amplifier at the start of its evaluation
