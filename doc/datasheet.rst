@@ -196,6 +196,36 @@ An operation presented on the edge that raises READY is still ignored. The whole
 testbenches leave the next edge idle and issue their first operation on the edge after it. A
 reset in the middle of a write lets that write finish.
 
+After READY the logic stops the clock of its search registers with the kit's clock-gate cell
+(``sg13g2_lgcp_1``), so it draws no clock power in operation and the trim codes stay fixed until
+the next reset. The logic's characteristics are below.
+
+.. list-table:: Calibration logic
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Value
+     - Source
+   * - Final codes and READY edges that differ from the trim search of ``sa_offset``
+     - 0 of 208 columns
+     - ``fsm_bench``, RTL in Icarus 13, seeded offsets and decision noise
+   * - Unknown CAL, READY or TRIM after a reset
+     - 0 in 64 resets
+     - ``fsm_bench``, resets at seeded times, mid-search and on the READY edge
+   * - Route violations
+     - 0
+     - ``fsm_flow``, kit's stock OpenROAD flow, routed layout
+   * - Worst setup slack at 250 MHz, 5 % derate
+     - 1.64 ns (slow corner)
+     - ``fsm_flow``, routed layout with extracted wire
+   * - Worst hold slack, 5 % derate
+     - 0.105 ns (slow corner)
+     - ``fsm_flow``, routed layout with extracted wire
+
+These figures come from ``signoff sim`` runs of the two benches on the commits that added them
+(b2ade52 for the flow, a05b928 for the bench), whose logic is that of this datasheet.
+
 Electrical characteristics
 --------------------------
 
@@ -329,40 +359,51 @@ largest trim steps, no sample stays above 8 mV after the search. The worst trimm
 Model against transistors
 -------------------------
 
-The read model (t = C_BL·ΔV/I) predicts the bitline differential at SAE from block runs at each
-corner. It must agree with the transistors within 15 mV at every corner. The model bench is
-not built yet, and its figures are entered here from its run.
+The read model predicts the bitline differential at SAE from the time the selected cell has to
+discharge its bitline before SAE fires, ΔV = (I_cell/C_BL)(t_replica + t_chain − t_lead −
+t_lag), with t = C_BL·ΔV/I for the replica's own discharge. Each term comes from a small block
+simulation at that corner: the cell's read current, the bitline's load, the replica's trip
+time, the SAE chain, the replica word line's lead and the lag of the data bitline behind its word
+line. The model bench also runs one read of the slice on transistors at the same corner, and
+the two must agree within 15 mV at every corner.
 
-.. list-table::
+.. list-table:: Differential at SAE, ``model`` bench (extracted column, periphery from schematics, nominal devices)
    :header-rows: 1
 
    * - Corner
      - Model (mV)
      - Transistors (mV)
-     - Difference (mV)
+     - Model minus transistors (mV)
    * - tt
-     - pending
-     - pending
-     - pending
+     - 72.0
+     - 72.6
+     - −0.6
    * - ss_hot
-     - pending
-     - pending
-     - pending
+     - 66.0
+     - 70.3
+     - −4.3
    * - ff_cold
-     - pending
-     - pending
-     - pending
+     - 74.2
+     - 74.5
+     - −0.3
    * - sf_cold
-     - pending
-     - pending
-     - pending
+     - 53.8
+     - 55.0
+     - −1.2
    * - fs_hot
-     - pending
-     - pending
-     - pending
+     - 75.5
+     - 76.0
+     - −0.6
 
-Once the model bench has run, ``make plots PLOT_MODEL=DIR`` draws ``model_dv.png`` from its
-run folder.
+The figures come from ``signoff sim signoff/gemsift.toml model`` at the five corners on commit
+1424ac3. The same bench predicts a read failure rate below 10\ :sup:`-63` a read at every
+corner (ss_hot the worst) and a share of amplifiers beyond the trim range below 10\ :sup:`-7.9`
+(ss_hot, range 54 mV a side). Both rest on two estimates: the amplifier's input-referred noise
+of 1.6 to 3.1 mV comes from ``.noise``, because ngspice's devices are silent in a transient, and
+the untrimmed offset's sigma of 9.4 mV comes from the kit's matching coefficient, not from
+mismatch samples.
+
+.. image:: model_dv.png
 
 Open items and limits not met
 -----------------------------
@@ -382,12 +423,6 @@ named below are those of the Gemsift architecture (sections Blocks and Budgets).
    * - Array standby leakage, stretch
      - 4877 nA at ff_cold and 100 C against 300 nA, about 19 nA a cell (``leakage``, extracted
        bitcell, CI run of commit 8473c12). The stretch row gates nothing.
-   * - Model against transistors
-     - The read model and its bench are not built, so the 15 mV row has no figure.
-   * - Calibration logic
-     - Its self-checking bench, its reset test, its OpenROAD flow with route and slack, and
-       the clock gate after READY are not built. The logic is co-simulated in the
-       whole-macro benches, where it calibrates in 19 cycles.
    * - Replica against data bitline
      - +5.7 % at ss_hot and −6.1 % at ff_cold against ±5 % (``replica_cap``, extracted
        column). The extracted wire of the data column stays fixed at every corner while the
@@ -420,9 +455,6 @@ named below are those of the Gemsift architecture (sections Blocks and Budgets).
      - The word line closes 141 to 324 ps after SAE, and the bitlines swing 529 to 703 mV in
        a read, mostly from kickback (``read_disturb``, schematic). Every mismatch sample keeps
        its word.
-   * - Planted faults
-     - The second circuit fault, which must move a figure of the model, and the logic fault
-       are not built.
    * - CI time
      - The whole CI run took 80.1 minutes on 8 cores (commit 8473c12) against the 80 minutes
        asked for, and 146.0 minutes on 8 slower cores (commit 5995f1c), past the 120-minute
