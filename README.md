@@ -45,8 +45,13 @@ These figures come from the whole run of `make test` by `.ci/run` on a clean clo
 | Replica against data bitline (%) | ±5 (project) | −0.1 | 5.7 | −6.1 | 0.1 | −0.4 | missed at ss_hot and ff_cold, pending (tool) |
 | Data bitline load (fF) | printed | 21.7 | 21.9 | 21.6 | 21.8 | 21.8 | printed |
 | Array standby leakage at 100 C, stretch (nA) | at most 300 | | | 4877 | | | missed |
-| Model against transistors (mV) | at most 15 | | | | | | not built |
-| Calibration logic bench, reset test, route and slack | | | | | | | not built |
+| Model against transistors, model minus transistors (mV) | at most 15 | −0.6 | −4.3 | −0.3 | −1.2 | −0.6 | met (model bench, commit 1424ac3) |
+| Differential at SAE from the model (mV) | at least 40 (project) | 72.0 | 66.0 | 74.2 | 53.8 | 75.5 | met (model bench, commit 1424ac3) |
+| Calibration logic against the trim search, failures | 0 | 0 | | | | | met (fsm_bench, RTL, 208 columns) |
+| Unknown logic outputs after reset | 0 | 0 | | | | | met (fsm_bench, RTL, 64 resets) |
+| Logic route violations | 0 | 0 | | | | | met (fsm_flow, routed) |
+| Logic setup slack, worst of slow and fast (ns) | at least 0 | 1.64 | | | | | met (fsm_flow, routed, extracted wire) |
+| Logic hold slack, worst of slow and fast (ns) | at least 0 | 0.105 | | | | | met (fsm_flow, routed, extracted wire) |
 
 The drawn column (`signoff/column.toml`) passes the kit's DRC, LVS and a capacitance-only extraction in the same run, and its extracted netlist reads a stored 0 at tt, ss_hot and ff_cold. Every unmet figure and unbuilt part stands in `signoff/pending`.
 
