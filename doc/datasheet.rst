@@ -456,9 +456,10 @@ named below are those of the Gemsift architecture (sections Blocks and Budgets).
        a read, mostly from kickback (``read_disturb``, schematic). Every mismatch sample keeps
        its word.
    * - CI time
-     - The whole CI run took 80.1 minutes on 8 cores (commit 8473c12) against the 80 minutes
-       asked for, and 146.0 minutes on 8 slower cores (commit 5995f1c), past the 120-minute
-       hard limit.
+     - The whole CI run took 109.8 minutes on 8 cores (commit 4d02324, with the model and
+       logic benches) against the 80 minutes asked for. Without them it took 80.1 minutes
+       (commit 8473c12), and 146.0 minutes on 8 slower cores (commit 5995f1c), past the
+       120-minute hard limit.
 
 Layout
 ------

@@ -528,6 +528,15 @@ The whole CI passed 80 minutes
    run passes the 120-minute hard limit as well as the 80 minutes asked for; both stand on the
    pending list.
 
+   The CI run of commit 4d02324 adds the read model, the logic bench and flow and their two
+   planted faults to the same circuits and benches, and gave the same figure in every row the
+   runs share. It took 109.8 minutes on 8 cores (user time 733 minutes): the specification part
+   5491 s and the four planted faults 1057 s. The checkerboards took 2691 to 3480 s (ff_cold the
+   slowest run), the 60 offset samples 216 to 348 s each, the 12 equal-cell samples 82 to 131 s,
+   the model bench 226 to 349 s a corner and the logic flow 6 minutes. ``mapping`` ran 1178 s as
+   the last run of the specification part, alone on the cores. The 80 minutes asked for are
+   missed and stay on the pending list.
+
 Periphery cases
 ~~~~~~~~~~~~~~~
 

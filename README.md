@@ -23,7 +23,7 @@ Gemsift is a 16-word by 16-bit single-port 6T SRAM macro on IHP SG13G2 (sg13_lv 
 
 ## Results
 
-These figures come from the whole run of `make test` by `.ci/run` on a clean clone of commit 8473c12, with an empty HOME on 8 cores (80.1 minutes, verdict SIGNOFF OPEN for `gemsift`, SIGNOFF PASS for `column`). Every figure of the macro comes from the extracted drawn column (bitcells, precharge, write driver and sense amplifier, capacitance only) placed 16 times in a macro whose registers, control, decoder, replica and output latches are simulated from their schematics, and the calibration logic is co-simulated in the whole-macro runs. Offset rows have 12 fixed-seed samples a corner and the read SNM 30. The CI run of commit 5995f1c, whose circuits and benches are those of 8473c12, gave the same figure in every row of the table and took 146.0 minutes on 8 cores that did the same work in twice the user time (1005.5 against 509 minutes).
+These figures come from the whole run of `make test` by `.ci/run` on a clean clone of commit 4d02324, with an empty HOME on 8 cores (109.8 minutes, user time 733 minutes, verdict SIGNOFF OPEN for `gemsift` with the four planted faults caught, SIGNOFF PASS for `column`). Every transistor figure of the macro comes from the extracted drawn column (bitcells, precharge, write driver and sense amplifier, capacitance only) placed 16 times in a macro whose registers, control, decoder, replica and output latches are simulated from their schematics, and the calibration logic is co-simulated in the whole-macro runs. The model rows come from the read model, fed by block runs at each corner and set against one transistor read of that corner. The logic rows come from the logic's RTL in Icarus and from its routed layout with extracted wire. Offset rows have 12 fixed-seed samples a corner and the read SNM 30. The same circuits and benches gave the same figure in every shared row in the CI runs of commits 8473c12 (80.1 minutes) and 5995f1c (146.0 minutes on 8 cores that took twice the user time).
 
 | Row | Limit | tt | ss_hot | ff_cold | sf_cold | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -45,13 +45,13 @@ These figures come from the whole run of `make test` by `.ci/run` on a clean clo
 | Replica against data bitline (%) | ±5 (project) | −0.1 | 5.7 | −6.1 | 0.1 | −0.4 | missed at ss_hot and ff_cold, pending (tool) |
 | Data bitline load (fF) | printed | 21.7 | 21.9 | 21.6 | 21.8 | 21.8 | printed |
 | Array standby leakage at 100 C, stretch (nA) | at most 300 | | | 4877 | | | missed |
-| Model against transistors, model minus transistors (mV) | at most 15 | −0.6 | −4.3 | −0.3 | −1.2 | −0.6 | met (model bench, commit 1424ac3) |
-| Differential at SAE from the model (mV) | at least 40 (project) | 72.0 | 66.0 | 74.2 | 53.8 | 75.5 | met (model bench, commit 1424ac3) |
-| Calibration logic against the trim search, failures | 0 | 0 | | | | | met (fsm_bench, RTL, 208 columns) |
-| Unknown logic outputs after reset | 0 | 0 | | | | | met (fsm_bench, RTL, 64 resets) |
-| Logic route violations | 0 | 0 | | | | | met (fsm_flow, routed) |
-| Logic setup slack, worst of slow and fast (ns) | at least 0 | 1.64 | | | | | met (fsm_flow, routed, extracted wire) |
-| Logic hold slack, worst of slow and fast (ns) | at least 0 | 0.105 | | | | | met (fsm_flow, routed, extracted wire) |
+| Model against transistors, model minus transistors (mV) | at most 15 | −0.6 | −4.3 | −0.3 | −1.2 | −0.6 | met |
+| Differential at SAE from the model (mV) | at least 40 (project) | 72.0 | 66.0 | 74.2 | 53.8 | 75.5 | met |
+| Calibration logic against the trim search, 208 columns, failures | 0 | 0 | | | | | met |
+| Unknown logic outputs after 64 resets | 0 | 0 | | | | | met |
+| Logic route violations | 0 | 0 | | | | | met |
+| Logic setup slack, worst of slow and fast (ns) | at least 0 | 1.64 | | | | | met |
+| Logic hold slack, worst of slow and fast (ns) | at least 0 | 0.105 | | | | | met |
 
 The drawn column (`signoff/column.toml`) passes the kit's DRC, LVS and a capacitance-only extraction in the same run, and its extracted netlist reads a stored 0 at tt, ss_hot and ff_cold. Every unmet figure and unbuilt part stands in `signoff/pending`.
 
