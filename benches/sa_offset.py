@@ -225,6 +225,21 @@ def parse_output(text, names):
     return result
 
 
+def run_ngspice(workdir, stem, text, seconds=NGSPICE_SECONDS):
+    """Write STEM.sp in workdir, run ngspice on it in batch and keep its log; return the log."""
+    deck_path = Path(workdir) / f"{stem}.sp"
+    deck_path.write_text(text)
+    try:
+        run = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, capture_output=True, text=True,
+                             timeout=seconds)
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"{stem}: ngspice ran past {seconds} s") from error
+    (Path(workdir) / f"{stem}.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise BenchError(f"{stem}: ngspice exited with {run.returncode}")
+    return run.stdout + run.stderr
+
+
 def equalizer_lead(corner):
     """EQ_B-to-SAE lead of a calibration firing at a corner, in ps."""
     lead = EQ_LEAD_PS.get(corner)
@@ -468,22 +483,7 @@ class Column:
         text, names = self.deck(sequence, measured if resolve else [])
         self.runs += 1
         stem = f"firing_{self.runs:02d}"
-        deck_path = self.workdir / f"{stem}.sp"
-        deck_path.write_text(text)
-        try:
-            run = subprocess.run(
-                ["ngspice", "-b", deck_path.name],
-                cwd=self.workdir,
-                capture_output=True,
-                text=True,
-                timeout=NGSPICE_SECONDS,
-            )
-        except subprocess.TimeoutExpired as error:
-            raise BenchError(f"{stem}: ngspice ran past {NGSPICE_SECONDS} s") from error
-        (self.workdir / f"{stem}.log").write_text(run.stdout + run.stderr)
-        if run.returncode != 0:
-            raise BenchError(f"{stem}: ngspice exited with {run.returncode}")
-        values = parse_output(run.stdout + run.stderr, names)
+        values = parse_output(run_ngspice(self.workdir, stem, text), names)
         results = []
         for index in measured:
             dout = values[f"dout{index}"]

@@ -78,7 +78,7 @@ Operating conditions
      - one kit buffer input and 10 fF of wire, as in the testbenches
 
 The high time comes from the ``duty_cycle`` case of ``make periphery`` (slice at ss_hot with a
-40 % duty, extracted column, schematic periphery). At 40 % a read still passes, with SAE
+40 % duty, extracted column, schematic periphery), run on the working tree of commit 8473c12. At 40 % a read still passes, with SAE
 164 ps ahead of the falling edge's clear, and a high phase shorter than about 1.44 ns clears a
 read at ss_hot before SAE fires. No setup or hold time has been characterized. The testbenches
 change the inputs at the falling clock edge, 2 ns from the rising edges on either side.
@@ -99,7 +99,7 @@ Read
 Write
    With EN and WE high the write drivers pull BL (data 0) or BLB (data 1) low while the word
    line is high. The falling clock edge ends the cycle, and the word line is high for 1.73 ns
-   at tt. SAE is held off in writes, so DOUT keeps the last read, and the replica bitline
+   at tt (``slice_read``, the run of the read figure below). SAE is held off in writes, so DOUT keeps the last read, and the replica bitline
    stays precharged through a write of any length.
 
 Idle
@@ -452,9 +452,10 @@ named below are those of the Gemsift architecture (sections Blocks and Budgets).
        schematic) against the budget's 0.5 ns. The write word line is high for 1.17 ns at
        ss_hot with a 40 % duty, so the write completes.
    * - Bitline swing in a read
-     - The word line closes 141 to 324 ps after SAE, and the bitlines swing 529 to 703 mV in
-       a read, mostly from kickback (``read_disturb``, schematic). Every mismatch sample keeps
-       its word.
+     - The bitlines swing 499 to 520 mV at ff_cold and 414 to 430 mV at fs_hot in a read,
+       mostly from kickback, and the storage nodes move by at most 145 mV (``read_disturb``,
+       five samples a corner, extracted column, CI run of commit 4d02324). Every sample keeps
+       its word. The word line closed 141 to 324 ps after SAE on the schematic.
    * - CI time
      - The whole CI run took 109.8 minutes on 8 cores (commit 4d02324, with the model and
        logic benches) against the 80 minutes asked for. Without them it took 80.1 minutes
@@ -466,7 +467,7 @@ Layout
 
 One data column is drawn: 16 bitcells at a pitch of 3.46 x 3.60 um, the precharge and
 equalizer, the write driver and the trimmed sense amplifier, 3.46 x 137.56 um in all. It is
-clean in the kit's DRC and matches its schematic in LVS. A drawn bitline carries 21.7 fF at tt
-with its devices. The picture shows the column with the sense amplifier on the left.
+clean in the kit's DRC and matches its schematic in LVS, and a drawn bitline carries 21.7 fF at
+tt with its devices (``make layout`` and the CI run of commit 4d02324, extracted column). The picture shows the column with the sense amplifier on the left.
 
 .. image:: column_layout.png

@@ -347,6 +347,9 @@ The selected cell through a read
    at fs_hot, and every sample keeps its word. The bitlines still swing 677 to 703 mV at ff_cold and
    529 to 550 mV at fs_hot, mostly from the amplifier's kickback, which pulls both lines down
    together.
+   These figures come from the schematic before the column was drawn. On the extracted column
+   (CI run of commit 4d02324) the storage nodes move by at most 145 mV at ff_cold and 114 mV at
+   fs_hot, and the bitlines swing 499 to 520 mV at ff_cold and 414 to 430 mV at fs_hot.
 
 Crossings
 ---------

@@ -243,6 +243,9 @@ def plot_model(run, out):
     for corner, values in zip(corners, figures):
         progress(f"{corner}: model {values['dv_model_mv']:.1f} mV, "
                  f"transistors {values['dv_sim_mv']:.1f} mV")
+    missing = [corner for corner in CORNER_ORDER if corner not in corners]
+    if missing:
+        raise PlotError(f"{bench}: no run at {', '.join(missing)}")
 
     positions = np.arange(len(corners))
     width = 0.38

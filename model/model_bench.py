@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -30,15 +29,19 @@ TRIM_BRACKET_MV = 256.0
 TRIM_BISECTION_STEPS = 9
 
 # row 0 rises at WORD_AT_PS and the current is read at CURRENT_AT_PS
+# The current is read 400 ps after the edge, once the word line has settled at the supply and
+# while the bitline is still held by its source.
 WORD_AT_PS = 100
 CURRENT_AT_PS = 500
 
 # row 0 of a floating column rises at RAMP_AT_PS, and its lag is read at LAG_DV_MV
+# LAG_DV_MV is the differential that fires the amplifier, and the span leaves ss_hot's slow
+# discharge room to reach it.
 RAMP_AT_PS = 300
 RAMP_SPAN_PS = 2000
 LAG_DV_MV = 60.0
 
-# RWL launch in the replica deck
+# RWL launch in the replica deck, with a span that covers ss_hot's 375 ps replica and its chain
 RWL_AT_PS = 300
 REPLICA_SPAN_PS = 2500
 
@@ -52,44 +55,20 @@ FIRST_EDGE_NS = 1.0
 CAL_LOW_NS = 0.5
 READ_WORDS = (5, 6)
 
-# kit's threshold mismatch coefficients in mV um
+# kit's threshold mismatch coefficient of sg13_lv_nmos in mV um (sg13g2_moslv_mismatch.lib)
 PELGROM_NMOS = 3.9
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 # an operating point that gmin stepping missed and source stepping then found
 STEPPING = re.compile(r"^\s*Warning: (dynamic|true) gmin stepping failed\s*$", re.IGNORECASE)
 
-
-class BenchError(Exception):
-    pass
+BenchError = sa_offset.BenchError
 
 
 def parse_figures(text, names):
-    """Named numbers from ngspice output; an error line, a missing or garbled name raises."""
-    recovered = "stepping completed" in text.lower()
-    for line in text.splitlines():
-        if recovered and STEPPING.search(line):
-            continue
-        if sa_offset.FAILURE.search(line):
-            raise BenchError(f"simulator reported: {line.strip()}")
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match.group(1).lower()] = match.group(2)
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"missing from simulator output: {', '.join(missing)}")
-    values = {}
-    for name in names:
-        try:
-            value = float(found[name])
-        except ValueError:
-            raise BenchError(f"{name} is not a number: {found[name]!r}") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{name} is not finite: {found[name]!r}")
-        values[name] = value
-    return values
+    """The offset bench's parser, after dropping the gmin warnings of a stepping that completed."""
+    if "stepping completed" in text.lower():
+        text = "\n".join(line for line in text.splitlines() if not STEPPING.search(line))
+    return sa_offset.parse_output(text, names)
 
 
 def mismatch_header(text, seed):
@@ -217,18 +196,9 @@ class Simulator:
         return text
 
     def run(self, stem, lines, names):
-        deck = self.workdir / f"{stem}.sp"
-        deck.write_text("\n".join(lines) + "\n")
         print(f"# model: running {stem}", file=sys.stderr, flush=True)
-        try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.workdir, capture_output=True,
-                                  text=True, timeout=NGSPICE_SECONDS)
-        except subprocess.TimeoutExpired as error:
-            raise BenchError(f"{stem}: ngspice ran past {NGSPICE_SECONDS} s") from error
-        (self.workdir / f"{stem}.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0:
-            raise BenchError(f"{stem}: ngspice exited with {done.returncode}")
-        return parse_figures(done.stdout + done.stderr, names)
+        output = sa_offset.run_ngspice(self.workdir, stem, "\n".join(lines) + "\n", NGSPICE_SECONDS)
+        return parse_figures(output, names)
 
     def includes(self, header):
         return [f".include {header}", f".include {self.netlist}", f".include {self.cells}"]
@@ -528,6 +498,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, sa_offset.BenchError) as error:
+    except BenchError as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

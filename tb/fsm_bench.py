@@ -23,10 +23,14 @@ RESET_TRIALS = 64
 # clock and stimulus timing in ps, amplifier figures in uV
 PERIOD_PS = 4000
 RELEASE_LEAD_PS = 300
+# a trim unit as drawn at tt (4.65 to 4.90 mV in sa_offset) and the half-unit CAL finger
 UNIT_UV = 4700
 HALF_UNIT_UV = UNIT_UV // 2
+# Offsets reach past the 70 mV a side that 15 units trim, so some columns end at full code.
 OFFSET_SPAN_UV = 80000
+# Noise of about a third of a unit splits votes near the decision point.
 NOISE_SIGMA_UV = 1500
+# a draw for every edge up to READY at edge 19, with room for a late search
 NOISE_EDGES = 40
 
 # edges from the release of RST_N: two synchroniser stages and one settle cycle ahead of the

@@ -172,6 +172,15 @@ def test_model_missing_figure(tmp_path):
     assert "no line 'dv_sim_mv = ...'" in result.stderr
 
 
+def test_model_missing_corner(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(CASES / "model", run)
+    shutil.rmtree(run / "spec" / "model" / "ss_hot")
+    result = run_script("--model", run, "--out", tmp_path)
+    assert result.returncode == 1
+    assert "no run at ss_hot" in result.stderr
+
+
 def test_model_missing_run(tmp_path):
     result = run_script("--model", tmp_path / "nothing", "--out", tmp_path)
     assert result.returncode == 1
