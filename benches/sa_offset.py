@@ -44,6 +44,15 @@ DOUT_LOAD_FF = 10.0
 # The full code at ff_cold with a large untrimmed offset passes 128 mV.
 BRACKET_MV = 256.0
 BISECTION_STEPS = 11
+RESOLUTION_MV = 2 * BRACKET_MV / 2 ** BISECTION_STEPS
+# Each code's bisection starts in a narrow bracket about the offset that the final code and a
+# nominal step predict, with the same 0.25 mV grid as the wide bracket, so it ends on the same
+# interval in fewer firings. A bisection that ends at an edge of its bracket is run again in
+# the wide one, so a wrong guess costs firings, never a figure. Half-widths by kind of code,
+# from the largest misses of this prediction over the 60 samples of the CI run of commit
+# 4d02324: final code 3.6 mV, code 0 9.4, the local steps 11.4, full code 21.9, opposite 31.9.
+NOMINAL_STEP_MV = 5.0
+HALF_WIDTH_MV = {"final": 8.0, "zero": 16.0, "local": 16.0, "full": 32.0, "opposite": 64.0}
 
 MAGNITUDE_BITS = (8, 4, 2, 1)
 SIGN_BIT = 16
@@ -184,12 +193,65 @@ class Bisection:
         return self.probe
 
 
+def predicted_bracket(final, name):
+    """Bisection about the offset that the final code and a nominal step predict for one
+    measured code: name is a magnitude on the final sign or "opposite", the full magnitude on
+    the other sign. Sign bit 0 means the fingers pull a positive offset down."""
+    if not 0 <= final < 2 * SIGN_BIT:
+        raise BenchError(f"trim code out of range: {final}")
+    direction = -1.0 if final & SIGN_BIT else 1.0
+    magnitude = final & FULL_MAGNITUDE
+    if name == "opposite":
+        kind, steps_from_final = "opposite", magnitude + FULL_MAGNITUDE
+    elif isinstance(name, int) and 0 <= name <= FULL_MAGNITUDE:
+        kind = ("final" if name == magnitude else "zero" if name == 0
+                else "full" if name == FULL_MAGNITUDE else "local")
+        steps_from_final = magnitude - name
+    else:
+        raise BenchError(f"no bracket for code {name!r}")
+    centre = RESOLUTION_MV * round(direction * steps_from_final * NOMINAL_STEP_MV / RESOLUTION_MV)
+    half = HALF_WIDTH_MV[kind]
+    steps = round(math.log2(2 * half / RESOLUTION_MV))
+    return Bisection(centre - half, centre + half, steps)
+
+
+def at_edge(search):
+    """True when a finished bisection never moved one end of its bracket."""
+    return search.done and (search.low == search.start_low or search.high == search.start_high)
+
+
 def bisect_offset(decide, low, high, steps):
     """Offset from decide(differential) -> 0/1 with a fixed number of firings."""
     search = Bisection(low, high, steps)
     while not search.done:
         search.update(decide(search.probe))
     return search.result()
+
+
+def measure_offsets(fire, codes, final, label="offsets"):
+    """Offsets of the named codes by parallel bisections, one firing each a transient.
+
+    fire takes (stimulus, differential) pairs and returns a result with "dout" for each. A
+    bisection that ends at an edge of its predicted bracket is run again in the wide one.
+    Returns the offsets, the last result of each code and the names whose bracket widened.
+    """
+    searches = {name: predicted_bracket(final, name) for name in codes}
+    widened = set()
+    last = {}
+    while not all(search.done for search in searches.values()):
+        active = [name for name in codes if not searches[name].done]
+        fired = fire([(codes[name], searches[name].probe) for name in active])
+        for name, result in zip(active, fired):
+            searches[name].update(result["dout"])
+            last[name] = result
+            if at_edge(searches[name]) and name not in widened:
+                print(f"# {label}: code {codes[name]} left its bracket "
+                      f"{searches[name].start_low} to {searches[name].start_high} mV, wide bracket",
+                      file=sys.stderr, flush=True)
+                searches[name] = Bisection(-BRACKET_MV, BRACKET_MV, BISECTION_STEPS)
+                widened.add(name)
+    offsets = {name: search.result() for name, search in searches.items()}
+    return offsets, last, widened
 
 
 def slowest(times):
@@ -567,15 +629,7 @@ def main(argv=None):
     if not options.equal_cells:
         codes["opposite"] = (sign ^ SIGN_BIT) | FULL_MAGNITUDE
     print(f"# {label}: final code {final}, measuring codes {sorted(set(codes.values()))}", file=sys.stderr, flush=True)
-    searches = {name: Bisection(-BRACKET_MV, BRACKET_MV, BISECTION_STEPS) for name in codes}
-    last = {}
-    while not all(search.done for search in searches.values()):
-        active = [name for name in codes if not searches[name].done]
-        fired = column.fire([(codes[name], searches[name].probe) for name in active])
-        for name, result in zip(active, fired):
-            searches[name].update(result["dout"])
-            last[name] = result
-    offsets = {name: search.result() for name, search in searches.items()}
+    offsets, last, widened = measure_offsets(column.fire, codes, final, label)
     print(f"# {label}: offsets {offsets}", file=sys.stderr, flush=True)
 
     # resolve a read-sized differential either way at the final code
@@ -605,6 +659,7 @@ def main(argv=None):
     if options.equal_cells:
         report("eq_lead_ps", f"{min(leads):.1f}")
     report("transients", column.runs)
+    report("wide_brackets", len(widened))
     report("run_s", f"{time.monotonic() - started:.1f}")
 
 

@@ -21,7 +21,9 @@ from sa_offset import (  # noqa: E402
     largest_step,
     lead_error,
     majority,
+    measure_offsets,
     parse_output,
+    predicted_bracket,
     slowest,
     step_pairs,
     storage_nodes,
@@ -181,6 +183,80 @@ def test_bisection_outside_bracket_fails(offset):
 def test_bisection_result_before_done_fails():
     with pytest.raises(BenchError):
         Bisection(-64.0, 64.0, 9).result()
+
+
+# predicted brackets on the wide bracket's grid
+@pytest.mark.parametrize("final", [0, 4, 15, 16, 21, 31])
+@pytest.mark.parametrize("name", [0, 3, 7, 8, 15, "opposite"])
+def test_predicted_bracket_on_wide_grid(final, name):
+    search = predicted_bracket(final, name)
+    for end in (search.start_low, search.start_high):
+        assert (end + sa_offset.BRACKET_MV) / sa_offset.RESOLUTION_MV == pytest.approx(
+            round((end + sa_offset.BRACKET_MV) / sa_offset.RESOLUTION_MV))
+    assert (search.start_high - search.start_low) / 2 ** search.steps == pytest.approx(sa_offset.RESOLUTION_MV)
+    assert search.steps < sa_offset.BISECTION_STEPS
+
+
+@pytest.mark.parametrize("final, name, sign", [(4, 0, 1), (20, 0, -1), (4, 15, -1), (20, 15, 1),
+                                               (4, "opposite", 1), (20, "opposite", -1)])
+def test_predicted_bracket_follows_sign(final, name, sign):
+    search = predicted_bracket(final, name)
+    assert sign * (search.start_low + search.start_high) > 0
+
+
+def test_predicted_bracket_refuses_unknown_code():
+    with pytest.raises(BenchError):
+        predicted_bracket(4, 16)
+    with pytest.raises(BenchError):
+        predicted_bracket(40, 0)
+
+
+def fake_fire(offsets_by_code):
+    """Firings against fixed offsets a code: DOUT=1 above the offset."""
+    calls = []
+
+    def fire(firings):
+        calls.append(len(firings))
+        return [{"dout": 1 if dv > offsets_by_code[code] else 0} for code, dv in firings]
+    return fire, calls
+
+
+def wide_result(offset):
+    return bisect_offset(lambda dv: 1 if dv > offset else 0, -sa_offset.BRACKET_MV, sa_offset.BRACKET_MV,
+                         sa_offset.BISECTION_STEPS)
+
+
+@pytest.mark.parametrize("step", [4.0, 5.0, 7.5])
+def test_measure_offsets_match_wide_bisection(step):
+    final = 3
+    truth = {0: 16.3 + 0.4 * step - 5.0, 3: 1.7, 2: 1.7 + step, 4: 1.7 - step, 7: 1.7 - 4 * step,
+             8: 1.7 - 5.2 * step, 15: 1.7 - 12 * step}
+    codes = {m: m for m in truth}
+    codes["opposite"] = 31
+    by_code = {m: truth[m] for m in truth}
+    by_code[31] = truth[0] + 15 * step
+    fire, calls = fake_fire(by_code)
+    offsets, last, widened = measure_offsets(fire, codes, final)
+    for name in codes:
+        assert offsets[name] == wide_result(by_code[codes[name]])
+    assert len(calls) < sa_offset.BISECTION_STEPS
+    assert not widened
+
+
+def test_measure_offsets_widen_a_missed_bracket():
+    codes = {0: 0, 4: 4, 15: 15}
+    by_code = {0: 60.3, 4: 2.1, 15: -120.6}
+    fire, calls = fake_fire(by_code)
+    offsets, last, widened = measure_offsets(fire, codes, 4)
+    assert widened == {0, 15}
+    for name, code in codes.items():
+        assert offsets[name] == wide_result(by_code[code])
+
+
+def test_measure_offsets_outside_wide_bracket_fails():
+    fire, calls = fake_fire({0: 300.0, 4: 1.0})
+    with pytest.raises(BenchError):
+        measure_offsets(fire, {0: 0, 4: 4}, 4)
 
 
 # slowest resolution
