@@ -3,6 +3,12 @@ Selected cell through a read
 .include $ROOT/circuits/column.sp
 .include $ROOT/benches/slice.sp
 
+* Integration at reltol=1e-3, trapezoidal, with trtol=1 and a 50 ps limit kept a slice read
+* within 4 ps and 0.7 mV of a reltol=1e-5 gear reference at tt, in half the minutes of
+* reltol=1e-4 gear; here it gave a disturb of 107.5 mV and a swing of 413.2 mV against 107.4 and
+* 414.0 at fs_hot, sample 1.
+.option reltol=1e-3 method=trap trtol=1
+
 * ramp the supply
 Vsupply VDD 0 pwl 0 0 1n {vdd}
 
@@ -36,7 +42,7 @@ XWDOUT1 DOUT1 0 cparasitic c=10f
 .control
 save VDD DOUT0 DOUT1 xslice.bl0 xslice.blb0 xslice.bl1 xslice.blb1
 save xslice.xcolumn0.q5 xslice.xcolumn0.qb5 xslice.xcolumn1.q5 xslice.xcolumn1.qb5
-tran 2p 16n 0 10p
+tran 2p 16n 0 50p
 let supply = v(vdd)[length(v(vdd)) - 1]
 let half = supply / 2
 

@@ -3,6 +3,12 @@ Reset arriving inside a write
 .include $ROOT/circuits/column.sp
 .include $ROOT/benches/slice.sp
 
+* Integration at reltol=1e-3, trapezoidal, with trtol=1 and a 50 ps limit kept a slice read
+* within 4 ps and 0.7 mV of a reltol=1e-5 gear reference at tt, in half the minutes of
+* reltol=1e-4 gear; here it gave a word-line pulse of 1.570 ns and a flip of 0.772 ns against
+* 1.572 and 0.771 at ss_hot.
+.option reltol=1e-3 method=trap trtol=1
+
 * ramp the supply
 Vsupply VDD 0 pwl 0 0 1n {vdd}
 
@@ -38,7 +44,7 @@ XWDOUT1 DOUT1 0 cparasitic c=10f
 .control
 save VDD CLK CAL xslice.wl5 xslice.wden xslice.sae
 save xslice.xcolumn0.q5 xslice.xcolumn0.qb5 xslice.xcolumn1.q5 xslice.xcolumn1.qb5
-tran 2p 16n 0 10p
+tran 2p 16n 0 50p
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 
 * time CAL against the write edge

@@ -3,6 +3,12 @@ Sense enable held off through a long write
 .include $ROOT/circuits/column.sp
 .include $ROOT/benches/slice.sp
 
+* Integration at reltol=1e-3, trapezoidal, with trtol=1 and a 50 ps limit kept a slice read
+* within 4 ps and 0.7 mV of a reltol=1e-5 gear reference at tt, in half the minutes of
+* reltol=1e-4 gear; here, with the deck's own 0.2 ns limit, it gave SAE 20.8 mV against 20.7 mV
+* at ss_hot.
+.option reltol=1e-3 method=trap trtol=1
+
 * ramp the supply
 Vsupply VDD 0 pwl 0 0 1n {vdd}
 

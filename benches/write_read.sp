@@ -3,6 +3,12 @@ Read after a write of the same bit
 .include $ROOT/circuits/column.sp
 .include $ROOT/benches/slice.sp
 
+* Integration at reltol=1e-3, trapezoidal, with trtol=1 and a 50 ps limit kept a slice read
+* within 4 ps and 0.7 mV of a reltol=1e-5 gear reference at tt, in half the minutes of
+* reltol=1e-4 gear; here it gave dv_write_loss_mv of -8.6 against -9.5 at tt, each differential
+* within 1.6 mV.
+.option reltol=1e-3 method=trap trtol=1
+
 * ramp the supply
 Vsupply VDD 0 pwl 0 0 1n {vdd}
 
@@ -37,7 +43,7 @@ XWDOUT1 DOUT1 0 cparasitic c=10f
 
 .control
 save VDD DOUT0 DOUT1 xslice.sae xslice.bl0 xslice.blb0 xslice.bl1 xslice.blb1
-tran 2p 28n 0 10p
+tran 2p 28n 0 50p
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 
 * take the differential at SAE in each read, positive toward the stored bit
