@@ -143,7 +143,10 @@ def deck(schedule):
              + [f"xmacro.blb{c}" for c in range(COLUMNS)] + [f"xmacro.wl{r}" for r in range(ROWS)])
     lines += ["", ".save " + " ".join(f"v({name})" for name in saved) + " i(vmacro)",
               f".tran 5p {stop:.1f}n 0 {MAX_STEP_PS}p", "",
-              ".control", "run"]
+              "* ngspice lowers trtol from 7 to 1 for the co-simulated logic's 'A' devices. With 2 the",
+              "* checkerboard took 20 % fewer time points and moved read_ns by 8 ps at tt and 4 ps at",
+              "* ff_cold (7 gave 41 and 46 ps), within the 10 ps the design review allows for a cut.",
+              ".control", "set xtrtol=2", "run"]
     names = []
     for name in saved:
         short = name.split(".")[-1]
