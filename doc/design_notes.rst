@@ -540,6 +540,63 @@ The whole CI passed 80 minutes
    the last run of the specification part, alone on the cores. The 80 minutes asked for are
    missed and stay on the pending list.
 
+The project's CI stopped the tree of commit b985391 at 7200 s
+   The project's CI passed an earlier tree, whose CI run here took 87.6 minutes (5256 s, commit
+   739124c), in 5350 s, and stopped the tree of commit b985391 at 7200 s. The CI run here of
+   commit 4d02324, whose benches differ from b985391's only in the ngspice runner that the model
+   bench now shares with the offset bench, took 6590 s. The timestamps of that run's folders give
+   its CPU time by bench: the 60 offset samples 283 minutes, the five checkerboards 254, the
+   model bench 24, ``typical`` 22, the 12 equal-cell samples 22, ``mapping`` 20, the four slice
+   benches of read disturb, write then read, the SAE hold and the reset in a write 50,
+   ``slice_read`` 12 and the rest under 10 together; about 700 minutes in all. Three changes
+   followed, each tried on copies of that run's folders, one thread a run.
+
+   Each offset bisection now starts in a bracket about the offset that the final code and a
+   nominal 5 mV step predict, on the wide bracket's 0.25 mV grid: ±8 mV for the final code, ±16
+   for code 0 and the local steps, ±32 for the full code and ±64 for the full code of the other
+   sign. These cover the largest misses of the prediction over the 60 samples of that run (3.6,
+   9.4, 11.4, 21.9 and 31.9 mV), and a bisection that ends at an edge of its bracket runs again
+   in the wide ±256 mV one, so a bad guess costs firings, not a figure. Eight samples (tt 1,
+   ff_cold 10, and samples 1 and 2 at ss_hot, sf_cold and fs_hot, the last six by ``signoff sim``
+   on commit a7e239a) gave the CI run's offsets at all eight codes but one, the opposite code of
+   sf_cold sample 2, 71.625 mV against 71.875, one grid step; 15 transients against 17, and 205
+   to 251 s a sample against 216 to 348 s in CI. Four equal-cell samples at fs_hot gave the CI
+   run's figures in 78 to 105 s against 102 to 131 s.
+
+   The whole-macro decks hold the co-simulated logic's XSPICE devices, for which ngspice lowers
+   trtol from its default of 7 to 1. The slice read at tt, which has no such device, measured
+   what trtol and the other settings cost (one run each, extracted column, with four to nine
+   other runs on the 8 cores):
+
+   ================================== ========== ========== ========== =======
+   Setting                            CLK-DOUT   smallest   largest    run
+                                      ns         ΔV mV      ΔV mV      s
+   ================================== ========== ========== ========== =======
+   reltol 1e-5, gear, trtol 1, 5 ps   1.4708     72.48      85.11      510
+   reltol 1e-4, gear, trtol 7, 10 ps  1.4758     72.50      85.27      168
+   reltol 1e-3, trap, trtol 1, 50 ps  1.4746     71.82      85.18      93
+   reltol 1e-3, trap, trtol 2, 50 ps  1.4811     70.98      86.05      66
+   reltol 1e-3, trap, trtol 3, 50 ps  1.4841     70.78      85.01      58
+   reltol 1e-3, trap, trtol 7, 50 ps  1.5099     74.14      84.01      51
+   ================================== ========== ========== ========== =======
+
+   The first row is the reference. The second is the slice benches' setting until now, the third
+   the whole-macro decks'. With ``set xtrtol=7`` the checkerboard took 1905 s at tt and 2165 s at
+   ff_cold against 3570 and 3859 s, but ``read_ns`` moved by 41 and 46 ps and the largest
+   differential at ff_cold by 6.1 mV, past the 10 ps that the design review (A9) allows for a
+   cut, so it was not kept. With ``set xtrtol=2`` the checkerboard took 12378 time points at tt
+   and 13983 at ff_cold against 15707 and 17476 (2586 and 2892 s, with fewer runs loading the
+   machine than in the 3570 and 3859 s runs), and moved ``read_ns`` by +8.1 and +3.7 ps, the
+   smallest differential by -0.1 and -0.8 mV and the largest by +2.1 and +0.5 mV. The three
+   whole-macro decks now set it.
+
+   The four slice benches of read disturb, write then read, the SAE hold and the reset in a write
+   now use the third row's setting (the SAE hold keeps its own 0.2 ns limit), which took their
+   runs from 87, 204, 124 and 85 s in that CI run (post-processing included) to 51, 96, 87 and 43
+   s and moved their figures by at most 0.8 mV (``dv_write_loss_mv`` -8.6 against -9.5 mV at tt);
+   each deck gives its own comparison. ``slice_read`` keeps its setting, because the periphery
+   cases' 30-sample figure sits 0.03 mV under the project's floor.
+
 Periphery cases
 ~~~~~~~~~~~~~~~
 
