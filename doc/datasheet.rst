@@ -229,7 +229,7 @@ These figures come from ``signoff sim`` runs of the two benches on the commits t
 Electrical characteristics
 --------------------------
 
-The figures below come from the CI run of commit 8473c12 (``make test`` on 8 cores), unless a
+The figures below come from the CI run of commit d31e9a9 (``make test`` on 8 cores), unless a
 row names another run. The whole-macro benches (``typical``, ``checkerboard``) place the
 extracted drawn column 16 times in a macro whose registers, control, decoder, replica and
 output latches are simulated from their schematics, with the calibration logic co-simulated.
@@ -250,19 +250,19 @@ The block benches use the extracted cells. Corners are tt (1.20 V, 27 C), ss_hot
      - Bench, source
    * - Read time, CLK to DOUT (ns)
      - at most 2.5
-     - 1.47
-     - 2.37
-     - 1.00
-     - 1.85
-     - 1.92
+     - 1.48
+     - 2.38
+     - 1.01
+     - 1.86
+     - 1.93
      - ``checkerboard``, extracted column
    * - Bitline differential at SAE (mV)
      - 40 to 100
-     - 69.0 to 83.3
-     - 63.8 to 75.3
-     - 70.9 to 90.3
-     - 52.7 to 66.2
-     - 70.6 to 85.0
+     - 68.9 to 85.4
+     - 63.9 to 76.5
+     - 70.1 to 90.8
+     - 52.4 to 66.6
+     - 70.4 to 86.9
      - ``checkerboard``, extracted column
    * - Trimmed offset, worst sample (mV)
      - at most 8
@@ -418,11 +418,11 @@ named below are those of the Gemsift architecture (sections Blocks and Budgets).
    * - Item
      - Figure and state
    * - Read time, stretch
-     - 2.37 ns at ss_hot, 1.85 ns at sf_cold and 1.92 ns at fs_hot against 1.8 ns
-       (``checkerboard``, extracted column, CI run of commit 8473c12). The 2.5 ns limit is met.
+     - 2.38 ns at ss_hot, 1.86 ns at sf_cold and 1.93 ns at fs_hot against 1.8 ns
+       (``checkerboard``, extracted column, CI run of commit d31e9a9). The 2.5 ns limit is met.
    * - Array standby leakage, stretch
      - 4877 nA at ff_cold and 100 C against 300 nA, about 19 nA a cell (``leakage``, extracted
-       bitcell, CI run of commit 8473c12). The stretch row gates nothing.
+       bitcell, CI run of commit d31e9a9). The stretch row gates nothing.
    * - Replica against data bitline
      - +5.7 % at ss_hot and −6.1 % at ff_cold against ±5 % (``replica_cap``, extracted
        column). The extracted wire of the data column stays fixed at every corner while the
@@ -452,15 +452,15 @@ named below are those of the Gemsift architecture (sections Blocks and Budgets).
        schematic) against the budget's 0.5 ns. The write word line is high for 1.17 ns at
        ss_hot with a 40 % duty, so the write completes.
    * - Bitline swing in a read
-     - The bitlines swing 499 to 520 mV at ff_cold and 414 to 430 mV at fs_hot in a read,
+     - The bitlines swing 499 to 520 mV at ff_cold and 413 to 429 mV at fs_hot in a read,
        mostly from kickback, and the storage nodes move by at most 145 mV (``read_disturb``,
-       five samples a corner, extracted column, CI run of commit 4d02324). Every sample keeps
+       five samples a corner, extracted column, CI run of commit d31e9a9). Every sample keeps
        its word. The word line closed 141 to 324 ps after SAE on the schematic.
    * - CI time
-     - The whole CI run took 109.8 minutes on 8 cores (commit 4d02324, with the model and
-       logic benches) against the 80 minutes asked for. Without them it took 80.1 minutes
-       (commit 8473c12), and 146.0 minutes on 8 slower cores (commit 5995f1c), past the
-       120-minute hard limit.
+     - The whole CI run took 95.3 minutes on 8 cores (commit d31e9a9) against the 80 minutes
+       asked for, after 109.8 minutes for commit 4d02324, whose tree the project's CI stopped
+       at its 120-minute hard limit. On 8 slower cores a tree without the model and logic
+       benches took 146.0 minutes (commit 5995f1c).
 
 Layout
 ------

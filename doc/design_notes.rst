@@ -349,7 +349,8 @@ The selected cell through a read
    together.
    These figures come from the schematic before the column was drawn. On the extracted column
    (CI run of commit 4d02324) the storage nodes move by at most 145 mV at ff_cold and 114 mV at
-   fs_hot, and the bitlines swing 499 to 520 mV at ff_cold and 414 to 430 mV at fs_hot.
+   fs_hot, and the bitlines swing 499 to 520 mV at ff_cold and 414 to 430 mV at fs_hot (413 to
+   429 mV with the trapezoidal setting in the CI run of commit d31e9a9).
 
 Crossings
 ---------
@@ -596,6 +597,19 @@ The project's CI stopped the tree of commit b985391 at 7200 s
    s and moved their figures by at most 0.8 mV (``dv_write_loss_mv`` -8.6 against -9.5 mV at tt);
    each deck gives its own comparison. ``slice_read`` keeps its setting, because the periphery
    cases' 30-sample figure sits 0.03 mV under the project's floor.
+
+   The CI run of commit d31e9a9, with these three changes, took 95.3 minutes on 8 cores (5718 s,
+   user time 630 minutes) against 109.8: the specification part 4682 s against 5491 and the
+   planted faults 994 s against 1057. By the timestamps of its folders the benches took 589 CPU
+   minutes against about 700: the 60 offset samples 238 (179 to 314 s each), the five
+   checkerboards 210 (2137 to 2999 s, ff_cold the slowest run), the model bench 29, the equal-
+   cell samples 18.5, typical 18.2 (1090 s), mapping 17.8 (1067 s) and the four slice benches 33.
+   Against the CI run of commit 4d02324 the offset, SNM, model, logic and block figures are the
+   same; ``read_ns`` moved by +8, +6, +4, +9 and +11 ps at tt, ss_hot, ff_cold, sf_cold and
+   fs_hot, so at fs_hot the cut passes the design review's 10 ps by 1 ps, which the pending list
+   records; the differentials at SAE moved by at most 2.1 mV and ``dv_write_loss_mv`` by at most
+   1.0 mV. ``mapping`` again started late, 60 minutes in, once the locked rows' runs had all
+   started, and ran last. The 80 minutes asked for are still missed.
 
 Periphery cases
 ~~~~~~~~~~~~~~~

@@ -23,14 +23,14 @@ Gemsift is a 16-word by 16-bit single-port 6T SRAM macro on IHP SG13G2 (sg13_lv 
 
 ## Results
 
-These figures come from the whole run of `make test` by `.ci/run` on a clean clone of commit 4d02324, with an empty HOME on 8 cores (109.8 minutes, user time 733 minutes, verdict SIGNOFF OPEN for `gemsift` with the four planted faults caught, SIGNOFF PASS for `column`). Every transistor figure of the macro comes from the extracted drawn column (bitcells, precharge, write driver and sense amplifier, capacitance only) placed 16 times in a macro whose registers, control, decoder, replica and output latches are simulated from their schematics, and the calibration logic is co-simulated in the whole-macro runs. The model rows come from the read model, fed by block runs at each corner and set against one transistor read of that corner. The logic rows come from the logic's RTL in Icarus and from its routed layout with extracted wire. Offset rows have 12 fixed-seed samples a corner and the read SNM 30. The same circuits and benches gave the same figure in every shared row in the CI runs of commits 8473c12 (80.1 minutes) and 5995f1c (146.0 minutes on 8 cores that took twice the user time).
+These figures come from the whole run of `make test` by `.ci/run` on a clean clone of commit d31e9a9, with an empty HOME on 8 cores (95.3 minutes, user time 630 minutes, verdict SIGNOFF OPEN for `gemsift` with the four planted faults caught, SIGNOFF PASS for `column`). Every transistor figure of the macro comes from the extracted drawn column (bitcells, precharge, write driver and sense amplifier, capacitance only) placed 16 times in a macro whose registers, control, decoder, replica and output latches are simulated from their schematics, and the calibration logic is co-simulated in the whole-macro runs. The model rows come from the read model, fed by block runs at each corner and set against one transistor read of that corner. The logic rows come from the logic's RTL in Icarus and from its routed layout with extracted wire. Offset rows have 12 fixed-seed samples a corner and the read SNM 30. Against the CI run of commit 4d02324 (109.8 minutes), the offset, SNM, model, logic and block rows gave the same figures; the whole-macro rows moved by at most 11 ps and 2.1 mV and the write-then-read row by at most 1.0 mV, from the integration settings that the design notes give under "The project's CI stopped the tree of commit b985391 at 7200 s".
 
 | Row | Limit | tt | ss_hot | ff_cold | sf_cold | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
 | Typical write and read, errors (bits) | 0 | 0 | | | | | met |
 | Checkerboard and inverse, errors (bits) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Read time, CLK to DOUT (ns) | at most 2.5 | 1.47 | 2.37 | 1.00 | 1.85 | 1.92 | met |
-| Read time, stretch (ns) | at most 1.8 | 1.47 | 2.37 | 1.00 | 1.85 | 1.92 | missed at ss_hot, sf_cold and fs_hot |
+| Read time, CLK to DOUT (ns) | at most 2.5 | 1.48 | 2.38 | 1.01 | 1.86 | 1.93 | met |
+| Read time, stretch (ns) | at most 1.8 | 1.48 | 2.38 | 1.01 | 1.86 | 1.93 | missed at ss_hot, sf_cold and fs_hot |
 | Read SNM, mean − 3σ (mV) | at least 60 | 160.7 | 151.2 | 134.3 | 197.5 | 77.8 | met |
 | Trimmed offset, worst sample (mV) | at most 8 | 2.6 | 2.1 | 3.6 | 1.9 | 2.6 | met |
 | Trim range, shorter side, smallest (mV) | at least 45 (project) | 67.8 | 51.5 | 83.5 | 60.3 | 66.5 | met |
@@ -38,10 +38,10 @@ These figures come from the whole run of `make test` by `.ci/run` on a clean clo
 | Offset learned with 16 equal cells (mV) | at most 8 (project) | | | | | 7.1 | met |
 | Calibration cycles after reset | at most 32 | 19 | 19 | 19 | 19 | 19 | met |
 | Average power (mW) | at most 1.2 | 1.05 | | | | | met |
-| Bitline differential at SAE (mV) | 40 to 100 (project) | 69.0 to 83.3 | 63.8 to 75.3 | 70.9 to 90.3 | 52.7 to 66.2 | 70.6 to 85.0 | met |
+| Bitline differential at SAE (mV) | 40 to 100 (project) | 68.9 to 85.4 | 63.9 to 76.5 | 70.1 to 90.8 | 52.4 to 66.6 | 70.4 to 86.9 | met |
 | Trim codes against injected offsets (columns) | 0 (project) | 0 | | | | | met |
-| SAE in a 300 ns write (mV) | at most 100 (project) | 0.12 | 20.7 | 0.14 | 0.22 | 2.3 | met |
-| Read after a write, differential lost (mV) | at most 2 (project) | −9.5 | −8.0 | −13.1 | −9.1 | −10.2 | met |
+| SAE in a 300 ns write (mV) | at most 100 (project) | 0.12 | 20.8 | 0.13 | 0.29 | 2.2 | met |
+| Read after a write, differential lost (mV) | at most 2 (project) | −8.6 | −7.4 | −12.7 | −8.7 | −9.2 | met |
 | Replica against data bitline (%) | ±5 (project) | −0.1 | 5.7 | −6.1 | 0.1 | −0.4 | missed at ss_hot and ff_cold, pending (tool) |
 | Data bitline load (fF) | printed | 21.7 | 21.9 | 21.6 | 21.8 | 21.8 | printed |
 | Array standby leakage at 100 C, stretch (nA) | at most 300 | | | 4877 | | | missed |
