@@ -145,7 +145,9 @@ def deck(schedule):
               f".tran 5p {stop:.1f}n 0 {MAX_STEP_PS}p", "",
               "* ngspice lowers trtol from 7 to 1 for the co-simulated logic's 'A' devices. With 2 the",
               "* checkerboard took 20 % fewer time points and moved read_ns by 8 ps at tt and 4 ps at",
-              "* ff_cold (7 gave 41 and 46 ps), within the 10 ps the design review allows for a cut.",
+              "* ff_cold (7 gave 41 and 46 ps), in runs on copies of the CI run of commit 4d02324's",
+              "* folders; in the CI run of commit d31e9a9 read_ns moved by 4 to 11 ps, 11 at fs_hot, 1 ps",
+              "* past the 10 ps the design review allows for a cut, as the pending list records.",
               ".control", "set xtrtol=2", "run"]
     names = []
     for name in saved:

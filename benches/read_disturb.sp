@@ -5,8 +5,9 @@ Selected cell through a read
 
 * Integration at reltol=1e-3, trapezoidal, with trtol=1 and a 50 ps limit kept a slice read
 * within 4 ps and 0.7 mV of a reltol=1e-5 gear reference at tt, in half the minutes of
-* reltol=1e-4 gear; here it gave a disturb of 107.5 mV and a swing of 413.2 mV against 107.4 and
-* 414.0 at fs_hot, sample 1.
+* reltol=1e-4 gear (copies of the slice_read folder at tt of the CI run of commit 4d02324); on a
+* copy of this bench's folder of that run it gave a disturb of 107.5 mV and a swing of 413.2 mV
+* against 107.4 and 414.0 at fs_hot, sample 1.
 .option reltol=1e-3 method=trap trtol=1
 
 * ramp the supply

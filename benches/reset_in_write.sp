@@ -5,8 +5,9 @@ Reset arriving inside a write
 
 * Integration at reltol=1e-3, trapezoidal, with trtol=1 and a 50 ps limit kept a slice read
 * within 4 ps and 0.7 mV of a reltol=1e-5 gear reference at tt, in half the minutes of
-* reltol=1e-4 gear; here it gave a word-line pulse of 1.570 ns and a flip of 0.772 ns against
-* 1.572 and 0.771 at ss_hot.
+* reltol=1e-4 gear (copies of the slice_read folder at tt of the CI run of commit 4d02324); on a
+* copy of this bench's folder of that run it gave a word-line pulse of 1.570 ns and a flip of
+* 0.772 ns against 1.572 and 0.771 at ss_hot.
 .option reltol=1e-3 method=trap trtol=1
 
 * ramp the supply

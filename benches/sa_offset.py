@@ -51,6 +51,8 @@ RESOLUTION_MV = 2 * BRACKET_MV / 2 ** BISECTION_STEPS
 # the wide one, so a wrong guess costs firings, never a figure. Half-widths by kind of code,
 # from the largest misses of this prediction over the 60 samples of the CI run of commit
 # 4d02324: final code 3.6 mV, code 0 9.4, the local steps 11.4, full code 21.9, opposite 31.9.
+# The nominal step of 5 mV lies between the mean steps of about 3.7 mV at ss_hot and 7.3 mV at
+# ff_cold that the amplifier's switches set, near tt's 4.65 mV (sample 1 of that run).
 NOMINAL_STEP_MV = 5.0
 HALF_WIDTH_MV = {"final": 8.0, "zero": 16.0, "local": 16.0, "full": 32.0, "opposite": 64.0}
 
@@ -241,6 +243,8 @@ def measure_offsets(fire, codes, final, label="offsets"):
     while not all(search.done for search in searches.values()):
         active = [name for name in codes if not searches[name].done]
         fired = fire([(codes[name], searches[name].probe) for name in active])
+        if len(fired) != len(active):
+            raise BenchError(f"{len(fired)} results for {len(active)} firings")
         for name, result in zip(active, fired):
             searches[name].update(result["dout"])
             last[name] = result

@@ -5,8 +5,9 @@ Sense enable held off through a long write
 
 * Integration at reltol=1e-3, trapezoidal, with trtol=1 and a 50 ps limit kept a slice read
 * within 4 ps and 0.7 mV of a reltol=1e-5 gear reference at tt, in half the minutes of
-* reltol=1e-4 gear; here, with the deck's own 0.2 ns limit, it gave SAE 20.8 mV against 20.7 mV
-* at ss_hot.
+* reltol=1e-4 gear (copies of the slice_read folder at tt of the CI run of commit 4d02324); on a
+* copy of this bench's folder of that run, with the deck's own 0.2 ns limit, it gave SAE 20.8 mV
+* against 20.7 mV at ss_hot.
 .option reltol=1e-3 method=trap trtol=1
 
 * ramp the supply

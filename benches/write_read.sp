@@ -5,8 +5,9 @@ Read after a write of the same bit
 
 * Integration at reltol=1e-3, trapezoidal, with trtol=1 and a 50 ps limit kept a slice read
 * within 4 ps and 0.7 mV of a reltol=1e-5 gear reference at tt, in half the minutes of
-* reltol=1e-4 gear; here it gave dv_write_loss_mv of -8.6 against -9.5 at tt, each differential
-* within 1.6 mV.
+* reltol=1e-4 gear (copies of the slice_read folder at tt of the CI run of commit 4d02324); on a
+* copy of this bench's folder of that run it gave dv_write_loss_mv of -8.6 against -9.5 at tt,
+* each differential within 1.6 mV.
 .option reltol=1e-3 method=trap trtol=1
 
 * ramp the supply

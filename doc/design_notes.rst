@@ -558,16 +558,16 @@ The project's CI stopped the tree of commit b985391 at 7200 s
    sign. These cover the largest misses of the prediction over the 60 samples of that run (3.6,
    9.4, 11.4, 21.9 and 31.9 mV), and a bisection that ends at an edge of its bracket runs again
    in the wide ±256 mV one, so a bad guess costs firings, not a figure. Eight samples (tt 1,
-   ff_cold 10, and samples 1 and 2 at ss_hot, sf_cold and fs_hot, the last six by ``signoff sim``
-   on commit a7e239a) gave the CI run's offsets at all eight codes but one, the opposite code of
+   ff_cold 10, run by the bench of commit a7e239a on copies of their folders of that CI run, and
+   samples 1 and 2 at ss_hot, sf_cold and fs_hot by ``signoff sim`` on commit a7e239a) gave the CI run's offsets at all eight codes but one, the opposite code of
    sf_cold sample 2, 71.625 mV against 71.875, one grid step; 15 transients against 17, and 205
    to 251 s a sample against 216 to 348 s in CI. Four equal-cell samples at fs_hot gave the CI
    run's figures in 78 to 105 s against 102 to 131 s.
 
    The whole-macro decks hold the co-simulated logic's XSPICE devices, for which ngspice lowers
    trtol from its default of 7 to 1. The slice read at tt, which has no such device, measured
-   what trtol and the other settings cost (one run each, extracted column, with four to nine
-   other runs on the 8 cores):
+   what trtol and the other settings cost (one run each on copies of its folder at tt from the
+   CI run of commit 4d02324, extracted column, with four to nine other runs on the 8 cores):
 
    ================================== ========== ========== ========== =======
    Setting                            CLK-DOUT   smallest   largest    run

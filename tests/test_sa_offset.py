@@ -253,6 +253,13 @@ def test_measure_offsets_widen_a_missed_bracket():
         assert offsets[name] == wide_result(by_code[code])
 
 
+def test_measure_offsets_refuse_missing_results():
+    def fire(firings):
+        return [{"dout": 1}] * (len(firings) - 1)
+    with pytest.raises(BenchError):
+        measure_offsets(fire, {0: 0, 4: 4}, 4)
+
+
 def test_measure_offsets_outside_wide_bracket_fails():
     fire, calls = fake_fire({0: 300.0, 4: 1.0})
     with pytest.raises(BenchError):
