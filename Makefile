@@ -4,7 +4,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
-GENERATED := circuits/column.sp circuits/macro.sp benches/cal_logic.sp benches/typical.sp benches/checkerboard.sp benches/mapping.sp
+GENERATED := circuits/column.sp circuits/macro.sp benches/cal_logic.sp benches/typical.sp benches/checkerboard.sp benches/mapping.sp \
+	benches/trim_wiring.sp
 
 .PHONY: all rtl netlists layout rules sim test pytest signoff crossings offset-yield periphery clean
 
@@ -35,6 +36,7 @@ netlists:
 	$(PYTHON) circuits/gen_levels.py
 	$(PYTHON) benches/gen_cal_logic.py benches/cal_logic.sp
 	$(PYTHON) benches/gen_macro_benches.py
+	$(PYTHON) benches/gen_trim_wiring.py
 	git diff --exit-code -- $(GENERATED)
 
 # the typical whole-macro bench
