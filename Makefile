@@ -7,7 +7,7 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 GENERATED := circuits/column.sp circuits/macro.sp benches/cal_logic.sp benches/typical.sp benches/checkerboard.sp benches/mapping.sp \
 	benches/trim_wiring.sp
 
-.PHONY: all rtl netlists layout rules sim test pytest signoff crossings offset-yield periphery clean
+.PHONY: all rtl netlists layout rules sim test pytest signoff crossings offset-yield offset-steps periphery clean
 
 all: rtl netlists layout
 
@@ -47,13 +47,19 @@ pytest:
 	$(PYTHON) -m pytest -v tests
 
 # trim search over 100 samples at the two corners with the extreme steps, outside CI
-# It measures the offsets at codes 0, 15, the final code and the full opposite code, which give
-# the counts, and leaves out the local steps, which takes each sample to about 0.6 of its time.
 YIELD_OUT ?= build/work/offset_yield
 YIELD_JOBS ?= 8
 offset-yield: layout
-	$(SIGNOFF) sim signoff/gemsift.toml sa_offset_counts --corner ss_hot,ff_cold --samples 100 \
+	$(SIGNOFF) sim signoff/gemsift.toml sa_offset --corner ss_hot,ff_cold --samples 100 \
 		--out $(YIELD_OUT) -j $(YIELD_JOBS)
+
+# local trim steps about each final code and across the 7-to-8 carry, on CI's 12 samples at the
+# corners with the smallest and largest steps, outside CI
+STEPS_OUT ?= build/work/offset_steps
+STEPS_JOBS ?= 8
+offset-steps: layout
+	$(SIGNOFF) sim signoff/gemsift.toml sa_offset_steps --corner tt,ff_cold --samples 12 \
+		--out $(STEPS_OUT) -j $(STEPS_JOBS)
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS_OUT ?= build/work/crossings

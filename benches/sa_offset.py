@@ -583,8 +583,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Sense-amplifier trim search and offset")
     parser.add_argument("--equal-cells", action="store_true",
                         help="search with 16 equal cells on floating bitlines, measure with alternate data")
-    parser.add_argument("--no-steps", action="store_true",
-                        help="measure the untrimmed, trimmed and full-range offsets but not the local steps")
+    parser.add_argument("--steps", action="store_true",
+                        help="measure the local steps about the final code and across the 7-to-8 carry as well")
     options = parser.parse_args(argv)
     env = environment()
     started = time.monotonic()
@@ -619,16 +619,17 @@ def main(argv=None):
 
     # bisect the offsets with CAL low at every magnitude needed on the final sign
     # The case of equal cells asks only what its search learned: the offset at code 0 and at
-    # the final code. Range and steps are the plain bench's, at every corner.
+    # the final code. The local steps feed no row, and four more codes take about 40 % of a
+    # sample, so they are measured only with --steps (make offset-steps, outside CI).
     if options.equal_cells:
         pairs = []
         magnitudes = sorted({0, final & FULL_MAGNITUDE})
-    elif options.no_steps:
-        pairs = []
-        magnitudes = sorted({0, FULL_MAGNITUDE, final & FULL_MAGNITUDE})
-    else:
+    elif options.steps:
         pairs = step_pairs(final)
         magnitudes = sorted({0, FULL_MAGNITUDE, final & FULL_MAGNITUDE} | {m for pair in pairs for m in pair})
+    else:
+        pairs = []
+        magnitudes = sorted({0, FULL_MAGNITUDE, final & FULL_MAGNITUDE})
     codes = {magnitude: (sign | magnitude if magnitude else 0) for magnitude in magnitudes}
     if not options.equal_cells:
         codes["opposite"] = (sign ^ SIGN_BIT) | FULL_MAGNITUDE
@@ -651,7 +652,7 @@ def main(argv=None):
         span = abs(offsets[FULL_MAGNITUDE] - untrimmed)
         span_opposite = abs(offsets["opposite"] - untrimmed)
         report("step_mv", f"{span / FULL_MAGNITUDE:.3f}")
-        if not options.no_steps:
+        if options.steps:
             report("step_max_mv", f"{largest_step(offsets, pairs):.3f}")
         report("range_mv", f"{min(span, span_opposite):.3f}")
     report("resolution_ps", f"{resolution:.1f}")
