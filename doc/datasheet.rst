@@ -3,11 +3,11 @@ Gemsift datasheet
 
 Gemsift is a 16-word by 16-bit single-port 6T SRAM macro on IHP SG13G2 (sg13_lv devices). It
 runs from one supply of 1.08 to 1.32 V at 0 to 100 C and is clocked at 250 MHz. A read is
-self-timed by a replica bitline, so sense enable (SAE) fires on a bitline differential of 53 to
-90 mV over the corners. Each column's StrongARM sense amplifier carries a 5-bit sign-magnitude trim,
+self-timed by a replica bitline, so sense enable (SAE) fires on a bitline differential of 52.4 to
+90.8 mV over the corners. Each column's StrongARM sense amplifier carries a 5-bit sign-magnitude trim,
 and a calibration state machine sets all 16 trims after every reset, so the amplifiers can
-resolve that small a differential. The macro reads in 1.47 ns at tt and 2.37 ns at the slowest
-corner, against a limit of 2.5 ns.
+resolve that small a differential. The macro reads in 1.48 ns at tt and 2.38 ns at the slowest
+corner (ss_hot), against a limit of 2.5 ns.
 
 The macro comes as two parts that you place together: the analog macro (``gemsift_macro``, a
 SPICE netlist whose 16 data columns are one drawn column placed 16 times) and the calibration
@@ -47,7 +47,8 @@ These are the ports of the macro with its calibration logic.
      - Write data. A write always writes the whole word.
    * - DOUT[15:0]
      - out
-     - Read data. DOUT holds the last read through writes and idle cycles.
+     - Read data. DOUT holds the last read through writes and idle cycles. Until READY it
+       carries calibration decisions.
    * - READY
      - out
      - High once calibration is complete. Operations before READY are ignored.
@@ -159,10 +160,70 @@ falls, and the 72.5 mV between the lines at SAE is the smallest of the run's fou
 swing after SAE is the amplifier's kickback, which pulls both lines down until precharge
 returns.
 
+Start-up
+--------
+
+Hold RST_N low while the supply ramps, then release it with the clock running. The calibration
+logic sets the trims over the next 19 rising clock edges and raises READY on the last of them.
+Until READY rises, DOUT carries the amplifiers' calibration decisions, not data, so you must
+ignore it. The edge that raises READY is still a calibration firing, so DOUT gives read data
+from your first read after READY.
+
+RST_N acts asynchronously. Its fall sets CAL and clears READY at once, without a clock edge.
+Its rise reaches the search through two synchronizer registers on CLK, so the clock must run
+after the release. While CAL is high, the input registers take EN and WE as low, and the EN and
+WE registers, which have no reset of their own, are cleared whenever CLK is low. The clock can
+run or stop during reset, but if you stop it, stop it low, so that this clear acts. No minimum
+pulse width of RST_N has been characterized for the gate-level logic. The routed logic is timed
+with RST_N arriving 0.8 ns after the rising clock edge, as every input does (``fsm_flow``). The
+testbenches apply these resets:
+
+.. list-table:: Resets in the testbenches
+   :header-rows: 1
+   :widths: 25 10 20 15 30
+
+   * - Bench
+     - Supply ramp
+     - RST_N low
+     - Clock during reset
+     - Result
+   * - ``typical``, ``checkerboard``, ``mapping`` (whole macro, logic co-simulated)
+     - 1 ns
+     - 14 ns from the start of the ramp, released at a falling clock edge
+     - running, three rising edges
+     - READY on the 19th edge, no read error at any corner run (CI run of commit d31e9a9)
+   * - ``power_up`` in ``make periphery`` (slice at ff_cold, CAL from a kit register that
+       RST_N resets)
+     - 20 ns
+     - 100 ns
+     - stopped low until 120 ns
+     - after the ramp no word line, write enable or SAE up until the first edge, and the
+       first read correct, from each of four register states at power-up
+   * - ``fsm_bench`` (RTL in Icarus)
+     - none
+     - 0.47 to 11.9 ns at seeded times, during the search and around the READY edge
+     - running
+     - every search restarts and ends with the reference's codes, no unknown output in 64
+       resets
+
+The ``power_up`` figures come from ``make periphery``'s third command on the commit that added
+the clear of EN and WE (extracted column), and the ``fsm_bench`` figures from the run named under
+the calibration logic below.
+
+Calibration keeps the stored words. While CAL is high no word line opens and no write driver
+acts, so an operation presented before READY, or on the edge that raises READY, is ignored and
+not queued. The ``typical`` bench shows this at tt. Word 5 holds 0x9669 from the start, a write
+of 0x6996 to word 5 is held on EN, WE, ADDR and DIN through reset and the whole calibration, and
+the read of word 5 after READY returns 0x9669 (no read error in the CI run of commit d31e9a9).
+The whole-macro testbenches leave the edge after READY idle and issue their first operation on
+the edge after that, so an operation on the first edge after READY has not been simulated. A
+reset asserted in the middle of a write lets that write finish (``reset_in_write``, CI run of
+commit d31e9a9).
+
 Calibration
 -----------
 
-After RST_N rises the calibration logic holds CAL high, and every cycle is a calibration read.
+From reset until READY the calibration logic holds CAL high, and every cycle is a calibration read.
 The decoder and the write drivers stay off, precharge and the equalizer are held until RWL
 rises, and each amplifier then senses two equal, released bitlines with the same kickback and
 SAE timing that a read has. It resolves the sign of its own offset onto DOUT. The logic first
@@ -191,10 +252,6 @@ columns are searched at once.
      - Three votes with bit 1 on
    * - 19
      - CAL falls and READY rises
-
-An operation presented on the edge that raises READY is still ignored. The whole-macro
-testbenches leave the next edge idle and issue their first operation on the edge after it. A
-reset in the middle of a write lets that write finish.
 
 After READY the logic stops the clock of its search registers with the kit's clock-gate cell
 (``sg13g2_lgcp_1``), so it draws no clock power in operation and the trim codes stay fixed until
@@ -233,6 +290,9 @@ The figures below come from the CI run of commit d31e9a9 (``make test`` on 8 cor
 row names another run. The whole-macro benches (``typical``, ``checkerboard``) place the
 extracted drawn column 16 times in a macro whose registers, control, decoder, replica and
 output latches are simulated from their schematics, with the calibration logic co-simulated.
+signoff's own output lines say that such a run's rows are met or measured "on the schematic",
+because the periphery in it is simulated from its schematic, while its data columns are the
+extracted drawn layout.
 The block benches use the extracted cells. Corners are tt (1.20 V, 27 C), ss_hot (1.08 V,
 100 C), ff_cold (1.32 V, 0 C), sf_cold (1.08 V, 0 C) and fs_hot (1.08 V, 100 C).
 

@@ -2,6 +2,7 @@
 """Latch-up tie distance and wide-metal spacing"""
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -13,6 +14,10 @@ PSD = (14, 0)
 NWELL = (31, 0)
 
 TIE_DISTANCE_UM = 20.0
+
+# Grow the ties by a 512-sided polygon, not a square, which reaches 41 % too far along the
+# diagonals. Its flats fall short of the circle by under 1 nm out to 40 um.
+DISC_SIDES = 512
 
 # layer, (width above, run above, space), narrowest rule first
 WIDE_METAL = {
@@ -71,9 +76,19 @@ def nplus_outside_well(layout, top):
     return activ - region(layout, top, PSD) - region(layout, top, NWELL)
 
 
+def disc(radius_dbu):
+    """Regular polygon with its corners on the circle of the radius, in database units."""
+    points = []
+    for side in range(DISC_SIDES):
+        angle = 2 * math.pi * side / DISC_SIDES
+        points.append(db.Point(round(radius_dbu * math.cos(angle)),
+                               round(radius_dbu * math.sin(angle))))
+    return db.Polygon(points)
+
+
 def uncovered(nplus, ties, distance_dbu):
     """N+ that lies farther than the distance from every tie."""
-    reach = ties.sized(distance_dbu, distance_dbu, 2)
+    reach = ties.minkowski_sum(disc(distance_dbu)).merged()
     return nplus - reach
 
 
@@ -87,7 +102,7 @@ def tie_distance(layout, top, limit_um=TIE_DISTANCE_UM):
         return nplus.count(), float("inf")
     violations = uncovered(nplus, ties, to_dbu(layout, limit_um)).count()
 
-    # bisect the sizing that first covers every N+ point
+    # bisect the radius that first covers every N+ point
     low, high = 0, to_dbu(layout, limit_um)
     while not uncovered(nplus, ties, high).is_empty():
         low, high = high, 2 * high

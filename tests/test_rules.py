@@ -65,6 +65,43 @@ def test_worst_distance_is_the_farthest_piece_in_either_order(tmp_path):
         assert figures["lu_b_violations"] == 1
 
 
+def diagonal(tmp_path, across, up):
+    """Tie at 0 to 1 um, 1 um N+ square whose far corner lies the given um across and up from it."""
+    corner = (1 + across, 1 + up)
+    square = (rules.ACTIV, corner[0] - 1, corner[1] - 1, corner[0], corner[1])
+    return rules.measure(write(tmp_path, tie(0) + [square]))
+
+
+def test_diagonal_nplus_beyond_the_tie_distance(tmp_path):
+    # a square grow of the tie would pass this at 17 um
+    figures = diagonal(tmp_path, 17, 17)
+    assert figures["lu_b_violations"] == 1
+    assert figures["lu_b_worst_um"] == pytest.approx(24.04, abs=0.05)
+
+
+def test_diagonal_nplus_inside_the_tie_distance(tmp_path):
+    figures = diagonal(tmp_path, 14, 14)
+    assert figures["lu_b_violations"] == 0
+    assert figures["lu_b_worst_um"] == pytest.approx(19.80, abs=0.05)
+
+
+def moved(shapes, across, up):
+    return [(layer, left + across, bottom + up, right + across, upper + up)
+            for layer, left, bottom, right, upper in shapes]
+
+
+@pytest.mark.parametrize("across, up", [(1, 1), (-1, 1), (-1, -1), (1, -1)])
+def test_diagonal_distance_is_to_the_nearest_tie(tmp_path, across, up):
+    # 1 um N+ square between a tie 19.8 um away on one diagonal and a tie 24 um away on the other
+    centre = [(rules.ACTIV, -0.5, -0.5, 0.5, 0.5)]
+    near = moved(tie(0), across * 14 - 0.5, up * 14 - 0.5)
+    far = moved(tie(0), -across * 17 - 0.5, -up * 17 - 0.5)
+    for order, shapes in enumerate((near + far + centre, far + near + centre)):
+        figures = rules.measure(write(tmp_path, shapes, f"order{order}.gds"))
+        assert figures["lu_b_violations"] == 0
+        assert figures["lu_b_worst_um"] == pytest.approx(19.80, abs=0.05)
+
+
 def test_nplus_inside_the_well_needs_no_tie(tmp_path):
     shapes = tie(0) + nplus(40) + [(rules.NWELL, 39, -1, 42, 2)]
     assert rules.measure(write(tmp_path, shapes))["lu_b_violations"] == 0

@@ -23,7 +23,7 @@ Gemsift is a 16-word by 16-bit single-port 6T SRAM macro on IHP SG13G2 (sg13_lv 
 
 ## Results
 
-These figures come from the whole run of `make test` by `.ci/run` on a clean clone of commit d31e9a9, with an empty HOME on 8 cores (95.3 minutes, user time 630 minutes, verdict SIGNOFF OPEN for `gemsift` with the four planted faults caught, SIGNOFF PASS for `column`). Every transistor figure of the macro comes from the extracted drawn column (bitcells, precharge, write driver and sense amplifier, capacitance only) placed 16 times in a macro whose registers, control, decoder, replica and output latches are simulated from their schematics, and the calibration logic is co-simulated in the whole-macro runs. The model rows come from the read model, fed by block runs at each corner and set against one transistor read of that corner. The logic rows come from the logic's RTL in Icarus and from its routed layout with extracted wire. Offset rows have 12 fixed-seed samples a corner and the read SNM 30. Against the CI run of commit 4d02324 (109.8 minutes), the offset, SNM, model, logic and block rows gave the same figures; the whole-macro rows moved by at most 11 ps and 2.1 mV and the write-then-read row by at most 1.0 mV, from the integration settings that the design notes give under "The project's CI stopped the tree of commit b985391 at 7200 s".
+These figures come from the whole run of `make test` by `.ci/run` on a clean clone of commit d31e9a9, with an empty HOME on 8 cores (95.3 minutes, user time 630 minutes, verdict SIGNOFF OPEN for `gemsift` with the four planted faults caught, SIGNOFF PASS for `column`). Every transistor figure of the macro comes from the extracted drawn column (bitcells, precharge, write driver and sense amplifier, capacitance only) placed 16 times in a macro whose registers, control, decoder, replica and output latches are simulated from their schematics, and the calibration logic is co-simulated in the whole-macro runs. signoff's own output lines say that such a run's rows are met or measured "on the schematic", because the periphery in it is simulated from its schematic, while its data columns are the extracted drawn layout. The model rows come from the read model, fed by block runs at each corner and set against one transistor read of that corner. The logic rows come from the logic's RTL in Icarus and from its routed layout with extracted wire. Offset rows have 12 fixed-seed samples a corner and the read SNM 30. Against the CI run of commit 4d02324 (109.8 minutes), the offset, SNM, model, logic and block rows gave the same figures; the whole-macro rows moved by at most 11 ps and 2.1 mV and the write-then-read row by at most 1.0 mV, from the integration settings that the design notes give under "The project's CI stopped the tree of commit b985391 at 7200 s".
 
 | Row | Limit | tt | ss_hot | ff_cold | sf_cold | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -55,22 +55,34 @@ These figures come from the whole run of `make test` by `.ci/run` on a clean clo
 
 The drawn column (`signoff/column.toml`) passes the kit's DRC, LVS and a capacitance-only extraction in the same run, and its extracted netlist reads a stored 0 at tt, ss_hot and ff_cold. Every unmet figure and unbuilt part stands in `signoff/pending`.
 
-The datasheet (`doc/datasheet.rst`) gives the ports, the operation, the calibration and these figures by corner, with the plots that `make plots` draws.
+The datasheet (`doc/datasheet.rst`) gives the ports, the operation, the start-up, the calibration and these figures by corner, with the plots that `make plots` draws.
 
 ## Using it
 
-| Command | What it does |
+| Command | What it does | Run time |
+|---|---|---|
+| `make` | Compiles the calibration logic for co-simulation (`build/rtl/`), draws the column and regenerates the netlists and decks that scripts type out, failing if they differ from the committed ones. | seconds |
+| `make sim` | Runs the typical whole-macro bench at tt. | 26 minutes on one core |
+| `make test` | Runs every check as CI does: the pytest tests, the own LU.b and wide-metal rule script on the drawn column, then `signoff run` on each configuration in `signoff/`, then prints the pending list. | about 95 minutes on 8 cores |
+| `make layout` | Draws the data column into `build/gds/`. | under a second |
+| `make rules` | Draws the column and measures LU.b and the wide-metal spacing on it. | about 2.5 s |
+| `make crossings` | Runs each block's shortest bench at the crossings of the ranges, outside CI. | not timed |
+| `make offset-yield` | Runs the trim search on 100 samples at ss_hot and ff_cold, outside CI. | 40 to 75 minutes on 8 cores |
+| `make periphery` | Runs the slice at sf_cold over 30 mismatch samples, with a 40 % clock duty at ss_hot, and through power-up with no clock at ff_cold, outside CI. | not timed |
+
+`make sim` took 26 minutes on one core on a clean clone with an empty HOME, and gave 0 errors, a read time of 1.494 ns and 1.055 mW at tt (extracted column, periphery from its schematic). It prints nothing until the run ends, so leave it running. The bench alone, run by `signoff sim` with `-j 1` on the working tree of this README's commit while other runs loaded the machine, took 14.2 minutes and gave the same figures. `make test` took 95.3 minutes on 8 cores in the CI run of commit d31e9a9. The offset-yield samples took 99 to 182 s each, eight at once, in the run of commit df5832f, which puts the 200 samples at 40 to 75 minutes. `make layout` and `make rules` were timed by hand on the working tree of this README's commit, and `make` from its steps run one by one there. No run time has been recorded for `make crossings` or `make periphery`.
+
+`signoff sim` empties a run folder and writes each bench and corner into it as `spec/BENCH/CORNER/`, with the deck as run (`run.sp`), the ngspice log (`run.log`) and the output of the bench's measure script (`post.log`). The folder is `build/signoff/gemsift.sim.BENCH/` unless you give `--out`. The whole-macro benches also leave their waveforms there as a text table, `macro.txt`, with a time column and CLK, RST_N, READY, DOUT, SAE, PCH_B, the bitlines, the word lines and the supply current. The figures are printed at the end of the run and kept in `spec/table.md` and `spec/values.csv`. `make sim` therefore leaves its waveforms in `build/signoff/gemsift.sim.typical/spec/typical/tt/macro.txt`. `signoff run` keeps its verdict and figures in `build/signoff/NAME/report.json`, and the targets outside CI write under `build/work/`.
+
+The project needs these tools on the path: ngspice 45 with XSPICE, Icarus Verilog 13, Yosys and OpenROAD with the kit's stock OpenROAD flow under `$FLOW_HOME`, Python 3 with numpy and the klayout module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's tested sign-off command. `ivlng` is not a command. It is ngspice's Icarus bridge library, which the co-simulation device `d_cosim` loads from ngspice's own library folder (here `/usr/local/lib/ngspice/ivlng.so`, with `ivlng.vpi` beside it). These Python packages are needed by some targets only:
+
+| Package | Needed by |
 |---|---|
-| `make sim` | Runs the typical whole-macro bench at tt. |
-| `make test` | Runs every check as CI does: the pytest tests, the own LU.b and wide-metal rule script on the drawn column, then `signoff run` on each configuration in `signoff/`, then prints the pending list. |
-| `make layout` | Draws the data column into `build/gds/`. |
-| `make crossings` | Runs each block's shortest bench at the crossings of the ranges, outside CI. |
-| `make offset-yield` | Runs the trim search on 100 samples at ss_hot and ff_cold, outside CI. |
-| `make periphery` | Runs the slice at sf_cold over 30 mismatch samples, with a 40 % clock duty at ss_hot, and through power-up with no clock at ff_cold, outside CI. |
+| scipy | `make test` (the read model, in the `model` bench and its tests) |
+| pytest | `make test` and `make pytest` |
+| matplotlib | `make plots`, and `make test` through the tests of the plot script |
 
-`make` compiles the calibration logic for co-simulation (`build/rtl/`), draws the column and regenerates the netlists and decks that scripts type out, failing if they differ from the committed ones.
-
-The project needs these tools on the path: ngspice 45 with XSPICE and the Icarus bridge (`ivlng`), Icarus Verilog, Yosys and OpenROAD with the kit's stock OpenROAD flow under `$FLOW_HOME`, Python 3 with numpy, scipy, pytest, matplotlib and the klayout module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's tested sign-off command. `signoff run` judges every row of the specification on the simulations it runs, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every unmet figure and every part not built yet. No package was substituted.
+`signoff run` judges every row of the specification on the simulations it runs, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every unmet figure and every part not built yet. No package was substituted.
 
 ## Layout of the repository
 
