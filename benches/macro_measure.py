@@ -164,6 +164,9 @@ def measure(table, schedule, vdd):
 
     errors = 0
     read_times = []
+    after_write_times = []
+    reads_after_write = 0
+    sense_delays = {"write": [], "read": []}
     differentials = []
     glitch = 0.0
     for index, address, expected in schedule.expected_reads():
@@ -172,6 +175,9 @@ def measure(table, schedule, vdd):
         expected_bits = word_bits(expected if expected is not None else 0)
         if expected is None:
             problems.append(f"read {index} of word {address} has no written value")
+        previous = schedule.operations[index - 1].kind if index else None
+        if previous == "write":
+            reads_after_write += 1
 
         # data at the end of the cycle
         for column, bit in enumerate(expected_bits):
@@ -185,13 +191,18 @@ def measure(table, schedule, vdd):
             if before == bool(bit):
                 continue
             found = crossings(time, douts[column], half, rising=bool(bit), start=start, stop=stop)
-            read_times.append(found[0] - start if len(found) else stop - start)
+            delay = found[0] - start if len(found) else stop - start
+            read_times.append(delay)
+            if previous == "write":
+                after_write_times.append(delay)
 
         # bitline differential at sense enable, signed toward the data
         fired = crossings(time, sense, half, start=start, stop=stop)
         if len(fired) == 0:
             problems.append(f"SAE does not fire in read {index}")
             continue
+        if previous in sense_delays:
+            sense_delays[previous].append(fired[0] - start)
         for column, bit in enumerate(expected_bits):
             bl, blb = bitlines[column]
             difference = value_at(time, bl, fired[0]) - value_at(time, blb, fired[0])
@@ -215,6 +226,13 @@ def measure(table, schedule, vdd):
     figures["errors"] = errors
     if read_times:
         figures["read_ns"] = worst(read_times, max) * 1e9
+    if after_write_times:
+        figures["read_after_write_ns"] = worst(after_write_times, max) * 1e9
+    elif reads_after_write:
+        problems.append("no read right after a write changes DOUT")
+    for previous, delays in sense_delays.items():
+        if delays:
+            figures[f"sae_after_{previous}_ns"] = worst(delays, max) * 1e9
     if differentials:
         figures["dv_sae_min_mv"] = worst(differentials, min) * 1e3
         figures["dv_sae_max_mv"] = worst(differentials, max) * 1e3

@@ -77,17 +77,25 @@ def typical() -> Schedule:
 
 def checkerboard() -> Schedule:
     pattern = {row: (0x5555 if row % 2 == 0 else 0xAAAA) for row in range(ROWS)}
-    operations = []
-    for inverse in (False, True):
-        for row in range(ROWS):
-            data = pattern[row] ^ (0xFFFF if inverse else 0)
-            operations.append(Operation("write", row, data))
+    inverse = {row: data ^ 0xFFFF for row, data in pattern.items()}
 
-        # idle cycles must keep the bitlines precharged
-        if not inverse:
-            operations += [Operation("idle")] * IDLE_CYCLES
-        for row in range(ROWS):
-            operations.append(Operation("read", row))
+    # write the checkerboard, then read it after idle cycles that must hold precharge
+    operations = [Operation("write", row, pattern[row]) for row in range(ROWS)]
+    operations += [Operation("idle")] * IDLE_CYCLES
+    operations += [Operation("read", row) for row in range(ROWS)]
+
+    # write and read the inverse in two groups
+    # Each group's first read follows its last write and flips every DOUT bit, the first group's
+    # from 0xAAAA to 0x5555 and the second's back, so the read time includes a read right after
+    # a write in both directions of every bit. The first of them returns the word just written,
+    # the second a word holding the inverse of the last write's data.
+    groups = (
+        ((1, 2, 3, 4, 5, 6, 7), (7, 6, 5, 4, 3, 2, 1)),
+        ((0, 8, 9, 10, 11, 12, 13, 14, 15), (8, 9, 10, 11, 12, 13, 14, 15, 0)),
+    )
+    for written, read in groups:
+        operations += [Operation("write", row, inverse[row]) for row in written]
+        operations += [Operation("read", row) for row in read]
     return Schedule(
         name="checkerboard",
         first_operation_edge=ready_edge() + 2,

@@ -50,6 +50,7 @@ let half = v(vdd)[length(v(vdd)) - 1] / 2
 * take the differential at SAE in each read, positive toward the stored bit
 * Column 0 holds 1 after edge 1 and 0 after edge 4, column 1 the opposite.
 let dv = vector(8)
+let sae_times = vector(4)
 let index = 0
 foreach start 7.5n 11.5n 19.5n 23.5n
   echo "reading after $start"
@@ -61,6 +62,7 @@ foreach start 7.5n 11.5n 19.5n 23.5n
   let sign = 1 - 2 * (index ge 4)
   let dv[index] = sign * (bl0 - blb0) * 1000
   let dv[index + 1] = sign * (blb1 - bl1) * 1000
+  let sae_times[index / 2] = sae_at
   let index = index + 2
 end
 
@@ -98,6 +100,16 @@ echo "dv_col1_write1_mv = $&dv_col1_write1_mv"
 echo "dv_after_write_mv = $&dv_after_write_mv"
 echo "dv_after_read_mv = $&dv_after_read_mv"
 echo "dv_write_loss_mv = $&dv_write_loss_mv"
+
+* time SAE in each read after a write against the read one cycle later
+* The replica word line's gate waits on WEQN, which after a write is still rising when the dummy
+* bit rises. SAE fired 21.5 ps later at ss_hot and 16.3 ps later at tt, in runs of this bench
+* with the drawn column extracted on the tree of commit 7217d80.
+let sae_lag = vector(2)
+let sae_lag[0] = (sae_times[0] - sae_times[1] + 4e-9) * 1e12
+let sae_lag[1] = (sae_times[2] - sae_times[3] + 4e-9) * 1e12
+let sae_lag_after_write_ps = vecmax(sae_lag)
+echo "sae_lag_after_write_ps = $&sae_lag_after_write_ps"
 
 * check the outputs of the last read
 meas tran out0 find v(dout0) at=27.9n

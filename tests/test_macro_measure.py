@@ -32,8 +32,19 @@ def small_schedule():
     return Schedule("small", 6, operations, {}, Operation("idle"), (0, 4))
 
 
+def mixed_schedule():
+    operations = (
+        Operation("write", 2, 0x00FF),
+        Operation("read", 3),
+        Operation("read", 2),
+        Operation("read", 3),
+    )
+    return Schedule("mixed", 6, operations, {3: 0xFF00}, Operation("idle"), (0, 3))
+
+
 def synthetic(schedule, read_delay=1.5e-9, late_bit=None, late_delay=None, wrong_bit=None,
-              glitch_row=None, current=-1e-3, sae_delay=1.0e-9, differential=0.06, idle_pulse=False):
+              glitch_row=None, current=-1e-3, sae_delay=1.0e-9, differential=0.06, idle_pulse=False,
+              after_write_delay=None, after_write_sae_delay=None):
     stop = (schedule.first_operation_edge + len(schedule.operations) + 2) * PERIOD + 4e-9
     time = np.arange(0.0, stop, STEP)
     edges = [schedules.FIRST_EDGE_NS * 1e-9 + k * PERIOD for k in range(int(stop / PERIOD) + 1)]
@@ -53,21 +64,22 @@ def synthetic(schedule, read_delay=1.5e-9, late_bit=None, late_delay=None, wrong
     current_word = 0
     for index, address, expected in schedule.expected_reads():
         start = edges[schedule.first_operation_edge + index]
+        follows_write = index > 0 and schedule.operations[index - 1].kind == "write"
+        word_delay = after_write_delay if follows_write and after_write_delay else read_delay
+        fire = start + (after_write_sae_delay if follows_write and after_write_sae_delay else sae_delay)
         for column in range(COLUMNS):
             bit = (expected >> column) & 1
             if column == wrong_bit:
                 bit ^= 1
             old = (current_word >> column) & 1
-            delay = late_delay if column == late_bit else read_delay
+            delay = late_delay if column == late_bit else word_delay
             douts[column] = np.where(time < start + delay, douts[column],
                                      ramp(time, start + delay, old * VDD, bit * VDD))
-            fire = start + sae_delay
             if bit:
                 bitlines_bar[column] -= np.where((time > start) & (time < fire + 0.5e-9), differential, 0)
             else:
                 bitlines[column] -= np.where((time > start) & (time < fire + 0.5e-9), differential, 0)
-        fire = start + sae_delay
-        sense += ramp(time, fire - 10e-12, 0, VDD) - ramp(time, fire + 0.3e-9, 0, VDD)
+        sense += ramp(time, fire, 0, VDD) - ramp(time, fire + 0.3e-9, 0, VDD)
         current_word = 0
         for column in range(COLUMNS):
             current_word |= int(douts[column][-1] > VDD / 2) << column
@@ -106,6 +118,30 @@ def test_clean_run_gives_known_figures():
     assert figures["dv_sae_max_mv"] == pytest.approx(60, abs=1)
     assert figures["wl_glitch_mv"] == pytest.approx(0, abs=1e-6)
     assert figures["idle_pch_b_max_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_reads_after_a_write_get_their_own_figures_in_either_order():
+    print("reads right after a write")
+    for after_write, other, sae_after_write in ((1.9e-9, 1.5e-9, 1.03e-9), (1.2e-9, 1.5e-9, 0.97e-9)):
+        table = synthetic(mixed_schedule(), read_delay=other, after_write_delay=after_write,
+                          after_write_sae_delay=sae_after_write)
+        figures, problems = measure.measure(table, mixed_schedule(), VDD)
+        assert problems == []
+        assert figures["errors"] == 0
+        assert figures["read_after_write_ns"] == pytest.approx(after_write * 1e9, abs=0.005)
+        assert figures["read_ns"] == pytest.approx(max(after_write, other) * 1e9, abs=0.005)
+        assert figures["sae_after_write_ns"] == pytest.approx(sae_after_write * 1e9, abs=0.002)
+        assert figures["sae_after_read_ns"] == pytest.approx(1.0, abs=0.002)
+
+
+def test_read_after_write_that_keeps_dout_is_a_problem():
+    print("read after a write with DOUT unchanged")
+    operations = (Operation("read", 2), Operation("write", 2, 0x00FF), Operation("read", 2))
+    schedule = Schedule("kept", 6, operations, {2: 0x00FF}, Operation("idle"), (0, 2))
+    figures, problems = measure.measure(synthetic(schedule, after_write_delay=2.2e-9), schedule, VDD)
+    assert "read_after_write_ns" not in figures
+    assert figures["read_ns"] == pytest.approx(1.5, abs=0.005)
+    assert any("after a write" in problem for problem in problems)
 
 
 def test_precharge_released_in_idle_cycle_is_reported():
@@ -270,3 +306,58 @@ def test_trim_mapping_needs_every_column():
     partial = dict(list(schedules.INJECTIONS.items())[:-1])
     with pytest.raises(measure.MeasureError):
         measure.trim_mismatches(mapped_codes(), partial)
+
+
+def checkerboard_reads():
+    """(operation before, DOUT word before, word read) for every checkerboard read."""
+    schedule = schedules.checkerboard()
+    result = []
+    held = None
+    for index, _, expected in schedule.expected_reads():
+        result.append((schedule.operations[index - 1].kind, held, expected))
+        held = expected
+    return result
+
+
+def test_checkerboard_covers_both_patterns_on_every_word():
+    print("checkerboard coverage")
+    schedule = schedules.checkerboard()
+    pattern = {row: 0x5555 if row % 2 == 0 else 0xAAAA for row in range(ROWS)}
+    written = {row: set() for row in range(ROWS)}
+    read = {row: set() for row in range(ROWS)}
+    for operation in schedule.operations:
+        if operation.kind == "write":
+            written[operation.address].add(operation.data)
+    for _, address, expected in schedule.expected_reads():
+        read[address].add(expected)
+    for row in range(ROWS):
+        assert written[row] == {pattern[row], pattern[row] ^ 0xFFFF}
+        assert read[row] == {pattern[row], pattern[row] ^ 0xFFFF}
+
+
+def test_checkerboard_keeps_its_idle_cycles_and_length():
+    print("checkerboard idle cycles and length")
+    operations = schedules.checkerboard().operations
+    assert sum(operation.kind == "idle" for operation in operations) == schedules.IDLE_CYCLES
+    assert abs(len(operations) - 68) <= 2
+
+
+def test_checkerboard_reads_right_after_a_write_flip_every_bit_both_ways():
+    print("checkerboard reads right after a write")
+    flips = [(held, word) for previous, held, word in checkerboard_reads()
+             if previous == "write" and held is not None and held ^ word == 0xFFFF]
+    assert len(flips) >= 2
+    for column in range(COLUMNS):
+        directions = {(word >> column) & 1 for _, word in flips}
+        assert directions == {0, 1}
+
+
+def test_checkerboard_read_after_write_sets_read_time():
+    print("checkerboard read time from a read after a write")
+    schedule = schedules.checkerboard()
+    table = synthetic(schedule, after_write_delay=2.0e-9)
+    figures, problems = measure.measure(table, schedule, VDD)
+    assert problems == []
+    assert figures["errors"] == 0
+    assert figures["read_after_write_ns"] == pytest.approx(2.0, abs=0.005)
+    assert figures["read_ns"] == pytest.approx(2.0, abs=0.005)
