@@ -281,6 +281,96 @@ sf_cold 55 to 67 mV  1.05 ns    1.29 ns     1.84 ns      158 ps   275 ps
 fs_hot  74 to 88 mV  1.06 ns    1.36 ns     1.91 ns      145 ps   278 ps
 ======= ============ ========== =========== ============ ======== =============
 
+A read right after a write
+   The checkerboard writes the checkerboard into all 16 words, idles four cycles with precharge
+   held, and reads the words in order. It then writes and reads the inverse in two groups. Words
+   1 to 7 are written and read back from 7 down to 1, then words 0 and 8 to 15 are written and
+   read back from 8 up to 15 and 0. Every read of the inverse flips every DOUT bit, and the
+   first read of each group follows a write. The first of these returns the word just written
+   and turns DOUT from 0xAAAA to 0x5555. The second reads a word whose data is the inverse of
+   the last write and turns DOUT back, so every bit is timed rising and falling in a read right
+   after a write. The run keeps its 68 cycles. Before this order, the only read after a write
+   returned the word that DOUT already held, so no edge was timed there.
+
+   ``read_ns`` covers those reads. The bench also prints the worst of them alone
+   (``read_after_write_ns``) and the latest SAE after CLK in reads that follow a write and in
+   reads that follow a read (``sae_after_write_ns``, ``sae_after_read_ns``). In one run at tt
+   (``signoff sim ... checkerboard --corner tt``, extracted column, the rest schematic, 2164 s
+   of wall time), the two reads after a write took 1.497 and 1.494 ns, against 1.482 ns for the
+   worst read after a read, the checkerboard's ``read_ns`` at tt in the CI run of commit
+   d31e9a9. SAE fired
+   1.036 ns after CLK against 1.022 ns, and the differential at SAE was 79.0 to 83.8 mV against
+   69.5 to 73.8 mV. The run read no bit wrong, calibrated in 19 cycles, held PCH_B at 0.3 mV
+   in the idle cycles, and gave 68.9 to 83.8 mV over all reads. No other corner was run with the
+   new order.
+
+   SAE fires later after a write because the replica word line starts later. Its gate in the
+   control (XRENB) is a NAND of the dummy bit, WEQN and DRST_B. After a read, WEQN has been high
+   for a whole cycle. After a write, WEQN rises on the same clock edge as the dummy bit, only 31
+   ps (tt) to 51 ps (ss_hot) ahead of it, and it rises slowly because it also drives the 8 um
+   READ input of the SAE driver's first stage. When the dummy bit crosses mid-rail, WEQN has
+   reached only 771 mV of 1.08 V at ss_hot, and the gate's middle node, charged high during
+   the write, is still at 262 mV. The word-line gate (XWENB) takes ENQ in place of WEQN and is
+   not delayed, so the bitlines develop longer and the differential at SAE is larger. The
+   ``write_read`` bench gives 7.4 mV more at ss_hot and 8.6 mV more at tt.
+
+   The table compares a read of word 5 right after writing it with a read of the same word and
+   data after a read, with DOUT turning the same way in both. The figures come from a copy of the
+   ``write_read`` run deck with two more reads added (word 6, then word 5) and extra probes. The
+   copy was run once at each corner with ngspice (slice, extracted column, the rest schematic,
+   nominal devices, the tree of commit 7217d80). Times are in ps after CLK crosses mid-rail.
+
+   ============================== ======== ======== ======== ========
+   Signal                          ss_hot   ss_hot   tt       tt
+                                   write    read     write    read
+   ============================== ======== ======== ======== ========
+   Dummy bit rises                 512      513      325      325
+   WEQN rises                      461      (high)   294      (high)
+   RWL gate (RENB) falls           663      641      422      407
+   WL_EN gate (WENB) falls         642      641      407      407
+   WL_EN rises                     753      754      476      476
+   Word line rises                 1323     1322     830      829
+   RWL rises                       1123     1101     712      697
+   Replica trip rises              1500     1476     929      914
+   SAE rises                       1687     1664     1044     1029
+   Amplifier output (RB0) falls    1974     1944     1218     1203
+   DOUT0 falls                     2414     2384     1489     1475
+   DOUT1 rises                     2326     2293     1434     1419
+   WEQN at the dummy bit's edge    771 mV   1082 mV  825 mV   1202 mV
+   RENB middle node, same moment   262 mV   38 mV    271 mV   45 mV
+   BL0 at CLK                      1077 mV  1103 mV  1200 mV  1200 mV
+   Replica bitline at CLK          1080 mV  1080 mV  1200 mV  1200 mV
+   ============================== ======== ======== ======== ========
+
+   The dummy bit, WL_EN and the word line are on time in both reads. The lag starts at RENB and
+   carries unchanged through RWL, the trip and SAE, 22 to 23 ps at ss_hot and 15 ps at tt. The
+   replica bitline starts at the supply in both reads and falls from RWL to the trip in the same
+   376 ps at ss_hot and 217 ps at tt. The write driver's stack nodes sit between 0 and 0.34 V
+   after a write and between -0.18 and 0.32 V after a read. WDEN stays low in a read, so they
+   never reach the bitlines. The precharge devices' sources are on the supply itself in the
+   extracted column, so that side has no node of its own.
+
+   At ss_hot the amplifier also resolves about 8 ps slower after a write (288 against 280 ps
+   from SAE to RB0 falling). After a read, SAE falls only 0.42 ns before the next edge, and the
+   amplifier's inner nodes are still being reset across that edge. The bitlines then sit 23 mV
+   above the supply at CLK, while after a write they sit 3 mV below it. The higher common mode
+   of the input pair makes the amplifier that follows a read the faster one. At tt the reset is
+   over before the edge, both reads start at 1200 mV and the amplifier takes the same time.
+
+   ``write_read`` prints the SAE lag as ``sae_lag_after_write_ps``: 21.5 ps at ss_hot and 16.3
+   ps at tt (one run of each, extracted column). ``slice_read`` shows it as well, because its
+   read of word 5 follows the write of word 6. There SAE fired 1.685 ns after CLK against 1.662
+   ns in the next read at ss_hot, and 1.045 against 1.029 ns at tt. The replica's lead over the
+   word line was 197 against 221 ps and 116 against 132 ps (one run of each, extracted column).
+
+   A fix would drive the READ input from its own buffer of WEQN, so that WEQN loads only the RWL
+   gate and the RPCH_B gate. READ only has to be high before the trip node rises, about 0.9 ns
+   after CLK at tt. The same copy was run with a sg13g2_buf_2 between WEQN and READ. WEQN then
+   stood at 986 mV at ss_hot and 1078 mV at tt when the dummy bit crossed mid-rail. The SAE lag
+   fell from 23 to 5 ps at ss_hot and from 15 to 4 ps at tt, and the DOUT lag fell from 30 to
+   14 ps and from 15 to 4 ps. The part left at ss_hot is the amplifier's common-mode effect
+   above. This is an analysis copy only, and the circuit is unchanged.
+
 Write and control
 -----------------
 
@@ -611,6 +701,29 @@ The project's CI stopped the tree of commit b985391 at 7200 s
    1.0 mV. ``mapping`` again started late, 60 minutes in, once the locked rows' runs had all
    started, and ran last. The 80 minutes asked for are still missed.
 
+A short bench of the trim wiring
+   The ``trim_wiring`` bench places the macro netlist, with the extracted drawn column in all 16
+   places and the rest from its schematics, and holds it idle as reset does (CAL high, the clock
+   low). After a 1 ns supply ramp, kit buffers drive every TRIM group with its own code. Column
+   c holds magnitude c, and its sign bit takes the bits of c + 1 in five phases of 1 ns, so no
+   two groups carry the same sign sequence and every sign bit has both levels. Before each edge
+   the bench reads the output of every amplifier's sign inverter (``xsense_t4b`` in the
+   extracted column). That net is the one inside an amplifier that follows a TRIM bit and is not
+   a port. A probe on the magnitude bits would name the macro's TRIM net, because ngspice gives a
+   port the outer net's name, and the magnitude switches' inner nodes rest at the same level
+   whichever way a switch is set. A column whose inverter misses its expected level by more than
+   a quarter of the supply in any phase counts once in ``trim_wiring_errors``, which the
+   ``trim_wiring`` row holds at 0 at tt. A column wired to another group reads that group's sign
+   sequence, so an exchange of any two whole groups shows in both columns. An exchange of
+   magnitude bits alone, with the sign bits in place, does not show here. The whole-macro
+   ``trim_mapping`` row still covers that case. The net name is the extracted one, so the bench
+   fails with ``--schematic``. Run by ``signoff sim signoff/gemsift.toml trim_wiring --corner tt``
+   on the working tree (extracted column), the bench took 31.3 s of wall time and counted 0
+   columns. Every inverter sat within 0.9 mV of its expected rail, against a 300 mV margin. On a
+   copy of that tree with the planted ``trim_groups_exchanged`` fault applied, the same command
+   took 31.7 s and counted 2 columns: column 4 followed group 8 and column 8 followed group 4.
+   The fault's previous row, ``trim_mapping``, reruns the 1067 s whole-macro ``mapping`` bench.
+
 Periphery cases
 ~~~~~~~~~~~~~~~
 
@@ -881,6 +994,24 @@ Contacts on 0.15 um devices
    A contact needs 0.30 um of active, so a 0.15 um strip widens at each contact. The contact is
    kept 0.15 um from the gate, not the usual 0.11 um, so that the wide part stays 0.07 um from
    the gate's end cap.
+
+The rule script measures LU.b as a true distance
+   ``layout/rules.py`` first grew the substrate ties as squares and bisected the size at which
+   they covered every N+ diffusion outside the wells. A square reaches 41 % farther along its
+   diagonals than along its sides, so N+ whose far corner lay 17 um across and 17 um up from a
+   tie, 24.04 um away, passed at 17.0 um, while the kit's own deck, which grows the ties as
+   octagons in 0.5 um steps, flags it. The ties now grow by a regular 512-sided polygon (a
+   Minkowski sum), whose flats fall short of the circle by under 1 nm out to 40 um, and the same
+   bisection gives the farthest N+ point as a true distance. The script's tests place a 1 um N+
+   square with its far corner 17 um across and up from a tie (24.04 um, flagged) and 14 um across
+   and up (19.80 um, passed), and a 1 um square between a tie 19.80 um away on one diagonal and
+   one 24.04 um away on the other, in each of the four quadrants and in both orders of the
+   shapes. The square grow fails all six diagonal tests (17.0 and 14.0 um). A strip whose far end
+   lies 30 um from a tie is still flagged, which the kit's deck passes, because the deck flags
+   only N+ shapes that no grown tie touches. On the drawn column (``layout/column.py`` and the
+   script, run by hand on the working tree of this change) the farthest N+ is still 13.85 um
+   from a tie, straight along the column, with no violation. The measure takes about 2 s there
+   against 0.2 s for the square grow.
 
 Datasheet plots
 ---------------

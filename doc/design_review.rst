@@ -187,3 +187,112 @@ covers it. A row whose test is not built yet says so, and its case is on the pen
      - medium
      - The WDEN device sits next to the bitline.
      - The ``write_read`` bench and the project row ``dv_after_write`` at every corner.
+
+A reading of the first release and of the next phase added the design cases B1 to B6 and the
+layout cases L1 to L6. Cases whose fix belongs to a later part of the work name the pending row
+that stands for them until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Slice at ss_hot: word line 1.32 ns and SAE 1.66 ns after CLK, DOUT 2.38 ns. RWL bypasses
+       the predecoder, so a registered predecode alone moves the word line to about 1.07 ns
+       while SAE stays, and the differential grows to about 145 mV, past the 100 mV ceiling.
+     - high
+     - The replica launch moves with the row path, and the budget gives the launch, the replica
+       and SAE chain, and the output path rows of their own (plan, Read path).
+     - Not built. Pending row ``read_path_launch``; the present read time stands in
+       ``read_budget``.
+   * - B2
+     - The model takes its lead from the slice read it is compared with. With the planted
+       ``replica_lead_loads_removed`` at sf_cold the transistors fall from 55.0 to 21.2 mV and
+       the model to 17.3 mV, so the agreement row still passes at 3.9 mV.
+     - high
+     - The lead comes from a block deck of the model bench's own (registers, control and
+       decoder with the word-line and RWL loads, no columns).
+     - Not built. Pending row ``model_lead_block``. The planted fault is caught today by
+       ``model_dv_floor``, not by the agreement row.
+   * - B3
+     - One cell at ff, 1.32 V and 100 C leaks 19.08 nA. Moving both rails 0.3 V with the bodies
+       on the rails, as drawn, gives 7.42 nA, against 2.47 nA with the bodies held apart, so
+       source biasing of the drawn cell cannot reach the standby budget.
+     - high
+     - A standby cell with its bodies tied apart from its source rails, settled before the
+       array is drawn, budgeted at 400 nA for 256 cells with hold margin over mismatch (plan,
+       Standby mode).
+     - Not built. Pending row ``standby_mode``; the stretch row ``leakage_stretch`` stays
+       printed with its figure.
+   * - B4
+     - The planned CI cut named KLU, which the whole-macro decks already use. The critical path
+       was the slowest checkerboard (2999 s) followed by the planted ``trim_groups_exchanged``,
+       which reran the 1067 s whole-macro ``mapping``.
+     - high
+     - The planted fault fails a short bench of the macro netlist (``trim_wiring``, about 30 s),
+       the offset bench measures only the codes that rows read, each cut is measured against
+       its figures, and CI is budgeted at 60 minutes with 400 minutes of user time.
+     - The CI log of each landing, with its time, user time and slowest run in the pending row
+       ``ci_time`` while the 30-minute aim is missed. The design notes give the time table.
+   * - B5
+     - At sf_cold the model prints a spread of 1.88 mV and a failure figure of 10^-95, while the
+       slice over 30 mismatch samples gave a sigma of 6.4 mV, its smallest samples at the longest
+       leads. That term is common to the 16 columns of a die.
+     - medium
+     - A die-level term from mismatch runs of the replica and lead decks, and the share of dies
+       below the floor.
+     - Not built. Pending row ``model_die_spread``; the 30-sample case stands in
+       ``periphery_cases``.
+   * - B6
+     - No read right after a write was timed by the checkerboard, whose only such read returned
+       the word DOUT already held. A random-address march read 14 to 31 ps slower there.
+     - medium
+     - The checkerboard reads, right after a write, a word that differs from DOUT in every bit,
+       in both directions.
+     - ``read_time`` and ``read_time_stretch`` from the checkerboard at every corner. The
+       design notes give the cause of the later SAE.
+   * - L1
+     - The input pair is drawn ABBA ABBA down one strip, so BL takes both diffusion ends, with
+       7.08 um² of junction on P against 6.79 um² on Q.
+     - medium
+     - Dummy gates on the active at both ends, or an order that gives each side one end.
+     - Not built. Pending row ``sa_layout_match``.
+   * - L2
+     - The latch NMOS pair lies one device above the other, centroids 3.0 um apart, with SB at
+       5.86 fF and RB at 6.58 fF. The extracted amplifier shows 3.1 mV of offset with no
+       mismatch at tt against 0.1 mV on the schematic.
+     - medium
+     - The latch pair interdigitated about the column's centre line.
+     - Not built. Pending row ``sa_layout_match``.
+   * - L3
+     - In all six trim strips the P-side units sit 2.0 um above the Q-side units, and the
+       1-unit and 2-unit bits sit alone at the strip ends.
+     - low
+     - The halves alternate from strip to strip, with dummy units at the comb ends.
+     - Not built. Pending row ``sa_layout_match``.
+   * - L4
+     - The amplifier is 72 um tall, 52 % of the column. P, Q and the tail each carry about 26 fF
+       on 50 um runs, which sets a resolution of 197 ps at tt and 328 ps at ss_hot.
+     - medium
+     - A shorter amplifier with at most 10 fF of wire on each of P, Q and the tail.
+     - Not built. Pending row ``sa_resolution``, with the offset bench's resolution figure.
+   * - L5
+     - Q runs on Metal1 and QB on Metal2, so BLB couples 2.34 fF to QB against 1.43 fF from BL
+       to Q. The cell is 12.46 um², 4.1 times the kit's own cell, and its bitline contacts are
+       not shared between rows.
+     - medium
+     - A symmetric cell, with rows mirrored to share bitline contacts where the via rules allow.
+     - Not built. Pending row ``bitcell_symmetry``.
+   * - L6
+     - The rule script grew the substrate ties as squares, so N+ placed 17 um across and 17 um
+       up from a tie (about 24 um away) passed at 17.9 um, while the kit's deck flags it.
+     - high
+     - The script measures the true distance from every part of the N+ area to the nearest
+       tie.
+     - The rule script's tests, with N+ 17 um across and up from a tie (fails) and 14 um across
+       and up (about 19.8 um, passes), and ``make rules`` on the drawn column in CI.
