@@ -249,11 +249,12 @@ def measure(table, schedule, vdd):
         figures["trim_mismatches"] = len(trim_mismatches(codes, schedule.injections))
 
     # supply power over the alternating window
-    first, last = schedule.power_window
-    window_start = edges[schedule.first_operation_edge + first]
-    window_stop = edges[schedule.first_operation_edge + last + 1]
-    current = vector(table, "supply_current")
-    figures["power_mw"] = -vdd * average(time, current, window_start, window_stop) * 1e3
+    if schedule.power_window is not None:
+        first, last = schedule.power_window
+        window_start = edges[schedule.first_operation_edge + first]
+        window_stop = edges[schedule.first_operation_edge + last + 1]
+        current = vector(table, "supply_current")
+        figures["power_mw"] = -vdd * average(time, current, window_start, window_stop) * 1e3
     return figures, problems
 
 

@@ -29,7 +29,7 @@ class Schedule:
     operations: tuple
     preset: dict             # word -> data set by initial conditions
     held_during_calibration: Operation
-    power_window: tuple      # (first, last) operation index, inclusive
+    power_window: tuple      # (first, last) operation index, inclusive, or None
     injections: dict = None  # column -> (bitline, coupling fF) of a known offset
 
     def edge_time(self, edge: int) -> float:
@@ -119,17 +119,16 @@ INJECTIONS = {
 
 
 def mapping() -> Schedule:
-    # Two reads of preset words show the calibrated macro reading with the injected offsets.
-    # The row reads only the trim codes, and the run is the slowest of a fault check, so it
-    # carries no writes.
-    operations = (Operation("read", 3), Operation("read", 12))
+    # The row reads only the trim codes, which settle on the edge that raises READY, and the run
+    # is the last of the project's rows to start, so it carries no operation and stops one cycle
+    # after READY. The preset words keep the array's data of the earlier runs.
     return Schedule(
         name="mapping",
-        first_operation_edge=ready_edge() + 2,
-        operations=operations,
+        first_operation_edge=ready_edge() + 1,
+        operations=(),
         preset={3: 0x5A5A, 12: 0xA5A5},
         held_during_calibration=Operation("idle"),
-        power_window=(0, len(operations) - 1),
+        power_window=None,
         injections=INJECTIONS,
     )
 

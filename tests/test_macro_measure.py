@@ -361,3 +361,22 @@ def test_checkerboard_read_after_write_sets_read_time():
     assert figures["errors"] == 0
     assert figures["read_after_write_ns"] == pytest.approx(2.0, abs=0.005)
     assert figures["read_ns"] == pytest.approx(2.0, abs=0.005)
+
+
+def test_schedule_without_operations_gives_calibration_and_no_power():
+    print("schedule with no operation")
+    schedule = Schedule("bare", 6, (), {}, Operation("idle"), None)
+    figures, problems = measure.measure(synthetic(schedule), schedule, VDD)
+    assert problems == []
+    assert figures["cal_cycles"] > 0
+    assert figures["errors"] == 0
+    assert "power_mw" not in figures and "read_ns" not in figures
+
+
+def test_mapping_stops_after_ready_with_its_injections():
+    print("mapping schedule")
+    schedule = schedules.mapping()
+    assert schedule.operations == () and schedule.power_window is None
+    assert schedule.first_operation_edge == schedules.ready_edge() + 1
+    assert schedule.stop_ns == schedule.edge_time(schedules.ready_edge() + 2)
+    assert len(schedule.injections) == COLUMNS
