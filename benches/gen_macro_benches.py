@@ -16,7 +16,10 @@ TITLES = {
 # offset injection window, opened before the release and closed after SAE
 KICK_OPEN_NS = 0.3
 KICK_CLOSE_NS = 2.8
-MAX_STEP_PS = 50
+# The last 1.25 ns of every cycle ran at a 50 ps limit, 28 % of the points at ff_cold. A 200 ps
+# limit took the checkerboard at tt from 12383 to 10369 points and moved read_ns by -0.7 ps and
+# the differential at SAE by -0.4 mV (signoff sim on the tree of commit 3646a5a, one run each).
+MAX_STEP_PS = 200
 
 
 def pwl(changes, stop):
