@@ -3,11 +3,11 @@ Gemsift datasheet
 
 Gemsift is a 16-word by 16-bit single-port 6T SRAM macro on IHP SG13G2 (sg13_lv devices). It
 runs from one supply of 1.08 to 1.32 V at 0 to 100 C and is clocked at 250 MHz. A read is
-self-timed by a replica bitline, so sense enable (SAE) fires on a bitline differential of 52.4 to
-90.8 mV over the corners. Each column's StrongARM sense amplifier carries a 5-bit sign-magnitude trim,
+self-timed by a replica bitline, so sense enable (SAE) fires on a bitline differential of 51.8 to
+90.1 mV over the corners. Each column's StrongARM sense amplifier carries a 5-bit sign-magnitude trim,
 and a calibration state machine sets all 16 trims after every reset, so the amplifiers can
-resolve that small a differential. The macro reads in 1.48 ns at tt and 2.38 ns at the slowest
-corner (ss_hot), against a limit of 2.5 ns.
+resolve that small a differential. The macro reads in 1.50 ns at tt and 2.42 ns at the slowest
+corner (ss_hot), against a limit of 2.5 ns, both on a read right after a write.
 
 The macro comes as two parts that you place together: the analog macro (``gemsift_macro``, a
 SPICE netlist whose 16 data columns are one drawn column placed 16 times) and the calibration
@@ -286,7 +286,7 @@ These figures come from ``signoff sim`` runs of the two benches on the commits t
 Electrical characteristics
 --------------------------
 
-The figures below come from the CI run of commit d31e9a9 (``make test`` on 8 cores), unless a
+The figures below come from the CI run of commit 5b7f35b (``make test`` on 8 cores), unless a
 row names another run. The whole-macro benches (``typical``, ``checkerboard``) place the
 extracted drawn column 16 times in a macro whose registers, control, decoder, replica and
 output latches are simulated from their schematics, with the calibration logic co-simulated.
@@ -310,19 +310,19 @@ The block benches use the extracted cells. Corners are tt (1.20 V, 27 C), ss_hot
      - Bench, source
    * - Read time, CLK to DOUT (ns)
      - at most 2.5
-     - 1.48
-     - 2.38
-     - 1.01
-     - 1.86
-     - 1.93
+     - 1.50
+     - 2.42
+     - 1.02
+     - 1.87
+     - 1.95
      - ``checkerboard``, extracted column
    * - Bitline differential at SAE (mV)
      - 40 to 100
-     - 68.9 to 85.4
-     - 63.9 to 76.5
-     - 70.1 to 90.8
-     - 52.4 to 66.6
-     - 70.4 to 86.9
+     - 68.5 to 83.8
+     - 64.5 to 75.9
+     - 70.1 to 90.1
+     - 51.8 to 66.3
+     - 70.8 to 87.4
      - ``checkerboard``, extracted column
    * - Trimmed offset, worst sample (mV)
      - at most 8
@@ -397,8 +397,12 @@ The block benches use the extracted cells. Corners are tt (1.20 V, 27 C), ss_hot
      - 0
      - ``checkerboard``, extracted column
 
-The 40 to 100 mV window at SAE, the 45 mV trim range and the 8 mV bound with equal cells are
-the project's own limits. The leakage figure is taken at the fast corner at 100 C.
+The read time is set at every corner by a read right after a write whose word differs from
+DOUT in every bit. In the same run the worst read after a read or an idle cycle took 1.48,
+2.38, 1.01, 1.86 and 1.93 ns at tt, ss_hot, ff_cold, sf_cold and fs_hot, because after a write
+the replica word line starts 15 ps (tt) to 23 ps (ss_hot) later, which the design notes explain
+under Read timing. The 40 to 100 mV window at SAE, the 45 mV trim range and the 8 mV bound with
+equal cells are the project's own limits. The leakage figure is taken at the fast corner at 100 C.
 
 The offset before and after the trim search over four mismatch samples at tt is shown below
 (``sa_offset``, ``--samples 4``, extracted column, run with ``signoff sim`` on the working tree
@@ -478,11 +482,12 @@ named below are those of the Gemsift architecture (sections Blocks and Budgets).
    * - Item
      - Figure and state
    * - Read time, stretch
-     - 2.38 ns at ss_hot, 1.86 ns at sf_cold and 1.93 ns at fs_hot against 1.8 ns
-       (``checkerboard``, extracted column, CI run of commit d31e9a9). The 2.5 ns limit is met.
+     - 2.42 ns at ss_hot, 1.87 ns at sf_cold and 1.95 ns at fs_hot against 1.8 ns, each on a
+       read right after a write (``checkerboard``, extracted column, CI run of commit 5b7f35b).
+       The 2.5 ns limit is met.
    * - Array standby leakage, stretch
      - 4877 nA at ff_cold and 100 C against 300 nA, about 19 nA a cell (``leakage``, extracted
-       bitcell, CI run of commit d31e9a9). The stretch row gates nothing.
+       bitcell, CI run of commit 5b7f35b). The stretch row gates nothing.
    * - Replica against data bitline
      - +5.7 % at ss_hot and −6.1 % at ff_cold against ±5 % (``replica_cap``, extracted
        column). The extracted wire of the data column stays fixed at every corner while the
@@ -494,9 +499,9 @@ named below are those of the Gemsift architecture (sections Blocks and Budgets).
        extracted column). Every read is correct.
    * - Trim step
      - The largest local step is 4.75 to 6.75 mV at tt and 6.0 to 8.0 mV at ff_cold, against
-       the specification's steps of about 3 mV and the budget's 6 mV at most (``sa_offset``,
-       12 samples, extracted column, CI runs of commits 739124c and 8473c12). The trimmed
-       offset is met at every corner.
+       the specification's steps of about 3 mV and the budget's 6 mV at most
+       (``make offset-steps`` on commit 2aa9863, CI's 12 samples, extracted column). The
+       trimmed offset is met at every corner.
    * - Trim with equal cells
      - With 16 equal cells the search can end one step off, 7.1 mV at worst at fs_hot
        against 8 mV (``sa_offset_equal``, 12 samples, extracted column, CI run of commit
@@ -517,10 +522,10 @@ named below are those of the Gemsift architecture (sections Blocks and Budgets).
        five samples a corner, extracted column, CI run of commit d31e9a9). Every sample keeps
        its word. The word line closed 141 to 324 ps after SAE on the schematic.
    * - CI time
-     - The whole CI run took 95.3 minutes on 8 cores (commit d31e9a9) against the 80 minutes
-       asked for, after 109.8 minutes for commit 4d02324, whose tree the project's CI stopped
-       at its 120-minute hard limit. On 8 slower cores a tree without the model and logic
-       benches took 146.0 minutes (commit 5995f1c).
+     - The whole CI run took 61.5 minutes on 8 cores with 404 minutes of user time (commit
+       5b7f35b) against a budget of 60 minutes and 400 minutes, after 95.3 minutes for commit
+       d31e9a9 and 109.8 minutes for commit 4d02324, whose tree the project's CI stopped at its
+       120-minute hard limit.
 
 Layout
 ------

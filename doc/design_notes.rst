@@ -701,6 +701,120 @@ The project's CI stopped the tree of commit b985391 at 7200 s
    1.0 mV. ``mapping`` again started late, 60 minutes in, once the locked rows' runs had all
    started, and ran last. The 80 minutes asked for are still missed.
 
+Verification inside 60 minutes
+   CI was budgeted at 60 minutes on 8 cores with at most 400 minutes of user time and no run
+   over 50 minutes, every row, corner and sample kept. A cut was kept only where ``read_ns``
+   moved by less than 10 ps, each differential at SAE by less than 1 mV and each offset by
+   less than one 0.25 mV grid step.
+
+   The whole-macro decks were profiled on the ff_cold checkerboard, the slowest run, made with
+   ``signoff sim`` on commit 7217d80 (2476 s with about eight runs loading the 8 cores). A 30 s
+   ``perf`` sample of it put 62 % of the time in the PSP model's evaluation, 13 % in the maths
+   library under it and about 21 % in ngspice itself (the KLU solve and the device loads). The
+   co-simulated logic and its bridges did not show in the sample. The run took 13983 time
+   points over 372 ns, 37.6 a ns or about 150 a cycle. The points fall evenly over the phases:
+   38.5 a ns in calibration, 35.6 in writes, 40.5 in reads and still 30.7 in idle cycles. Within
+   a cycle the first 250 ps after each clock edge take 21 points, because every PWL corner of
+   the stimulus is a breakpoint after which ngspice restarts from a small first-order step, and
+   the last 1.25 ns of every cycle ran at the 50 ps step limit, 28 % of all points. Four
+   settings were tried on the first 140 ns of that deck (reset, calibration and twelve writes,
+   one run each), with Newton iterations as the measure of cost:
+
+   ============================================= ============ ========== ==========
+   Setting                                        iterations   accepted   rejected
+   ============================================= ============ ========== ==========
+   as committed, 50 ps step limit                 25389        5191       1282
+   stimulus edges as smooth sources               24845        4681       1408
+   vntol 1e-4 and abstol 1e-10                    24001        5177       1282
+   100 ps step limit                              23526        4431       1283
+   200 ps step limit                              22833        4170       1291
+   ============================================= ============ ========== ==========
+
+   Smooth stimulus edges save only 2 %, because ngspice then rejects more points at each edge,
+   and the looser Newton tolerances save 5 % by loosening the solution itself, so neither was
+   kept. The whole checkerboard at tt with a 200 ps limit took 10369 points against 12383 with
+   50 ps and moved ``read_ns`` by -0.7 ps and the differential at SAE by -0.4 and -0.05 mV (one
+   ``signoff sim`` run of each on the tree of commit 3646a5a), so the three whole-macro decks now
+   step at most 200 ps.
+
+   The offset bench was profiled on two samples at tt (``signoff sim`` on commit 7217d80). A
+   sample ran 15 transients in 183 s: five of the trim search with three firings each (about
+   5 s each), nine of the bisections with up to 16 firings (up to 20 s) and one of the
+   resolution with four firings. A transient costs about 1.2 s to start and 1.2 s a 4 ns firing.
+   Each bisection step takes two firings, because every measured firing follows a settle firing
+   at its own code. The codes measured and what reads them:
+
+   ========================================= ================================================
+   Code                                       Figure, and the row that reads it
+   ========================================= ================================================
+   0                                          ``untrimmed_mv`` (``sa_offset_untrimmed``) and
+                                              ``range_mv`` (``sa_offset_range``)
+   final code                                 ``trimmed_mv`` (``sa_offset_trimmed``)
+   15 on both signs                           ``range_mv`` (``sa_offset_range``)
+   final code ± 1, 7 and 8                    ``step_max_mv``, read only by the pending row
+                                              ``sa_offset_budget``
+   final code at ±60 mV                       ``resolution_ps``, printed, and a check that a
+                                              read-sized differential is read right
+   ========================================= ================================================
+
+   The local steps now run only with ``--steps``, in ``make offset-steps`` (CI's 12 samples at
+   tt and ff_cold), and the pending row names that run. Without them the two samples gave the
+   same four offsets to the grid step in 110 s against 183 s. A 200 ps step limit and smooth
+   stimulus edges on one bisection transient saved 1 to 3 % of its Newton iterations and moved
+   the bitline levels by 0.25 mV, so the offset bench keeps its 50 ps limit.
+
+   The planted ``trim_groups_exchanged`` now fails the ``trim_wiring`` row in
+   place of the whole-macro ``mapping``, and the fault took 38 s in CI. The ``mapping`` bench stops one cycle after READY
+   without its two reads, which no row used, and took 705 s at tt against about 1070 s (one
+   run on the tree of commit e33dca6 with about six runs loading the machine), 0
+   columns wrong.
+
+   The CI run of commit 5b7f35b took 61.5 minutes (3693 s) with 404 minutes of user time,
+   against 95.3 minutes and 630 minutes for commit d31e9a9; its slowest run was the ff_cold
+   checkerboard, 2324 s against 2999 s. The spec part took 3091 s against 4682 s and the macro's
+   four planted faults 567 s against 994 s. The table gives each bench's CPU minutes by the
+   timestamps of the run folders. The earlier run's figures are the totals that the section
+   above gives, with its checkerboards at 2137 to 2999 s; its per-corner times were not kept.
+
+   ================== ==== ====== ======= ======= ====== ===== ===========
+   Bench              tt   ss_hot ff_cold sf_cold fs_hot after before
+   ================== ==== ====== ======= ======= ====== ===== ===========
+   checkerboard       35.8 31.6   38.7    34.9    32.9   173.9 210
+   sa_offset          24.4 22.1   25.1    24.4    23.7   119.6 238
+   typical            14.2                               14.2  18.2
+   mapping            12.1                               12.1  17.8
+   model              3.5  3.9    4.9     4.4     3.3    20.0  29
+   sa_offset_equal                                13.3   13.3  18.5
+   four slice benches 3.2  2.7    7.2     3.1     6.1    22.2  33
+   slice_read         2.0  1.7    2.2     1.8     1.8    9.5   in the rest
+   fsm_flow           5.4                                5.4   6.7
+   trim_wiring        0.6                                0.6   new
+   the rest                                              3.0   17.8
+   all                                                   393.9 589
+   ================== ==== ====== ======= ======= ====== ===== ===========
+
+   The four slice benches are read disturb (ff_cold and fs_hot, five samples each), write then
+   read, the SAE hold and the reset in a write, and the rest are the SNM, leakage and block
+   benches and the logic bench. Benches whose decks did not change (the model, the slice
+   benches, the flow) ran 20 to 30 % faster than in the earlier run, so part of every drop is
+   the lighter load on the machine. The model bench took 270 s at ss_hot on its own: 26 s for
+   the cell and bitline, 15 for the cell spread, 14 for the replica, 97 for the nine transients
+   of its trim bisection and 117 for its slice read. Its planted fault is the last of the fault
+   part, since its five corners ran about two at a time over 9.4 minutes.
+
+   Figures of that run against the CI run of commit d31e9a9: every offset, SNM, model, logic and
+   block figure is the same. The checkerboard now times two reads right after a write, which set
+   ``read_ns`` at every corner (1.496, 2.418, 1.021, 1.874 and 1.948 ns at tt, ss_hot, ff_cold,
+   sf_cold and fs_hot). The worst read after a read or an idle cycle, taken from the same
+   waveforms, was 1.482, 2.385, 1.008, 1.857 and 1.926 ns against ``read_ns`` of 1.482, 2.379,
+   1.008, 1.856 and 1.929 ns in the earlier run, so it moved by -3.4 to +5.7 ps. The smallest
+   differential at SAE moved by -0.6 to +0.6 mV and the largest by -0.7 to +0.5 mV, except the
+   largest at tt, which fell 1.6 mV with the new order of reads (83.8 mV, against 83.8 mV in the
+   50 ps run of the same order). The run missed the 60 minutes by 1.5 minutes and the 400
+   minutes by 4, which the pending row ``ci_time`` records. ``mapping`` still starts only once
+   the locked rows' runs have all started (39.4 minutes in) and ends the spec part at 51.5
+   minutes, and the amplifiers are about 40 % of the whole macro's devices.
+
 A short bench of the trim wiring
    The ``trim_wiring`` bench places the macro netlist, with the extracted drawn column in all 16
    places and the rest from its schematics, and holds it idle as reset does (CAL high, the clock

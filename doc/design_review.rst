@@ -238,7 +238,10 @@ that stands for them until it is built.
        the offset bench measures only the codes that rows read, each cut is measured against
        its figures, and CI is budgeted at 60 minutes with 400 minutes of user time.
      - The CI log of each landing, with its time, user time and slowest run in the pending row
-       ``ci_time`` while the 30-minute aim is missed. The design notes give the time table.
+       ``ci_time`` while the 30-minute aim is missed. The CI run of commit 5b7f35b took 61.5
+       minutes with 404 minutes of user time, its slowest run 2324 s, against 95.3 minutes and
+       630 minutes before, so the 60 and 400 minutes are still missed by a little. The design
+       notes give the time table.
    * - B5
      - At sf_cold the model prints a spread of 1.88 mV and a failure figure of 10^-95, while the
        slice over 30 mismatch samples gave a sigma of 6.4 mV, its smallest samples at the longest
@@ -254,8 +257,11 @@ that stands for them until it is built.
      - medium
      - The checkerboard reads, right after a write, a word that differs from DOUT in every bit,
        in both directions.
-     - ``read_time`` and ``read_time_stretch`` from the checkerboard at every corner. The
-       design notes give the cause of the later SAE.
+     - ``read_time`` and ``read_time_stretch`` from the checkerboard at every corner, where
+       the reads right after a write now set the figure (1.496, 2.418, 1.021, 1.874 and
+       1.948 ns at tt, ss_hot, ff_cold, sf_cold and fs_hot in the CI run of commit 5b7f35b).
+       The design notes give the cause of the later SAE, the replica word line's start gate
+       waiting on a slow WEQN.
    * - L1
      - The input pair is drawn ABBA ABBA down one strip, so BL takes both diffusion ends, with
        7.08 um² of junction on P against 6.79 um² on Q.
