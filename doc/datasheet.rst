@@ -522,8 +522,9 @@ named below are those of the Gemsift architecture (sections Blocks and Budgets).
        five samples a corner, extracted column, CI run of commit d31e9a9). Every sample keeps
        its word. The word line closed 141 to 324 ps after SAE on the schematic.
    * - CI time
-     - The whole CI run took 61.5 minutes on 8 cores with 404 minutes of user time (commit
-       5b7f35b) against a budget of 60 minutes and 400 minutes, after 95.3 minutes for commit
+     - The whole CI run took 61.0 minutes on 8 cores with 431 minutes of user time (commit
+       b31ed98), and 61.5 minutes with 404 minutes for commit 5b7f35b, against a budget of 60
+       minutes and 400 minutes, after 95.3 minutes for commit
        d31e9a9 and 109.8 minutes for commit 4d02324, whose tree the project's CI stopped at its
        120-minute hard limit.
 

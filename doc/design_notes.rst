@@ -815,6 +815,16 @@ Verification inside 60 minutes
    the locked rows' runs have all started (39.4 minutes in) and ends the spec part at 51.5
    minutes, and the amplifiers are about 40 % of the whole macro's devices.
 
+   The planted ``replica_lead_loads_removed`` then failed a project row of its own,
+   ``model_dv_floor_sf_cold``: the model's floor at sf_cold, its smallest corner, on the same
+   runs as ``model_dv_floor``, which still holds every corner. The fault's run went from five
+   model runs over 9.4 minutes to one of 270 s. The CI run of commit b31ed98, with that change,
+   took 61.0 minutes with 431 minutes of user time, its spec part 3354 s and the faults 272 s,
+   and gave every figure of the run of commit 5b7f35b. Its benches took about 8 % more CPU
+   time than in that run on the same cores (the checkerboards 185.8 minutes against 173.9, the
+   offset samples 133.4 against 119.6, the slowest run 2498 s against 2324 s), so the spec part
+   grew by the time the faults saved, and ``mapping`` started 43.1 minutes in.
+
 A short bench of the trim wiring
    The ``trim_wiring`` bench places the macro netlist, with the extracted drawn column in all 16
    places and the rest from its schematics, and holds it idle as reset does (CAL high, the clock
