@@ -97,12 +97,13 @@ A minimum sign inverter sagged during each firing
 
 Offset yield at the corners with the extreme steps
    ``make offset-yield`` runs the trim search on 100 fixed-seed samples at ss_hot and at ff_cold
-   on the drawn column (extracted, capacitance only). Its bench, ``sa_offset_counts``, is
-   ``sa_offset`` without the local steps: it bisects the offsets at code 0, the final code, the
-   full code and the full opposite code, which takes a sample to about 0.6 of its time (99 to
-   182 s with eight at once, against 165 to 269 s for ``sa_offset`` in the CI run of commit
-   8473c12), and its first three ss_hot samples gave the same untrimmed, trimmed, code and range
-   figures as that run's ``sa_offset`` samples of the same seeds. One run of the target on commit df5832f,
+   on the drawn column (extracted, capacitance only). It ran the bench then named
+   ``sa_offset_counts``, ``sa_offset`` without the local steps, which is now ``sa_offset`` itself:
+   it bisects the offsets at code 0, the final code, the full code and the full opposite code,
+   which takes a sample to about 0.6 of its time (99 to 182 s with eight at once, against 165 to
+   269 s for ``sa_offset`` with the steps in the CI run of commit 8473c12), and its first three
+   ss_hot samples gave the same untrimmed, trimmed, code and range figures as that run's
+   ``sa_offset`` samples of the same seeds. One run of the target on commit df5832f,
    8 samples at once, finished all 200 samples:
 
    ================================== ==================== ====================
