@@ -1312,7 +1312,8 @@ fs_hot  75.5 mV   76.0 mV 0.6 mV  41.9 mV    169 ps    −79.1        −12.9
 The ``replica_lead_loads_removed`` fault deletes the seven load gates on REN, whose outputs
 go nowhere. At sf_cold the lead grows from 178 to 258 ps, the model gives 17.3 mV against
 21.2 mV on transistors, and the ``model_dv_floor`` row fails (``model`` at sf_cold on a copy of
-the working tree with the patch applied).
+the working tree with the patch applied). The fault is now judged by ``model_dv_floor_sf_cold``,
+the same floor at sf_cold alone, so its check runs one model run rather than five.
 
 The ideal replica missed the transistors by 28 mV
    The first model used ΔV_trip/k with the replica's measured trip and gave 44.2 mV at tt

@@ -218,7 +218,7 @@ that stands for them until it is built.
      - The lead comes from a block deck of the model bench's own (registers, control and
        decoder with the word-line and RWL loads, no columns).
      - Not built. Pending row ``model_lead_block``. The planted fault is caught today by
-       ``model_dv_floor``, not by the agreement row.
+       ``model_dv_floor_sf_cold``, the model's floor at sf_cold, not by the agreement row.
    * - B3
      - One cell at ff, 1.32 V and 100 C leaks 19.08 nA. Moving both rails 0.3 V with the bodies
        on the rails, as drawn, gives 7.42 nA, against 2.47 nA with the bodies held apart, so
