@@ -7,7 +7,8 @@ self-timed by a replica bitline, so sense enable (SAE) fires on a bitline differ
 90.1 mV over the corners. Each column's StrongARM sense amplifier carries a 5-bit sign-magnitude trim,
 and a calibration state machine sets all 16 trims after every reset, so the amplifiers can
 resolve that small a differential. The macro reads in 1.50 ns at tt and 2.42 ns at the slowest
-corner (ss_hot), against a limit of 2.5 ns, both on a read right after a write.
+corner (ss_hot), against a limit of 2.5 ns, both on a read right after a write (CI run of commit
+5b7f35b, extracted column, the differential range from the same run).
 
 The macro comes as two parts that you place together: the analog macro (``gemsift_macro``, a
 SPICE netlist whose 16 data columns are one drawn column placed 16 times) and the calibration
@@ -400,8 +401,9 @@ The block benches use the extracted cells. Corners are tt (1.20 V, 27 C), ss_hot
 The read time is set at every corner by a read right after a write whose word differs from
 DOUT in every bit. In the same run the worst read after a read or an idle cycle took 1.48,
 2.38, 1.01, 1.86 and 1.93 ns at tt, ss_hot, ff_cold, sf_cold and fs_hot, because after a write
-the replica word line starts 15 ps (tt) to 23 ps (ss_hot) later, which the design notes explain
-under Read timing. The 40 to 100 mV window at SAE, the 45 mV trim range and the 8 mV bound with
+the replica word line starts 15 ps (tt) to 23 ps (ss_hot) later (copies of the ``write_read``
+deck with extra probes, one run each on commit 7217d80), which the design notes explain under
+Read timing. The 40 to 100 mV window at SAE, the 45 mV trim range and the 8 mV bound with
 equal cells are the project's own limits. The leakage figure is taken at the fast corner at 100 C.
 
 The offset before and after the trim search over four mismatch samples at tt is shown below

@@ -760,9 +760,11 @@ Verification inside 60 minutes
 
    The local steps now run only with ``--steps``, in ``make offset-steps`` (CI's 12 samples at
    tt and ff_cold), and the pending row names that run. Without them the two samples gave the
-   same four offsets to the grid step in 110 s against 183 s. A 200 ps step limit and smooth
-   stimulus edges on one bisection transient saved 1 to 3 % of its Newton iterations and moved
-   the bitline levels by 0.25 mV, so the offset bench keeps its 50 ps limit.
+   same four offsets to the grid step in 110 s against 183 s (the bench then named
+   ``sa_offset_counts``, ``signoff sim`` on commit 7217d80). A 200 ps step limit and smooth
+   stimulus edges on one bisection transient (copies of the sixth transient of tt sample 1, run
+   once each with ngspice) saved 1 to 3 % of its Newton iterations and moved the bitline levels
+   by 0.25 mV, so the offset bench keeps its 50 ps limit.
 
    The planted ``trim_groups_exchanged`` now fails the ``trim_wiring`` row in
    place of the whole-macro ``mapping``, and the fault took 38 s in CI. The ``mapping`` bench stops one cycle after READY
@@ -798,7 +800,8 @@ Verification inside 60 minutes
    read, the SAE hold and the reset in a write, and the rest are the SNM, leakage and block
    benches and the logic bench. Benches whose decks did not change (the model, the slice
    benches, the flow) ran 20 to 30 % faster than in the earlier run, so part of every drop is
-   the lighter load on the machine. The model bench took 270 s at ss_hot on its own: 26 s for
+   the lighter load on the machine. The model bench took 270 s at ss_hot (``signoff sim`` on commit
+   2aa9863, with about six other runs on the machine): 26 s for
    the cell and bitline, 15 for the cell spread, 14 for the replica, 97 for the nine transients
    of its trim bisection and 117 for its slice read. Its planted fault is the last of the fault
    part, since its five corners ran about two at a time over 9.4 minutes.

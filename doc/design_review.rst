@@ -234,7 +234,7 @@ that stands for them until it is built.
        was the slowest checkerboard (2999 s) followed by the planted ``trim_groups_exchanged``,
        which reran the 1067 s whole-macro ``mapping``.
      - high
-     - The planted fault fails a short bench of the macro netlist (``trim_wiring``, about 30 s),
+     - The planted fault fails a short bench of the macro netlist (``trim_wiring``, 38 s in the CI run of commit b31ed98),
        the offset bench measures only the codes that rows read, each cut is measured against
        its figures, and CI is budgeted at 60 minutes with 400 minutes of user time.
      - The CI log of each landing, with its time, user time and slowest run in the pending row

@@ -72,7 +72,7 @@ The datasheet (`doc/datasheet.rst`) gives the ports, the operation, the start-up
 | `make offset-steps` | Measures the local trim steps about each final code and across the 7-to-8 carry on CI's 12 samples at tt and ff_cold, outside CI. | 39 minutes with two runs at once |
 | `make periphery` | Runs the slice at sf_cold over 30 mismatch samples, with a 40 % clock duty at ss_hot, and through power-up with no clock at ff_cold, outside CI. | not timed |
 
-`make sim` took 26 minutes on one core on a clean clone with an empty HOME, and gave 0 errors, a read time of 1.494 ns and 1.055 mW at tt (extracted column, periphery from its schematic). It prints nothing until the run ends, so leave it running. The bench alone, run by `signoff sim` with `-j 1` on the working tree of this README's commit while other runs loaded the machine, took 14.2 minutes and gave the same figures. `make test` took 61.0 minutes on 8 cores in the CI run of commit b31ed98. The offset-yield samples took 99 to 182 s each, eight at once, in the run of commit df5832f, which puts the 200 samples at 40 to 75 minutes. `make layout` and `make rules` were timed by hand on the working tree of this README's commit, and `make` from its steps run one by one there. `make offset-steps` took 38.9 minutes with `STEPS_JOBS=2` on commit 2aa9863, 155 to 238 s a sample. No run time has been recorded for `make crossings` or `make periphery`.
+`make sim` took 26 minutes on one core when a clean clone of the released project was tried with an empty HOME before this change (the commit of that trial was not recorded), and gave 0 errors, a read time of 1.494 ns and 1.055 mW at tt (extracted column, periphery from its schematic). It prints nothing until the run ends, so leave it running. In the CI run of commit b31ed98 the `typical` bench alone took 872 s (14.5 minutes) and gave 0 errors, 1.496 ns and 1.055 mW, the read time 2 ps longer with the 200 ps step limit. `make test` took 61.0 minutes on 8 cores in the CI run of commit b31ed98. The offset-yield samples took 99 to 182 s each, eight at once, in the run of commit df5832f, which puts the 200 samples at 40 to 75 minutes. `make layout` and `make rules` were timed by hand on the working tree of this README's commit, and `make` from its steps run one by one there. `make offset-steps` took 38.9 minutes with `STEPS_JOBS=2` on commit 2aa9863, 155 to 238 s a sample. No run time has been recorded for `make crossings` or `make periphery`.
 
 `signoff sim` empties a run folder and writes each bench and corner into it as `spec/BENCH/CORNER/`, with the deck as run (`run.sp`), the ngspice log (`run.log`) and the output of the bench's measure script (`post.log`). The folder is `build/signoff/gemsift.sim.BENCH/` unless you give `--out`. The whole-macro benches also leave their waveforms there as a text table, `macro.txt`, with a time column and CLK, RST_N, READY, DOUT, SAE, PCH_B, the bitlines, the word lines and the supply current. The figures are printed at the end of the run and kept in `spec/table.md` and `spec/values.csv`. `make sim` therefore leaves its waveforms in `build/signoff/gemsift.sim.typical/spec/typical/tt/macro.txt`. `signoff run` keeps its verdict and figures in `build/signoff/NAME/report.json`, and the targets outside CI write under `build/work/`.
 
