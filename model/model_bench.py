@@ -27,6 +27,11 @@ MISMATCH_SEED = 11
 # 9 halvings of 512 mV end on a 1 mV interval, which is 0.07 mV of step.
 TRIM_BRACKET_MV = 256.0
 TRIM_BISECTION_STEPS = 9
+# Each code starts in a narrow bracket on the same 1 mV grid, about the offset that a nominal
+# 5 mV step predicts, and a bisection that ends at an edge of its bracket runs again in the
+# wide one, so a wrong guess costs firings, never a figure. The model's column has no mismatch,
+# and its offset at code 0 was 3.1 to 6.5 mV and its step 3.7 to 7.3 mV over the corners.
+TRIM_PREDICTED = {"zero": (0.0, 16.0), "plus": (-75.0, 64.0), "minus": (75.0, 64.0)}
 
 # row 0 rises at WORD_AT_PS and the current is read at CURRENT_AT_PS
 # The current is read 400 ps after the edge, once the word line has settled at the supply and
@@ -426,19 +431,28 @@ def trim_step(workdir, header, netlist, vdd):
     column = sa_offset.Column(workdir, header, netlist, vdd)
     codes = {"zero": 0, "plus": sa_offset.FULL_MAGNITUDE,
              "minus": sa_offset.SIGN_BIT | sa_offset.FULL_MAGNITUDE}
-    searches = {name: sa_offset.Bisection(-TRIM_BRACKET_MV, TRIM_BRACKET_MV, TRIM_BISECTION_STEPS)
-                for name in codes}
+    grid = 2 * TRIM_BRACKET_MV / 2 ** TRIM_BISECTION_STEPS
+    searches = {}
+    for name, (centre, half) in TRIM_PREDICTED.items():
+        searches[name] = sa_offset.Bisection(centre - half, centre + half, round(math.log2(2 * half / grid)))
+    widened = set()
+
+    # bisect the three codes together, one firing each a transient
     while not all(search.done for search in searches.values()):
-        fired = column.fire([(codes[name], searches[name].probe) for name in codes])
-        for name, result in zip(codes, fired):
+        active = [name for name in codes if not searches[name].done]
+        fired = column.fire([(codes[name], searches[name].probe) for name in active])
+        for name, result in zip(active, fired):
             searches[name].update(result["dout"])
-        print(f"# model: trim bisection {searches['zero'].taken} of {TRIM_BISECTION_STEPS}",
-              file=sys.stderr, flush=True)
+            if sa_offset.at_edge(searches[name]) and name not in widened:
+                print(f"# model: code {codes[name]} left its bracket, wide bracket", file=sys.stderr, flush=True)
+                searches[name] = sa_offset.Bisection(-TRIM_BRACKET_MV, TRIM_BRACKET_MV, TRIM_BISECTION_STEPS)
+                widened.add(name)
+        print(f"# model: trim bisection, transient {column.runs}", file=sys.stderr, flush=True)
     offsets = {name: search.result() for name, search in searches.items()}
     plus = abs(offsets["plus"] - offsets["zero"])
     minus = abs(offsets["minus"] - offsets["zero"])
     return {"step_mv": max(plus, minus) / sa_offset.FULL_MAGNITUDE, "range_mv": min(plus, minus),
-            "offset_zero_mv": offsets["zero"], "transients": column.runs}
+            "offset_zero_mv": offsets["zero"], "transients": column.runs, "wide_brackets": len(widened)}
 
 
 def report(name, value, digits=3):
@@ -484,6 +498,8 @@ def main():
     for index, sample in enumerate(samples):
         report(f"cell_sample{index}_ua", sample)
     report("offset_zero_mv", trim["offset_zero_mv"])
+    report("trim_transients", trim["transients"], 0)
+    report("trim_wide_brackets", trim["wide_brackets"], 0)
     report("dv_first_read_mv", reads[0]["dv_sim_mv"])
     report("read_replica_ps", timed["replica_ps"])
     report("read_chain_ps", timed["chain_ps"])
