@@ -8,7 +8,8 @@ Selected cell through a read
 * reltol=1e-4 gear (copies of the slice_read folder at tt of the CI run of commit 4d02324); on a
 * copy of this bench's folder of that run it gave a disturb of 107.5 mV and a swing of 413.2 mV
 * against 107.4 and 414.0 at fs_hot, sample 1.
-.option reltol=1e-3 method=trap trtol=1
+* KLU only solves faster
+.option reltol=1e-3 method=trap trtol=1 klu
 
 * ramp the supply
 Vsupply VDD 0 pwl 0 0 1n {vdd}

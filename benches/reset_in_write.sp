@@ -8,7 +8,8 @@ Reset arriving inside a write
 * reltol=1e-4 gear (copies of the slice_read folder at tt of the CI run of commit 4d02324); on a
 * copy of this bench's folder of that run it gave a word-line pulse of 1.570 ns and a flip of
 * 0.772 ns against 1.572 and 0.771 at ss_hot.
-.option reltol=1e-3 method=trap trtol=1
+* KLU only solves faster
+.option reltol=1e-3 method=trap trtol=1 klu
 
 * ramp the supply
 Vsupply VDD 0 pwl 0 0 1n {vdd}

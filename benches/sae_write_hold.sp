@@ -8,7 +8,8 @@ Sense enable held off through a long write
 * reltol=1e-4 gear (copies of the slice_read folder at tt of the CI run of commit 4d02324); on a
 * copy of this bench's folder of that run, with the deck's own 0.2 ns limit, it gave SAE 20.8 mV
 * against 20.7 mV at ss_hot.
-.option reltol=1e-3 method=trap trtol=1
+* KLU only solves faster
+.option reltol=1e-3 method=trap trtol=1 klu
 
 * ramp the supply
 Vsupply VDD 0 pwl 0 0 1n {vdd}

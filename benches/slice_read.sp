@@ -3,6 +3,9 @@ Slice read timing at 250 MHz
 .include $ROOT/circuits/column.sp
 .include $ROOT/benches/slice.sp
 
+* KLU only solves faster, 11 % at tt with every figure the same
+.option klu
+
 * ramp the supply
 Vsupply VDD 0 pwl 0 0 1n {vdd}
 

@@ -8,7 +8,8 @@ Read after a write of the same bit
 * reltol=1e-4 gear (copies of the slice_read folder at tt of the CI run of commit 4d02324); on a
 * copy of this bench's folder of that run it gave dv_write_loss_mv of -8.6 against -9.5 at tt,
 * each differential within 1.6 mV.
-.option reltol=1e-3 method=trap trtol=1
+* KLU only solves faster
+.option reltol=1e-3 method=trap trtol=1 klu
 
 * ramp the supply
 Vsupply VDD 0 pwl 0 0 1n {vdd}
