@@ -406,10 +406,12 @@ class Column:
             return []
         return [(start + at, before), (start + at + EDGE, after)]
 
-    def deck(self, firings, timed=()):
+    def deck(self, firings, timed=(), outputs=()):
         """Deck of (stimulus, differential) firings, where the stimulus is the trim code with
         CAL_BIT added for CAL. A differential of None holds precharge and equalizer until
-        eq_lead_ps before SAE and uses no level switches, as a calibration firing in the macro."""
+        eq_lead_ps before SAE and uses no level switches, as a calibration firing in the macro.
+        Timed firings measure SAE to the falling output, and those in outputs that output to
+        DOUT, which must change in that firing."""
         vdd = self.vdd
         if any(differential is None for _, differential in firings) and self.eq_lead_ps is None:
             raise BenchError("a calibration firing needs the equalizer's lead")
@@ -518,6 +520,14 @@ class Column:
                     f"targ v({output}) val={half} fall=1 td={start + SAE_AT:.4f}n"
                 )
                 names.append(f"resolve{index}")
+            if index in outputs:
+                output = "sb" if differential_mv > 0 else "rb"
+                edge = "rise" if differential_mv > 0 else "fall"
+                control.append(
+                    f"meas tran output{index} trig v({output}) val={half} fall=1 td={start + SAE_AT:.4f}n "
+                    f"targ v(dout) val={half} {edge}=1 td={start + SAE_AT:.4f}n"
+                )
+                names.append(f"output{index}")
         control.append(".endc")
         return "\n".join(lines + [""] + control + [".end", ""]), names
 
@@ -531,22 +541,27 @@ class Column:
         self.sae_lag_ps += measured - self.eq_lead_ps
         return measured
 
-    def fire(self, firings, resolve=False, settle=True):
-        """Run one transient; per firing: DOUT, kickback on both bitlines, resolution time.
+    def fire(self, firings, resolve=False, settle=True, output=False):
+        """Run one transient; per firing: DOUT, kickback on both bitlines, resolution time, and
+        with output the time from the falling output to DOUT.
 
         With settle, each firing follows one firing at its own code, because the first firing
         after a code change (or after the operating point) still carries the previous state of
-        the finger nodes.
+        the finger nodes. With output, that firing reads the other sign, so DOUT changes in every
+        measured firing.
         """
+        if output and not settle:
+            raise BenchError("an output time needs the settle firings")
         if settle:
             sequence, measured = [], []
             for stimulus, differential_mv in firings:
-                sequence.append((stimulus, READ_MV))
+                opposite = output and differential_mv is not None and differential_mv > 0
+                sequence.append((stimulus, -READ_MV if opposite else READ_MV))
                 measured.append(len(sequence))
                 sequence.append((stimulus, differential_mv))
         else:
             sequence, measured = list(firings), list(range(len(firings)))
-        text, names = self.deck(sequence, measured if resolve else [])
+        text, names = self.deck(sequence, measured if resolve else [], measured if output else [])
         self.runs += 1
         stem = f"firing_{self.runs:02d}"
         values = parse_output(run_ngspice(self.workdir, stem, text), names)
@@ -561,6 +576,7 @@ class Column:
                 "kickback_blb_mv": 1e3 * (values[f"blbmin{index}"] - values[f"blbpre{index}"]),
                 "resolution_ps": 1e12 * values[f"resolve{index}"] if f"resolve{index}" in values else None,
                 "eq_lead_ps": 1e12 * values[f"eqlead{index}"] if f"eqlead{index}" in values else None,
+                "output_ps": 1e12 * values[f"output{index}"] if f"output{index}" in values else None,
             })
         return results
 

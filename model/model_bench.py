@@ -60,20 +60,41 @@ FIRST_EDGE_NS = 1.0
 CAL_LOW_NS = 0.5
 READ_WORDS = (5, 6)
 
+# the slice lumps 14 of the 16 columns in its array load, and the lead deck has no drawn column
+SLICE_COLUMNS = 2
+LOAD_COLUMNS = 14
+
+# copies of the row path, replica and SAE chain in the die-spread deck, one mismatch draw each,
+# and the time that the deck runs past the nominal SAE, far beyond any copy's spread
+# Ten copies leave the spread's estimate within about 24 % at one standard error. sf_cold, where
+# the model's spread is held against the slice's 30 mismatch samples, takes 30 like them: three
+# sets of ten there gave 7.4, 9.4 and 10.7 ps, and all 30 10.4 ps.
+DIE_SAMPLES = 10
+DIE_SAMPLES_AT = {"sf_cold": 30}
+DIE_MARGIN_NS = 0.3
+
 # kit's threshold mismatch coefficient of sg13_lv_nmos in mV um (sg13g2_moslv_mismatch.lib)
 PELGROM_NMOS = 3.9
 
 # an operating point that gmin stepping missed and source stepping then found
 STEPPING = re.compile(r"^\s*Warning: (dynamic|true) gmin stepping failed\s*$", re.IGNORECASE)
+# KLU finds a singular matrix in the direct attempt at some mismatch draws' operating points,
+# which gmin stepping then finds, at a floating node inside a kit cell's off stack
+SINGULAR = re.compile(r"^\s*Warning: singular matrix:\s+check node \S+\s*$", re.IGNORECASE)
 
 BenchError = sa_offset.BenchError
 
 
 def parse_figures(text, names):
-    """The offset bench's parser, after dropping the gmin warnings of a stepping that completed."""
-    if "stepping completed" in text.lower():
-        text = "\n".join(line for line in text.splitlines() if not STEPPING.search(line))
-    return sa_offset.parse_output(text, names)
+    """The offset bench's parser, after dropping the warnings of an operating point that a
+    stepping then found: the gmin warnings, and a singular matrix of the direct attempt before
+    the stepping completed. A singular matrix after that still fails."""
+    lines = text.splitlines()
+    completed = [index for index, line in enumerate(lines) if "stepping completed" in line.lower()]
+    if completed:
+        lines = [line for index, line in enumerate(lines)
+                 if not STEPPING.search(line) and not (index < completed[0] and SINGULAR.search(line))]
+    return sa_offset.parse_output("\n".join(lines), names)
 
 
 def mismatch_header(text, seed):
@@ -110,10 +131,10 @@ def subcircuits(text):
     return bodies
 
 
-def statements(body):
-    """Instance lines of a subcircuit body, continuation lines joined."""
+def joined_lines(body):
+    """Lines of a subcircuit, the .subckt line first, continuation lines joined."""
     joined = []
-    for line in body[1:-1]:
+    for line in body:
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
@@ -122,6 +143,11 @@ def statements(body):
         else:
             joined.append(words)
     return joined
+
+
+def statements(body):
+    """Instance lines of a subcircuit body, continuation lines joined."""
+    return joined_lines(body)[1:-1]
 
 
 def replica_cells(text):
@@ -156,6 +182,68 @@ def device_area(text, subckt, name):
     raise BenchError(f"no device {name} in {subckt}")
 
 
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def spice_number(text):
+    """A SPICE value with an optional scale letter, as a float."""
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)", text.lower())
+    if not match:
+        raise BenchError(f"not a SPICE number: {text}")
+    return float(match.group(1)) * SPICE_SCALE.get(match.group(2), 1.0)
+
+
+def scaled_load(text, columns):
+    """The slice's array load for a number of columns, named array_load_COLUMNS: every width,
+    wire capacitance and finger count scaled from the 14 columns that it lumps, except a single
+    finger, which is one lumped device already."""
+    bodies = subcircuits(text)
+    if "array_load" not in bodies:
+        raise BenchError("no array_load subcircuit in the slice")
+    factor = columns / LOAD_COLUMNS
+    lines = []
+    for words in statements(bodies["array_load"]):
+        scaled = []
+        for word in words:
+            key, _, value = word.partition("=")
+            if key.lower() in ("w", "c"):
+                scaled.append(f"{key}={spice_number(value) * factor:.6g}")
+            elif key.lower() == "ng" and value != "1":
+                fingers = int(value) * factor
+                if abs(fingers - round(fingers)) > 1e-9:
+                    raise BenchError(f"{words[0]}: {value} fingers do not scale to {columns} columns")
+                scaled.append(f"ng={round(fingers)}")
+            else:
+                scaled.append(word)
+        lines.append(" ".join(scaled))
+    header = joined_lines(bodies["array_load"])[0]
+    return "\n".join([" ".join(header[:1] + [f"array_load_{columns}"] + header[2:]), *lines,
+                      f".ends array_load_{columns}"]) + "\n"
+
+
+def lead_block(text, columns):
+    """The slice's registers, control, decoder and replica with no data column, every shared
+    line loaded by the array load of all the columns."""
+    bodies = subcircuits(text)
+    if "slice" not in bodies:
+        raise BenchError("no slice subcircuit in the slice netlist")
+    header = joined_lines(bodies["slice"])[0]
+    ports = [port for port in header[2:] if not port.upper().startswith("DOUT")]
+    lines = [" ".join([".subckt", "lead_block", *ports])]
+    loads = 0
+    for words in statements(bodies["slice"]):
+        cell = words[-1].lower()
+        if cell in ("column", "out_latch"):
+            continue
+        if cell == "array_load":
+            words = words[:-1] + [f"array_load_{columns}"]
+            loads += 1
+        lines.append(" ".join(words))
+    if loads != 1:
+        raise BenchError(f"expected one array load in the slice, found {loads}")
+    return "\n".join(lines + [".ends lead_block"]) + "\n"
+
+
 def offset_sigma_estimate():
     """Untrimmed offset sigma from the kit's threshold mismatch on the input and latch pairs,
     the latch referred to the input at a gain of one."""
@@ -167,7 +255,8 @@ def offset_sigma_estimate():
 
 
 class Simulator:
-    """Decks written and run one at a time in the run folder."""
+    """Decks written and run one at a time in the run folder. The decks of the periphery solve
+    with KLU, which changed no figure and cut the die-spread deck's time by 1.7 at tt."""
 
     def __init__(self, workdir, header, netlist, vdd):
         self.workdir = Path(workdir)
@@ -193,7 +282,11 @@ class Simulator:
             raise BenchError(f"missing: {stdcells}")
         text = "* output latch, slice and array load\n"
         text += sa_offset.strip_title(ROOT / "circuits" / "out_latch.sp")
-        text += sa_offset.strip_title(ROOT / "benches" / "slice.sp")
+        slice_text = sa_offset.strip_title(ROOT / "benches" / "slice.sp")
+        text += slice_text
+        text += "* the slice's periphery alone, with the load of every column\n"
+        text += scaled_load(slice_text, LOAD_COLUMNS + SLICE_COLUMNS)
+        text += lead_block(slice_text, LOAD_COLUMNS + SLICE_COLUMNS)
         text += "* kit cells\n"
         for name, body in subcircuits(stdcells.read_text()).items():
             if name not in defined:
@@ -356,11 +449,12 @@ class Simulator:
                  ".endc", ".end"]
         return self.run("replica", lines, ["replica_ps", "chain_ps", "trip_mv"])
 
-    def read(self):
-        """Two reads of the slice, drawn columns, replica, control, decoder and registers."""
+    def read_inputs(self, copies=1):
+        """Clock edges, and the sources of two reads at 250 MHz with a set of kit buffers for
+        each copy of the circuit: CAL clears the registers first, EN is high, WE and the data
+        low. Copy k's buffered inputs carry the suffix k, the only copy's none."""
         vdd = self.vdd
         edges = [FIRST_EDGE_NS + PERIOD_NS * index for index in range(len(READ_WORDS))]
-        stop = edges[-1] + PERIOD_NS + 0.2
         address = {bit: [(0.0, vdd * ((READ_WORDS[0] >> bit) & 1))] for bit in range(4)}
         for edge, word in zip(edges[1:], READ_WORDS[1:]):
             for bit in range(4):
@@ -368,19 +462,83 @@ class Simulator:
                 if level != address[bit][-1][1]:
                     change = edge - 0.5 * PERIOD_NS
                     address[bit] += [(change, address[bit][-1][1]), (change + 0.05, level)]
-        lines = ["Slice read for the model", *self.includes(self.header),
-                 "VDD VDD 0 {vdd}",
-                 "* clock, CAL clears the registers first, EN high and WE low",
+        lines = ["VDD VDD 0 {vdd}",
                  f"Vclk clk_src 0 pulse 0 {{vdd}} {FIRST_EDGE_NS}n 50p 50p 1.95n {PERIOD_NS}n",
-                 "XBCLK CLK clk_src VDD 0 sg13g2_buf_2",
                  f"Vcal cal_src 0 pwl 0 {{vdd}} {CAL_LOW_NS}n {{vdd}} {CAL_LOW_NS + 0.05}n 0",
-                 "XBCAL CAL cal_src VDD 0 sg13g2_buf_1",
-                 "Ven en_src 0 dc {vdd}", "XBEN EN en_src VDD 0 sg13g2_buf_1",
-                 "XBWE WE 0 VDD 0 sg13g2_buf_1",
-                 "XBD0 DIN0 0 VDD 0 sg13g2_buf_1", "XBD1 DIN1 0 VDD 0 sg13g2_buf_1"]
+                 "Ven en_src 0 dc {vdd}"]
         for bit in range(4):
             points = " ".join(f"{t:.3f}n {v:.4f}" for t, v in address[bit])
-            lines += [f"Va{bit} a{bit}_src 0 pwl {points}", f"XBA{bit} A{bit} a{bit}_src VDD 0 sg13g2_buf_1"]
+            lines.append(f"Va{bit} a{bit}_src 0 pwl {points}")
+        for copy in range(copies):
+            suffix = str(copy) if copies > 1 else ""
+            lines += [f"XBCLK{suffix} CLK{suffix} clk_src VDD 0 sg13g2_buf_2",
+                      f"XBCAL{suffix} CAL{suffix} cal_src VDD 0 sg13g2_buf_1",
+                      f"XBEN{suffix} EN{suffix} en_src VDD 0 sg13g2_buf_1",
+                      f"XBWE{suffix} WE{suffix} 0 VDD 0 sg13g2_buf_1",
+                      f"XBD0{suffix} DIN0{suffix} 0 VDD 0 sg13g2_buf_1",
+                      f"XBD1{suffix} DIN1{suffix} 0 VDD 0 sg13g2_buf_1"]
+            lines += [f"XBA{bit}{suffix} A{bit}{suffix} a{bit}_src VDD 0 sg13g2_buf_1" for bit in range(4)]
+        return edges, lines
+
+    def lead(self):
+        """RWL and the read word line of the slice's registers, control, decoder and replica
+        alone, with no data column and the load of all 16 on every shared line, in the two
+        reads of the slice read."""
+        edges, inputs = self.read_inputs()
+        stop = edges[-1] + 0.5 * PERIOD_NS
+        half = 0.5 * self.vdd
+        lines = ["Row path and replica word line for the model", *self.includes(self.header), *inputs,
+                 ".option klu", "Xlead CLK EN WE CAL A0 A1 A2 A3 DIN0 DIN1 VDD 0 lead_block",
+                 ".control", "save CLK xlead.rwl " + " ".join(f"xlead.wl{word}" for word in READ_WORDS),
+                 f"tran 2p {stop:.3f}n 0 10p"]
+        names = []
+        for index, (edge, word) in enumerate(zip(edges, READ_WORDS)):
+            start = f"td={edge - 0.5:.3f}n"
+            lines += [f"meas tran m_clk{index} when v(clk)={half} rise=1 {start}",
+                      f"meas tran m_rwl{index} when v(xlead.rwl)={half} rise=1 {start}",
+                      f"meas tran m_wl{index} when v(xlead.wl{word})={half} rise=1 {start}"]
+            for name in ("clk", "rwl", "wl"):
+                lines.append(f'echo "{name}{index}_v = $&m_{name}{index}"')
+                names.append(f"{name}{index}_v")
+        values = self.run("lead", lines + [".endc", ".end"], names)
+        return [{"lead_ps": 1e12 * (values[f"wl{index}_v"] - values[f"rwl{index}_v"]),
+                 "clk_rwl_ps": 1e12 * (values[f"rwl{index}_v"] - values[f"clk{index}_v"]),
+                 "clk_wl_ps": 1e12 * (values[f"wl{index}_v"] - values[f"clk{index}_v"])}
+                for index in range(len(READ_WORDS))]
+
+    def die_spread(self, clk_sae_ns, copies):
+        """The first read's sensing window, SAE less the word line at mid-rail, in copies of the
+        lead deck's circuit, each with its own mismatch draw. The deck stops DIE_MARGIN_NS past
+        the nominal SAE, clk_sae_ns after the edge."""
+        if copies < 2:
+            raise BenchError("a spread needs at least two copies")
+        edges, inputs = self.read_inputs(copies)
+        word = READ_WORDS[0]
+        half = 0.5 * self.vdd
+        lines = ["Row path, replica and SAE chain over mismatch", *self.includes(self.mismatch), *inputs,
+                 ".option klu"]
+        saved = " ".join(f"xlead{copy}.wl{word} xlead{copy}.sae" for copy in range(copies))
+        control = [".control", f"save {saved}",
+                   f"tran 2p {edges[0] + clk_sae_ns + DIE_MARGIN_NS:.3f}n 0 10p"]
+        names = []
+        for copy in range(copies):
+            lines.append(f"Xlead{copy} CLK{copy} EN{copy} WE{copy} CAL{copy} A0{copy} A1{copy} A2{copy} A3{copy} "
+                         f"DIN0{copy} DIN1{copy} VDD 0 lead_block")
+            start = f"td={edges[0] - 0.5:.3f}n"
+            control += [f"meas tran m_wl{copy} when v(xlead{copy}.wl{word})={half} rise=1 {start}",
+                        f"meas tran m_sae{copy} when v(xlead{copy}.sae)={half} rise=1 {start}",
+                        f"let window{copy}_ps = (m_sae{copy} - m_wl{copy}) * 1e12",
+                        f'echo "window{copy}_ps = $&window{copy}_ps"']
+            names.append(f"window{copy}_ps")
+        values = self.run("die_spread", lines + control + [".endc", ".end"], names)
+        return [values[name] for name in names]
+
+    def read(self):
+        """Two reads of the slice, drawn columns, replica, control, decoder and registers."""
+        vdd = self.vdd
+        edges, inputs = self.read_inputs()
+        stop = edges[-1] + PERIOD_NS + 0.2
+        lines = ["Slice read for the model", *self.includes(self.header), *inputs, ".option klu"]
         lines += ["Xslice CLK EN WE CAL A0 A1 A2 A3 DIN0 DIN1 DOUT0 DOUT1 VDD 0 slice",
                   "XLOAD0 DOUT0_LOAD DOUT0 VDD 0 sg13g2_buf_1", "XLOAD1 DOUT1_LOAD DOUT1 VDD 0 sg13g2_buf_1",
                   "XWDOUT0 DOUT0 0 cparasitic c=10f", "XWDOUT1 DOUT1 0 cparasitic c=10f",
@@ -405,8 +563,16 @@ class Simulator:
                 f"meas tran m_bl{index} find v(xslice.bl0) at=$&m_sae{index}",
                 f"meas tran m_blb{index} find v(xslice.blb0) at=$&m_sae{index}",
                 f"meas tran m_dout{index} find v(dout0) at={edge + PERIOD_NS - 0.1:.3f}n",
+                f"meas tran m_clk{index} when v(clk)={half} rise=1 {start}",
             ]
-            for name in ("rwl", "wl", "trip", "sae", "rbl", "bl", "blb", "dout"):
+            quantities = ["rwl", "wl", "trip", "sae", "rbl", "bl", "blb", "dout", "clk"]
+            # both outputs change in the second read, DOUT0 from word 5's 0 to word 6's 1 and DOUT1
+            # the other way
+            if index == len(READ_WORDS) - 1:
+                control += [f"meas tran m_rise{index} when v(dout0)={half} rise=1 td={edge:.3f}n",
+                            f"meas tran m_fall{index} when v(dout1)={half} fall=1 td={edge:.3f}n"]
+                quantities += ["rise", "fall"]
+            for name in quantities:
                 control.append(f'echo "{name}{index}_v = $&m_{name}{index}"')
                 names.append(f"{name}{index}_v")
         values = self.run("read", lines + control + [".endc", ".end"], names)
@@ -423,12 +589,15 @@ class Simulator:
                 "replica_ps": 1e12 * (get("trip") - get("rwl")),
                 "dv_sim_mv": 1e3 * (get("blb") - get("bl")) * (1 if index == 0 else -1),
             })
+            if f"rise{index}_v" in values:
+                reads[-1]["read_rise_ns"] = 1e9 * (get("rise") - get("clk"))
+                reads[-1]["read_fall_ns"] = 1e9 * (get("fall") - get("clk"))
+                reads[-1]["read_ns"] = max(reads[-1]["read_rise_ns"], reads[-1]["read_fall_ns"])
         return reads
 
 
-def trim_step(workdir, header, netlist, vdd):
+def trim_step(column):
     """Offsets at magnitudes 0 and 15 on both signs, by the offset bench's own firing."""
-    column = sa_offset.Column(workdir, header, netlist, vdd)
     codes = {"zero": 0, "plus": sa_offset.FULL_MAGNITUDE,
              "minus": sa_offset.SIGN_BIT | sa_offset.FULL_MAGNITUDE}
     grid = 2 * TRIM_BRACKET_MV / 2 ** TRIM_BISECTION_STEPS
@@ -455,6 +624,19 @@ def trim_step(workdir, header, netlist, vdd):
             "offset_zero_mv": offsets["zero"], "transients": column.runs, "wide_brackets": len(widened)}
 
 
+def sense_and_output(column, dv_mv):
+    """SAE to the amplifier's falling output and on to DOUT at trim code 0, for a read of dv_mv
+    either way, each firing changing DOUT: the firings, DOUT rising and then falling, and the
+    split of the slower."""
+    fired = column.fire([(0, dv_mv), (0, -dv_mv)], resolve=True, output=True)
+    if fired[0]["dout"] != 1 or fired[1]["dout"] != 0:
+        raise BenchError(f"a {dv_mv:.1f} mV differential was read wrong at code 0")
+    try:
+        return fired, read_model.slowest_split(fired)
+    except read_model.ModelError as error:
+        raise BenchError(f"output path: {error}") from None
+
+
 def report(name, value, digits=3):
     print(f"{name} = {value:.{digits}f}", flush=True)
 
@@ -478,15 +660,31 @@ def main():
     parameters["cell_sigma_ua"] = float(np.std(samples, ddof=1))
     parameters.update(simulator.replica())
     parameters["noise_mv"] = simulator.noise()
-    trim = trim_step(workdir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
+    column = sa_offset.Column(workdir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
+    trim = trim_step(column)
     parameters["step_mv"] = trim["step_mv"]
     parameters["range_mv"] = trim["range_mv"]
     parameters["offset_sigma_mv"] = offset_sigma_estimate()
 
-    # read through the slice for the lead and the transistors' differential
+    # time the row path and RWL alone, for the lead and the launch of the timed read
+    leads = simulator.lead()
+    parameters["lead_ps"] = leads[-1]["lead_ps"]
+    parameters["clk_rwl_ps"] = leads[-1]["clk_rwl_ps"]
+
+    # spread of the sensing window over mismatch, common to a die's columns
+    copies = DIE_SAMPLES_AT.get(os.environ["SIGNOFF_CORNER"], DIE_SAMPLES)
+    clk_sae_ns = 1e-3 * (parameters["clk_rwl_ps"] + parameters["replica_ps"] + parameters["chain_ps"])
+    windows = simulator.die_spread(clk_sae_ns, copies)
+    parameters["die_window_sigma_ps"] = float(np.std(windows, ddof=1))
+
+    # fire the amplifier with the model's own differential, through the output latch
+    dv_mv = read_model.dv_at_sae(parameters["cell_ua"], parameters["bitline_ff"], parameters["replica_ps"],
+                                 parameters["chain_ps"], parameters["lead_ps"], parameters["lag_ps"])
+    firings, (parameters["resolution_ps"], parameters["output_ps"]) = sense_and_output(column, dv_mv)
+
+    # read through the slice for the transistors' differential, its own lead printed only
     reads = simulator.read()
     timed = reads[-1]
-    parameters["lead_ps"] = timed["lead_ps"]
 
     # predict and compare
     try:
@@ -497,10 +695,15 @@ def main():
         report(name, float(parameters[name]))
     for index, sample in enumerate(samples):
         report(f"cell_sample{index}_ua", sample)
+    for index, window in enumerate(windows):
+        report(f"die_window{index}_ps", window)
     report("offset_zero_mv", trim["offset_zero_mv"])
     report("trim_transients", trim["transients"], 0)
     report("trim_wide_brackets", trim["wide_brackets"], 0)
     report("dv_first_read_mv", reads[0]["dv_sim_mv"])
+    report("clk_rwl_ps", leads[-1]["clk_rwl_ps"])
+    report("clk_wl_ps", leads[-1]["clk_wl_ps"])
+    report("read_lead_ps", timed["lead_ps"])
     report("read_replica_ps", timed["replica_ps"])
     report("read_chain_ps", timed["chain_ps"])
     report("read_trip_mv", timed["trip_mv"])
@@ -508,6 +711,11 @@ def main():
         report(name, value)
     report("dv_sim_mv", timed["dv_sim_mv"])
     report("dv_error_mv", abs(predicted["dv_model_mv"] - timed["dv_sim_mv"]))
+    for name, firing in zip(("rise", "fall"), firings):
+        report(f"sae_dout_{name}_ps", firing["resolution_ps"] + firing["output_ps"])
+    report("read_rise_ns", timed["read_rise_ns"])
+    report("read_fall_ns", timed["read_fall_ns"])
+    report("read_ns", timed["read_ns"])
     report("run_s", time.monotonic() - started, 1)
 
 

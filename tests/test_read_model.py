@@ -4,6 +4,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,6 +28,10 @@ NOMINAL = {
     "step_mv": 4.0,
     "range_mv": 60.0,
     "offset_sigma_mv": 10.0,
+    "die_window_sigma_ps": 6.0,
+    "clk_rwl_ps": 700.0,
+    "resolution_ps": 200.0,
+    "output_ps": 150.0,
 }
 
 
@@ -59,14 +64,57 @@ def test_discharge_time():
 
 
 def test_spread_and_failure_rate():
-    print("checking the spread and the read failure rate")
+    # the cell's 3.5 mV over the 140 ps window, the die's 0.5 mV/ps over 6 ps
+    print("checking the spreads and the read failure rates")
     predicted = read_model.predict(NOMINAL)
     assert predicted["dv_sigma_mv"] == pytest.approx(0.6 / 24.0 * 140.0)
+    assert predicted["dv_die_sigma_mv"] == pytest.approx(3.0)
+    assert predicted["dv_total_sigma_mv"] == pytest.approx(math.hypot(3.5, 3.0))
     assert predicted["trimmed_offset_mv"] == pytest.approx(2.0)
-    spread = math.hypot(3.5, 1.0)
-    expected = math.log10(0.5 * math.erfc((68.0 / spread) / math.sqrt(2.0)))
-    assert predicted["read_fail_log10"] == pytest.approx(expected, rel=1e-6)
-    assert predicted["read_fail_log10"] < -50
+    cell_only = math.log10(0.5 * math.erfc((68.0 / math.hypot(3.5, 1.0)) / math.sqrt(2.0)))
+    assert predicted["read_fail_cell_log10"] == pytest.approx(cell_only, rel=1e-6)
+    with_die = math.log10(0.5 * math.erfc((68.0 / math.sqrt(3.5 ** 2 + 3.0 ** 2 + 1.0)) / math.sqrt(2.0)))
+    assert predicted["read_fail_log10"] == pytest.approx(with_die, rel=1e-6)
+    assert cell_only < predicted["read_fail_log10"] < -40
+
+
+def test_die_term_widens_the_spread():
+    print("checking that a wider die spread raises the failure rate and the share below the floor")
+    narrow = read_model.predict(dict(NOMINAL, die_window_sigma_ps=2.0))
+    wide = read_model.predict(dict(NOMINAL, die_window_sigma_ps=20.0))
+    assert wide["dv_die_sigma_mv"] == pytest.approx(10 * narrow["dv_die_sigma_mv"])
+    assert wide["read_fail_log10"] > narrow["read_fail_log10"]
+    assert wide["die_below_floor_log10"] > narrow["die_below_floor_log10"]
+
+
+def test_die_share_without_a_die_term():
+    # 16 cells at 50 mV with 3 mV each: p = Phi(-10/3), share 1 - (1 - p)^16 = 6.85e-3
+    print("checking the share of dies with the die term at zero")
+    p = 0.5 * math.erfc((10.0 / 3.0) / math.sqrt(2.0))
+    expected = math.log10(1.0 - (1.0 - p) ** 16)
+    assert read_model.die_below_floor_log10(50.0, 3.0, 0.0, cells=16) == pytest.approx(expected, abs=1e-9)
+    assert read_model.die_below_floor_log10(50.0, 3.0, 0.0, cells=1) == pytest.approx(math.log10(p), abs=1e-9)
+
+
+def test_die_share_of_the_die_term_alone():
+    # with no cell spread a die fails when its own term is 10 mV low, Phi(-2.5) at 4 mV
+    print("checking the share of dies with a vanishing cell spread")
+    expected = math.log10(0.5 * math.erfc(2.5 / math.sqrt(2.0)))
+    assert read_model.die_below_floor_log10(50.0, 1e-6, 4.0, cells=256) == pytest.approx(expected, abs=0.01)
+
+
+def test_die_share_against_sampled_dies():
+    print("checking the share of dies against 200000 sampled dies of 16 cells")
+    rng = np.random.default_rng(7)
+    dies = 50.0 + rng.normal(0.0, 4.0, (200000, 1)) + rng.normal(0.0, 3.0, (200000, 16))
+    sampled = math.log10(np.mean(dies.min(axis=1) < 40.0))
+    assert read_model.die_below_floor_log10(50.0, 3.0, 4.0, cells=16) == pytest.approx(sampled, abs=0.01)
+
+
+def test_die_share_far_below_one():
+    print("checking a share far below the smallest double")
+    share = read_model.die_below_floor_log10(90.0, 1.0, 1.0, cells=256)
+    assert math.isfinite(share) and share < -300
 
 
 def test_failure_rate_of_a_marginal_read():
@@ -79,6 +127,35 @@ def test_share_beyond_range():
     print("checking the share beyond the trim range")
     share = 10 ** read_model.beyond_range_log10(30.0, 10.0)
     assert share == pytest.approx(math.erfc(3.0 / math.sqrt(2.0)), rel=1e-9)
+
+
+def test_read_time():
+    # 700 + 120 + 160 + 200 + 150 ps
+    print("checking CLK to DOUT against 1.33 ns")
+    assert read_model.predict(NOMINAL)["read_model_ns"] == pytest.approx(1.33, abs=1e-12)
+    slower = dict(NOMINAL, replica_ps=240.0)
+    assert read_model.predict(slower)["read_model_ns"] == pytest.approx(1.45, abs=1e-12)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_slowest_split_in_both_orders(order):
+    print(f"picking the slower firing, order {order}")
+    firings = [{"resolution_ps": 210.0, "output_ps": 90.0}, {"resolution_ps": 180.0, "output_ps": 140.0}]
+    if order:
+        firings.reverse()
+    assert read_model.slowest_split(firings) == (180.0, 140.0)
+
+
+@pytest.mark.parametrize("firing", [{}, {"resolution_ps": 200.0}, {"resolution_ps": 200.0, "output_ps": None},
+                                    {"resolution_ps": "2OO", "output_ps": 90.0},
+                                    {"resolution_ps": 200.0, "output_ps": float("nan")},
+                                    {"resolution_ps": -5.0, "output_ps": 90.0}])
+def test_slowest_split_fails_on_a_missing_or_garbled_time(firing):
+    print(f"splitting {firing!r}")
+    with pytest.raises(read_model.ModelError):
+        read_model.slowest_split([{"resolution_ps": 200.0, "output_ps": 90.0}, firing])
+    with pytest.raises(read_model.ModelError):
+        read_model.slowest_split([])
 
 
 @pytest.mark.parametrize("name", read_model.PARAMETERS)
@@ -94,6 +171,13 @@ def test_garbled_parameter_raises(value):
     print(f"setting cell_ua to {value!r}")
     with pytest.raises(read_model.ModelError):
         read_model.predict(dict(NOMINAL, cell_ua=value))
+
+
+@pytest.mark.parametrize("value", ["6 ps", float("nan"), -1.0])
+def test_garbled_die_spread_raises(value):
+    print(f"setting die_window_sigma_ps to {value!r}")
+    with pytest.raises(read_model.ModelError):
+        read_model.predict(dict(NOMINAL, die_window_sigma_ps=value))
 
 
 def test_parser_reads_figures():
@@ -135,3 +219,14 @@ def test_parser_accepts_source_stepping_only_when_it_completed():
         model_bench.parse_figures("Warning: Dynamic gmin stepping failed\ncell_ua = 13.0\n", ["cell_ua"])
     with pytest.raises(model_bench.BenchError):
         model_bench.parse_figures(stepped + "Error: source stepping failed\n", ["cell_ua"])
+
+
+def test_parser_accepts_a_singular_matrix_only_before_the_stepping_completed():
+    print("parsing a singular matrix of the operating point's direct attempt")
+    singular = "Warning: singular matrix:  check node xlead5.xdecoder.xn13.net2\n"
+    completed = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    assert model_bench.parse_figures(singular + completed + "cell_ua = 13.0\n", ["cell_ua"]) == {"cell_ua": 13.0}
+    with pytest.raises(model_bench.BenchError):
+        model_bench.parse_figures(completed + singular + "cell_ua = 13.0\n", ["cell_ua"])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.parse_figures(singular + "cell_ua = 13.0\n", ["cell_ua"])
