@@ -427,47 +427,62 @@ Model against transistors
 
 The read model predicts the bitline differential at SAE from the time the selected cell has to
 discharge its bitline before SAE fires, ΔV = (I_cell/C_BL)(t_replica + t_chain − t_lead −
-t_lag), with t = C_BL·ΔV/I for the replica's own discharge. Each term comes from a small block
-simulation at that corner: the cell's read current, the bitline's load, the replica's trip
-time, the SAE chain, the replica word line's lead and the lag of the data bitline behind its word
-line. The model bench also runs one read of the slice on transistors at the same corner, and
-the two must agree within 15 mV at every corner.
+t_lag), with t = C_BL·ΔV/I for the replica's own discharge, and the read time from CLK to DOUT
+as the sum of the block delays: registers, control and RWL driver, the replica's fall, the SAE
+chain, the amplifier's resolution and the output latch and driver. Each term comes from a small
+block simulation at that corner: the cell's read current, the bitline's load, the replica's
+trip time, the SAE chain, the periphery alone for the replica word line's lead and launch, the
+lag of the data bitline behind its word line, and a firing of the amplifier through the output
+latch. The model bench also runs one read of the slice on transistors at the same corner, which
+feeds the model nothing, and the two differentials must agree within 15 mV at every corner.
 
-.. list-table:: Differential at SAE, ``model`` bench (extracted column, periphery from schematics, nominal devices)
+.. list-table:: Read model against transistors, ``model`` bench (extracted column, periphery from schematics, nominal devices)
    :header-rows: 1
 
    * - Corner
-     - Model (mV)
-     - Transistors (mV)
-     - Model minus transistors (mV)
+     - ΔV, model (mV)
+     - ΔV, transistors (mV)
+     - Read time, model (ns)
+     - Read time, transistors (ns)
    * - tt
      - 72.0
      - 72.6
-     - −0.6
+     - 1.495
+     - 1.476
    * - ss_hot
-     - 66.0
-     - 70.3
-     - −4.3
+     - 65.9
+     - 70.4
+     - 2.429
+     - 2.382
    * - ff_cold
-     - 74.2
+     - 74.3
      - 74.5
-     - −0.3
+     - 1.013
+     - 1.002
    * - sf_cold
      - 53.8
      - 55.0
-     - −1.2
+     - 1.882
+     - 1.849
    * - fs_hot
      - 75.5
      - 76.0
-     - −0.6
+     - 1.938
+     - 1.913
 
 The figures come from ``signoff sim signoff/gemsift.toml model`` at the five corners on commit
-1424ac3. The same bench predicts a read failure rate below 10\ :sup:`-63` a read at every
-corner (ss_hot the worst) and a share of amplifiers beyond the trim range below 10\ :sup:`-7.9`
-(ss_hot, range 54 mV a side). Both rest on two estimates: the amplifier's input-referred noise
-of 1.6 to 3.1 mV comes from ``.noise``, because ngspice's devices are silent in a transient, and
-the untrimmed offset's sigma of 9.4 mV comes from the kit's matching coefficient, not from
-mismatch samples.
+ca9e230. The transistor read time is the slice's, CLK to the later of a rising and a falling
+DOUT in one read; the checkerboard's ``read_ns`` under Electrical characteristics is the
+release figure. The model's spread of ΔV adds a term common to a die, from ten mismatch copies
+of the periphery a corner (30 at sf_cold), to the data cell's own. Its total is 3.4 to 3.5 mV at
+four corners and 6.7 mV at sf_cold, where the slice over 30 mismatch samples gave 6.4 mV. At
+sf_cold it predicts that 9.5 % of dies hold at least one cell whose differential falls below
+the 40 mV floor of the offset budget, though every read there still clears the trimmed offset:
+the read failure rate is below 10\ :sup:`-13` a read at every corner (sf_cold the worst). The
+share of amplifiers beyond the trim range is below 10\ :sup:`-7.9` (ss_hot, range 54 mV a
+side). Both rest on two estimates: the amplifier's input-referred noise of 1.6 to 3.1 mV comes
+from ``.noise``, because ngspice's devices are silent in a transient, and the untrimmed offset's
+sigma of 9.4 mV comes from the kit's matching coefficient, not from mismatch samples.
 
 .. image:: model_dv.png
 

@@ -1235,11 +1235,11 @@ The timing report takes no corner
 Read model
 ----------
 
-The read model (``model/read_model.py``) predicts the bitline differential at sense enable
-from block figures, and the ``model`` bench (``model/model_bench.py``) measures those figures
-at each corner with decks of its own and holds the prediction against one transistor read of
-the slice. The data cell discharges its bitline at I_cell/C_BL (t = C_BL·ΔV/I) for as long as
-it has before SAE, so
+The read model (``model/read_model.py``) predicts the bitline differential at sense enable,
+its spread over a die and the read time from block figures, and the ``model`` bench
+(``model/model_bench.py``) measures those figures at each corner with decks of its own and holds
+the prediction against one transistor read of the slice that feeds the model nothing. The data
+cell discharges its bitline at I_cell/C_BL (t = C_BL·ΔV/I) for as long as it has before SAE, so
 
    ΔV = (I_cell / C_BL) · (t_replica + t_chain − t_lead − t_lag)
 
@@ -1251,8 +1251,32 @@ C_BL·ΔV_trip/(k·I_cell), and with steps on both word lines t_lag is zero, whi
 architecture's ΔV_trip/k + (I_cell/C_BL)(t_chain − t_lead). The bench prints that form too
 (``dv_ideal_mv``).
 
+The spread of ΔV has two parts. The data cell's own current varies from cell to cell, and the
+window t_replica + t_chain − t_lead, which is SAE less the word line, varies from die to die
+with the mismatch of the row path, the replica and the SAE chain, common to all 16 columns:
+
+   σ_cell = (σ_I / C_BL) · (t_replica + t_chain − t_lead − t_lag)
+   σ_die = (I_cell / C_BL) · σ_window
+   σ_total = √(σ_cell² + σ_die²)
+
+A die fails the 40 mV floor when the smallest of its 256 differentials falls below it. With its
+die term D drawn once and each cell's term drawn for every cell, the share of such dies is
+E_D[1 − (1 − p(D))^256], where p(D) is the chance that one cell's differential, ΔV + D plus
+its own term, lies below 40 mV. The read failure rate takes ΔV as Gaussian with σ_total, adds
+the amplifier's noise, and compares it with half a trim step, which a search leaves at most.
+
+The read time adds the block delays from CLK to DOUT:
+
+   t_read = t_CLK→RWL + t_replica + t_chain + t_resolve + t_output
+
+where t_CLK→RWL runs through the registers, the control and the RWL driver, t_resolve from SAE
+to the amplifier's falling output at mid-rail and t_output from there through the output
+latch and DOUT driver to DOUT at mid-rail. The replica's own ideal time C_BL·ΔV_trip/(k·I_cell)
+is printed (``replica_ideal_ps``) beside the measured one, and the sum takes the measured one.
+
 Each parameter comes from its own deck in the run folder, on the corner's models, with the
-drawn column extracted and the other blocks from their schematics:
+drawn column extracted and the other blocks from their schematics. The periphery's decks solve
+with KLU, which changed no figure:
 
 ============================== ==================================================================
 Parameter                      Deck
@@ -1272,13 +1296,26 @@ replica_ps, chain_ps, trip_mv  The replica with its RWL from a nand3 and an inv_
                                control block, SAE loaded by two drawn columns and the lumped
                                array. trip_mv is the replica bitline's fall when the trip stage's
                                output passes mid-rail
-lead_ps                        The timed read below
+lead_ps, clk_rwl_ps            The lead deck: the slice's registers, control, decoder and
+                               replica with no data column, every shared line loaded by the
+                               slice's lumped array load scaled from 14 to 16 columns, in the
+                               slice read's two reads. The second read's RWL to word line and
+                               CLK to RWL, at mid-rail
+die_window_sigma_ps            Copies of the lead deck's circuit in one mismatch run (seed 11),
+                               each with its own kit input buffers: the standard deviation of
+                               SAE less the word line in the first read. Ten copies, and 30 at
+                               sf_cold
+resolution_ps, output_ps       Two firings of the drawn column as in the ``sa_offset`` bench, at
+                               trim code 0 with the model's own ΔV either way, each after a
+                               firing of the other sign so that DOUT changes. The split of the
+                               slower firing, which is the one where DOUT falls
 noise_mv                       ``.noise`` of the drawn amplifier with SAE high, inputs 30 mV
                                below the supply and both outputs held at the supply, input-
                                referred and integrated from 1 MHz to 10 GHz
-step_mv, range_mv              Offsets at trim magnitudes 0 and 15 on both signs, each found by
-                               nine halvings of ±256 mV with the firing of the ``sa_offset``
-                               bench, no mismatch
+step_mv, range_mv              Offsets at trim magnitudes 0 and 15 on both signs with the firing
+                               of the ``sa_offset`` bench, no mismatch, each bisected to a 1 mV
+                               interval in a bracket about a nominal 5 mV step, and in ±256 mV
+                               when it ends at an edge of that bracket
 offset_sigma_mv                The kit's threshold mismatch (3.9 mV·um) on the input and latch
                                pairs of the amplifier's schematic, the latch referred to the
                                input at a gain of one
@@ -1287,36 +1324,86 @@ offset_sigma_mv                The kit's threshold mismatch (3.9 mV·um) on the 
 The noise figure is an estimate. ngspice's devices are silent in transient, so the noise of a
 firing cannot be simulated, and the figure takes the amplifier at the start of its evaluation
 as a linear stage over a 10 GHz band, about 1/(2·50 ps) of integration. The untrimmed offset
-sigma is an estimate from the kit's coefficients, not a mismatch run. The model's read failure
-rate takes ΔV as Gaussian with the spread of the cell current over the window, adds the noise,
-and compares it with half a trim step, which a search leaves at most. The share beyond the
+sigma is an estimate from the kit's coefficients, not a mismatch run. The share beyond the
 trim range is that of untrimmed offsets larger than the shorter side of the range.
 
-The timed read is the slice of the macro (registers, control, decoder, replica, two drawn
+The transistor read is the slice of the macro (registers, control, decoder, replica, two drawn
 columns and the lumped array) reading word 5 and then word 6 at 250 MHz, with every input
 through kit buffers. The second read gives ``dv_sim_mv``, BL against BLB at SAE's mid-rail
-point on column 0, where BLB discharges. The bench takes 3.6 to 5.8 minutes a corner, one
-ngspice at a time, and exits non-zero when a deck fails or a figure is missing.
+point on column 0, where BLB discharges, and ``read_ns``, CLK to the later of DOUT0 rising and
+DOUT1 falling, both outputs changing in that read. Its own lead, replica and chain times are
+printed (``read_lead_ps``, ``read_replica_ps``, ``read_chain_ps``) and feed nothing. The bench
+takes 5.5 to 10 minutes a corner, one ngspice at a time, and exits non-zero when a deck fails
+or a figure is missing.
 
-The model meets the transistors at every corner (``model``, working tree of commit 8ad7b2e,
-one run a corner, extracted column, no mismatch except in cell_sigma_ua):
+The model meets the transistors at every corner (``signoff sim signoff/gemsift.toml model`` on
+commit ca9e230, one run a corner, extracted column, no mismatch except in the spread decks).
+The lead deck gives the slice's own lead within 0.6 ps, so the differential and its error
+barely move from those of the earlier model, which took its lead from the slice read (working
+tree of commit 8ad7b2e, one run a corner):
 
-======= ========= ======= ======= ========== ========= ============ ==============
-Corner  ΔV model  ΔV sim  Error   ΔV, ideal  Lead      Read fail    Beyond range
-                                  replica               (log10)      (log10)
-======= ========= ======= ======= ========== ========= ============ ==============
-tt      72.0 mV   72.6 mV 0.6 mV  44.2 mV    132 ps    −113.6       −13.3
-ss_hot  66.0 mV   70.3 mV 4.3 mV  39.4 mV    220 ps    −63.8        −8.0
-ff_cold 74.2 mV   74.5 mV 0.3 mV  46.0 mV    89 ps     −131.2       −19.6
-sf_cold 53.8 mV   55.0 mV 1.2 mV  32.6 mV    178 ps    −95.0        −10.9
-fs_hot  75.5 mV   76.0 mV 0.6 mV  41.9 mV    169 ps    −79.1        −12.9
-======= ========= ======= ======= ========== ========= ============ ==============
+======= ======== ======== ======== ======= ======= =========== ===========
+Corner  Lead,    Lead,    ΔV       ΔV sim  Error   Error with  Read time,
+        lead     slice    model                    the slice's model and
+        deck                                       lead        transistors
+======= ======== ======== ======== ======= ======= =========== ===========
+tt      131.9 ps 131.9 ps 72.0 mV  72.6 mV 0.6 mV  0.6 mV      1.495 and
+                                                               1.476 ns
+ss_hot  220.5 ps 220.0 ps 65.9 mV  70.4 mV 4.4 mV  4.3 mV      2.429 and
+                                                               2.382 ns
+ff_cold 88.6 ps  88.7 ps  74.3 mV  74.5 mV 0.2 mV  0.3 mV      1.013 and
+                                                               1.002 ns
+sf_cold 177.8 ps 177.7 ps 53.8 mV  55.0 mV 1.2 mV  1.2 mV      1.882 and
+                                                               1.849 ns
+fs_hot  168.6 ps 168.5 ps 75.5 mV  76.0 mV 0.6 mV  0.6 mV      1.938 and
+                                                               1.913 ns
+======= ======== ======== ======== ======= ======= =========== ===========
+
+The model's read time is 11 to 47 ps longer than the slice's, 1.1 to 2.0 %. Its SAE-to-DOUT
+part comes from the offset bench's firing, whose falling DOUT takes 469 to 772 ps against
+413 to 685 ps rising, and the sum takes the slower.
+
+The die term dominates the spread at every corner, and at sf_cold it is the largest by far:
+
+======= ======== ======== ========= ========= ============ ============ ============
+Corner  σ_cell   σ_window σ_die     σ_total   Dies below   Read fail,   Read fail,
+                                              40 mV        with the die cell alone
+                                              (log10)      (log10)      (log10)
+======= ======== ======== ========= ========= ============ ============ ============
+tt      2.23 mV  4.5 ps   2.67 mV   3.48 mV   −17.3        −65.2        −113.5
+ss_hot  2.26 mV  8.3 ps   2.55 mV   3.41 mV   −11.4        −44.2        −63.7
+ff_cold 2.07 mV  3.1 ps   2.87 mV   3.54 mV   −19.4        −67.5        −131.4
+sf_cold 1.88 mV  14.2 ps  6.46 mV   6.73 mV   −1.02        −13.4        −95.0
+fs_hot  2.26 mV  6.0 ps   2.52 mV   3.39 mV   −22.9        −56.0        −79.1
+======= ======== ======== ========= ========= ============ ============ ============
+
+At sf_cold the model gives 9.5 % of dies with at least one differential below the 40 mV floor
+and a read failure rate of 10^-13.4 a read. The slice over 30 mismatch samples at sf_cold
+(``make periphery``, the run in the periphery cases below) gave a sigma of 6.4 mV for each
+sample's smallest differential, against the model's total of 6.73 mV, 5 % apart, and had one
+sample of 30 below the floor. The slice's figure is the smallest of four reads, two columns
+and two words, so its cell part is narrower than one cell's, and its samples vary every device
+of the slice, the amplifier and the data columns' precharge as well. The 30 copies at sf_cold
+come from one deck. Three earlier runs of ten copies each with seeds 11, 12 and 13
+(``die_spread`` deck of the working tree before commit ca9e230, sf_cold) gave 7.4, 9.4 and
+10.7 ps, and 10.4 ps over all 30, so ten copies can leave the die term 40 % under the slice's
+figure. That is why sf_cold takes 30. The 40 mV floor is the project's own row (``dv_sae_floor``,
+``model_dv_floor``), set for the offset budget, and the trim's half step (2.1 mV at sf_cold)
+lies far under it, so a die below the floor still reads. The share of such dies is the margin
+that the floor loses at sf_cold. The share of amplifiers beyond the trim range is 10^-13.3,
+10^-8.0, 10^-19.6, 10^-10.9 and 10^-12.9 at the five corners, as before.
 
 The ``replica_lead_loads_removed`` fault deletes the seven load gates on REN, whose outputs
-go nowhere. At sf_cold the lead grows from 178 to 258 ps, the model gives 17.3 mV against
-21.2 mV on transistors, and the ``model_dv_floor`` row fails (``model`` at sf_cold on a copy of
-the working tree with the patch applied). The fault is now judged by ``model_dv_floor_sf_cold``,
-the same floor at sf_cold alone, so its check runs one model run rather than five.
+go nowhere. The lead deck now carries it: at sf_cold the model gives 17.3 mV against 21.2 mV on
+transistors, an error of 3.9 mV that the agreement row passes, and ``model_dv_floor_sf_cold``
+fails (``model`` at sf_cold on a copy of commit ca9e230 with the patch applied, 595 s). Before
+the lead deck, the model's lead came from the same slice read and the fault moved both sides.
+
+The model bench's CPU time in the first runs on that commit was 340, 328, 372, 614 and 328 s
+at tt, ss_hot, ff_cold, sf_cold and fs_hot, with five runs on the 8 cores, against 183 s at tt
+before the lead and spread decks (commit f6a18da). The die-spread deck took 415 s of the 614 s at
+sf_cold. Its trim bisection now starts each code in a bracket about a nominal step, on the same
+1 mV grid, which saved 24 s at tt with every figure the same (commits 6ffd51d and f6a18da at tt).
 
 The ideal replica missed the transistors by 28 mV
    The first model used ΔV_trip/k with the replica's measured trip and gave 44.2 mV at tt

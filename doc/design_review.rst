@@ -217,8 +217,10 @@ that stands for them until it is built.
      - high
      - The lead comes from a block deck of the model bench's own (registers, control and
        decoder with the word-line and RWL loads, no columns).
-     - Not built. Pending row ``model_lead_block``. The planted fault is caught today by
-       ``model_dv_floor_sf_cold``, the model's floor at sf_cold, not by the agreement row.
+     - The ``model`` bench's lead deck, whose lead is within 0.6 ps of the slice's at every
+       corner (commit ca9e230). The planted fault now moves the model's own lead deck and
+       fails ``model_dv_floor_sf_cold`` at 17.3 mV, while the agreement row, now a comparison
+       with a read the model did not see, stays at 3.9 mV.
    * - B3
      - One cell at ff, 1.32 V and 100 C leaks 19.08 nA. Moving both rails 0.3 V with the bodies
        on the rails, as drawn, gives 7.42 nA, against 2.47 nA with the bodies held apart, so
@@ -250,8 +252,11 @@ that stands for them until it is built.
      - medium
      - A die-level term from mismatch runs of the replica and lead decks, and the share of dies
        below the floor.
-     - Not built. Pending row ``model_die_spread``; the 30-sample case stands in
-       ``periphery_cases``.
+     - The ``model`` bench's die-spread deck, ten mismatch copies of the lead deck's circuit a
+       corner and 30 at sf_cold, whose total spread there is 6.73 mV against the slice's 6.4 mV
+       (commit ca9e230). The model prints the die and total spreads, the share of dies below
+       the floor (10^-1.0 at sf_cold) and the failure rate with the die term (10^-13.4 there).
+       Tests of the new arithmetic in ``tests/test_read_model.py``.
    * - B6
      - No read right after a write was timed by the checkerboard, whose only such read returned
        the word DOUT already held. A random-address march read 14 to 31 ps slower there.
