@@ -7,7 +7,8 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 GENERATED := circuits/column.sp circuits/macro.sp benches/cal_logic.sp benches/typical.sp benches/checkerboard.sp benches/mapping.sp \
 	benches/trim_wiring.sp
 
-.PHONY: all rtl netlists layout rules sim test pytest signoff crossings offset-yield offset-steps periphery clean
+.PHONY: all rtl netlists layout rules sim test pytest signoff crossings offset-yield offset-steps model-spread periphery \
+	clean
 
 all: rtl netlists layout
 
@@ -60,6 +61,12 @@ STEPS_JOBS ?= 8
 offset-steps: layout
 	$(SIGNOFF) sim signoff/gemsift.toml sa_offset_steps --corner tt,ff_cold --samples 12 \
 		--out $(STEPS_OUT) -j $(STEPS_JOBS)
+
+# the read model with 30 mismatch copies in its die spread at sf_cold, to hold its total spread
+# against the slice's 30 samples there, outside CI
+SPREAD_OUT ?= build/work/model_spread
+model-spread: layout
+	$(SIGNOFF) sim signoff/gemsift.toml model_spread --corner sf_cold --out $(SPREAD_OUT)
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS_OUT ?= build/work/crossings

@@ -474,7 +474,8 @@ The figures come from ``signoff sim signoff/gemsift.toml model`` at the five cor
 ca9e230. The transistor read time is the slice's, CLK to the later of a rising and a falling
 DOUT in one read; the checkerboard's ``read_ns`` under Electrical characteristics is the
 release figure. The model's spread of ΔV adds a term common to a die, from ten mismatch copies
-of the periphery a corner (30 at sf_cold), to the data cell's own. Its total is 3.4 to 3.5 mV at
+of the periphery a corner (30 at sf_cold in that run, as ``make model-spread`` takes them), to
+the data cell's own. Its total is 3.4 to 3.5 mV at
 four corners and 6.7 mV at sf_cold, where the slice over 30 mismatch samples gave 6.4 mV. At
 sf_cold it predicts that 9.5 % of dies hold at least one cell whose differential falls below
 the 40 mV floor of the offset budget, though every read there still clears the trimmed offset:

@@ -829,6 +829,20 @@ Verification inside 60 minutes
    offset samples 133.4 against 119.6, the slowest run 2498 s against 2324 s), so the spec part
    grew by the time the faults saved, and ``mapping`` started 43.1 minutes in.
 
+   The slice benches (``slice_read``, ``write_read``, ``sae_write_hold``, ``reset_in_write``
+   and ``read_disturb``) then took KLU as their solver. At tt the first four gave every figure
+   the same to the last printed digit in 7 to 11 % less time (``signoff sim`` at tt on commits
+   6ffd51d and 1255e8c, four runs of each at once), and ``read_disturb`` gave the same swings
+   at ff_cold and fs_hot as the CI runs before it (499 to 520 and 413 to 429 mV). The CI run of
+   commit d91c021 took 62.9 minutes with 417 minutes of user time, its spec part 3107 s and its
+   planted faults 634 s, its slowest run the ff_cold checkerboard at 2284 s. Its benches took
+   169.9 CPU minutes in the checkerboards, 116.5 in the offset samples, 36.8 in the model (20.0
+   before its lead and spread decks, which the read model section gives), 15.2 in
+   ``sa_offset_equal``, 13.7 in ``typical``, 12.6 in ``mapping``, 23.9 in the four slice benches
+   and 10.0 in ``slice_read``, about 408 in all. The model's run at sf_cold, with 30 copies in its
+   die spread, made the planted ``replica_lead_loads_removed`` the last fault by 6 minutes, so
+   CI now takes ten copies there and the 30 moved to ``make model-spread``.
+
 A short bench of the trim wiring
    The ``trim_wiring`` bench places the macro netlist, with the extracted drawn column in all 16
    places and the rest from its schematics, and holds it idle as reset does (CAL high, the clock
@@ -1303,8 +1317,8 @@ lead_ps, clk_rwl_ps            The lead deck: the slice's registers, control, de
                                CLK to RWL, at mid-rail
 die_window_sigma_ps            Copies of the lead deck's circuit in one mismatch run (seed 11),
                                each with its own kit input buffers: the standard deviation of
-                               SAE less the word line in the first read. Ten copies, and 30 at
-                               sf_cold
+                               SAE less the word line in the first read. Ten copies, and 30 in
+                               ``make model-spread`` at sf_cold
 resolution_ps, output_ps       Two firings of the drawn column as in the ``sa_offset`` bench, at
                                trim code 0 with the model's own ΔV either way, each after a
                                firing of the other sign so that DOUT changes. The split of the
@@ -1377,8 +1391,11 @@ sf_cold 1.88 mV  14.2 ps  6.46 mV   6.73 mV   −1.02        −13.4        −9
 fs_hot  2.26 mV  6.0 ps   2.52 mV   3.39 mV   −22.9        −56.0        −79.1
 ======= ======== ======== ========= ========= ============ ============ ============
 
-At sf_cold the model gives 9.5 % of dies with at least one differential below the 40 mV floor
-and a read failure rate of 10^-13.4 a read. The slice over 30 mismatch samples at sf_cold
+The sf_cold row of this table comes from 30 copies, as CI took them on that commit and as
+``make model-spread`` (the ``model_spread`` bench, outside CI) takes them now. CI takes ten at
+every corner, which keeps the planted fault's single model run at sf_cold short. At sf_cold the
+model gives 9.5 % of dies with at least one differential below the 40 mV floor and a read
+failure rate of 10^-13.4 a read. The slice over 30 mismatch samples at sf_cold
 (``make periphery``, the run in the periphery cases below) gave a sigma of 6.4 mV for each
 sample's smallest differential, against the model's total of 6.73 mV, 5 % apart, and had one
 sample of 30 below the floor. The slice's figure is the smallest of four reads, two columns
@@ -1387,7 +1404,7 @@ of the slice, the amplifier and the data columns' precharge as well. The 30 copi
 come from one deck. Three earlier runs of ten copies each with seeds 11, 12 and 13
 (``die_spread`` deck of the working tree before commit ca9e230, sf_cold) gave 7.4, 9.4 and
 10.7 ps, and 10.4 ps over all 30, so ten copies can leave the die term 40 % under the slice's
-figure. That is why sf_cold takes 30. The 40 mV floor is the project's own row (``dv_sae_floor``,
+figure. That is why the comparison takes 30. The 40 mV floor is the project's own row (``dv_sae_floor``,
 ``model_dv_floor``), set for the offset budget, and the trim's half step (2.1 mV at sf_cold)
 lies far under it, so a die below the floor still reads. The share of such dies is the margin
 that the floor loses at sf_cold. The share of amplifiers beyond the trim range is 10^-13.3,
@@ -1404,6 +1421,9 @@ at tt, ss_hot, ff_cold, sf_cold and fs_hot, with five runs on the 8 cores, again
 before the lead and spread decks (commit f6a18da). The die-spread deck took 415 s of the 614 s at
 sf_cold. Its trim bisection now starts each code in a bracket about a nominal step, on the same
 1 mV grid, which saved 24 s at tt with every figure the same (commits 6ffd51d and f6a18da at tt).
+In the CI run of commit d91c021, with 30 copies at sf_cold, the model's five runs took 36.8 CPU
+minutes against 20.0 in the CI run of commit 5b7f35b, and the planted fault's model run at
+sf_cold set the fault part at 634 s against 272 s, so CI now takes ten copies at sf_cold too.
 
 The ideal replica missed the transistors by 28 mV
    The first model used ΔV_trip/k with the replica's measured trip and gave 44.2 mV at tt

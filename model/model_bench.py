@@ -1,5 +1,6 @@
 """Read model bench"""
 
+import argparse
 import math
 import os
 import re
@@ -30,7 +31,7 @@ TRIM_BISECTION_STEPS = 9
 # Each code starts in a narrow bracket on the same 1 mV grid, about the offset that a nominal
 # 5 mV step predicts, and a bisection that ends at an edge of its bracket runs again in the
 # wide one, so a wrong guess costs firings, never a figure. The model's column has no mismatch,
-# and its offset at code 0 was 3.1 to 6.5 mV and its step 3.7 to 7.3 mV over the corners.
+# and its offset at code 0 was 5.5 to 6.5 mV and its step 3.7 to 5.9 mV over the corners.
 TRIM_PREDICTED = {"zero": (0.0, 16.0), "plus": (-75.0, 64.0), "minus": (75.0, 64.0)}
 
 # row 0 rises at WORD_AT_PS and the current is read at CURRENT_AT_PS
@@ -66,11 +67,10 @@ LOAD_COLUMNS = 14
 
 # copies of the row path, replica and SAE chain in the die-spread deck, one mismatch draw each,
 # and the time that the deck runs past the nominal SAE, far beyond any copy's spread
-# Ten copies leave the spread's estimate within about 24 % at one standard error. sf_cold, where
-# the model's spread is held against the slice's 30 mismatch samples, takes 30 like them: three
-# sets of ten there gave 7.4, 9.4 and 10.7 ps, and all 30 10.4 ps.
+# Ten copies leave the spread's estimate within about 24 % at one standard error, so the spread
+# is held against the slice's 30 mismatch samples with 30 copies at sf_cold, outside CI (make
+# model-spread): three sets of ten there gave 7.4, 9.4 and 10.7 ps, and all 30 10.4 ps.
 DIE_SAMPLES = 10
-DIE_SAMPLES_AT = {"sf_cold": 30}
 DIE_MARGIN_NS = 0.3
 
 # kit's threshold mismatch coefficient of sg13_lv_nmos in mV um (sg13g2_moslv_mismatch.lib)
@@ -79,7 +79,7 @@ PELGROM_NMOS = 3.9
 # an operating point that gmin stepping missed and source stepping then found
 STEPPING = re.compile(r"^\s*Warning: (dynamic|true) gmin stepping failed\s*$", re.IGNORECASE)
 # KLU finds a singular matrix in the direct attempt at some mismatch draws' operating points,
-# which gmin stepping then finds, at a floating node inside a kit cell's off stack
+# at a floating node inside a kit cell's off stack, which gmin stepping then solves
 SINGULAR = re.compile(r"^\s*Warning: singular matrix:\s+check node \S+\s*$", re.IGNORECASE)
 
 BenchError = sa_offset.BenchError
@@ -566,8 +566,8 @@ class Simulator:
                 f"meas tran m_clk{index} when v(clk)={half} rise=1 {start}",
             ]
             quantities = ["rwl", "wl", "trip", "sae", "rbl", "bl", "blb", "dout", "clk"]
-            # both outputs change in the second read, DOUT0 from word 5's 0 to word 6's 1 and DOUT1
-            # the other way
+            # time both outputs of the second read, DOUT0 rising from word 5's 0 to word 6's 1
+            # and DOUT1 falling
             if index == len(READ_WORDS) - 1:
                 control += [f"meas tran m_rise{index} when v(dout0)={half} rise=1 td={edge:.3f}n",
                             f"meas tran m_fall{index} when v(dout1)={half} fall=1 td={edge:.3f}n"]
@@ -641,7 +641,11 @@ def report(name, value, digits=3):
     print(f"{name} = {value:.{digits}f}", flush=True)
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Read model bench")
+    parser.add_argument("--die-copies", type=int, default=DIE_SAMPLES,
+                        help="mismatch copies of the periphery in the die-spread deck")
+    options = parser.parse_args(argv)
     keys = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER", "PDK_ROOT")
     missing = [key for key in keys if not os.environ.get(key)]
     if missing:
@@ -671,10 +675,9 @@ def main():
     parameters["lead_ps"] = leads[-1]["lead_ps"]
     parameters["clk_rwl_ps"] = leads[-1]["clk_rwl_ps"]
 
-    # spread of the sensing window over mismatch, common to a die's columns
-    copies = DIE_SAMPLES_AT.get(os.environ["SIGNOFF_CORNER"], DIE_SAMPLES)
+    # measure the sensing window's spread over mismatch, common to a die's columns
     clk_sae_ns = 1e-3 * (parameters["clk_rwl_ps"] + parameters["replica_ps"] + parameters["chain_ps"])
-    windows = simulator.die_spread(clk_sae_ns, copies)
+    windows = simulator.die_spread(clk_sae_ns, options.die_copies)
     parameters["die_window_sigma_ps"] = float(np.std(windows, ddof=1))
 
     # fire the amplifier with the model's own differential, through the output latch
@@ -682,7 +685,7 @@ def main():
                                  parameters["chain_ps"], parameters["lead_ps"], parameters["lag_ps"])
     firings, (parameters["resolution_ps"], parameters["output_ps"]) = sense_and_output(column, dv_mv)
 
-    # read through the slice for the transistors' differential, its own lead printed only
+    # read through the slice for the transistors' differential, printing its own lead only
     reads = simulator.read()
     timed = reads[-1]
 
