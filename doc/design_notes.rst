@@ -843,6 +843,17 @@ Verification inside 60 minutes
    die spread, made the planted ``replica_lead_loads_removed`` the last fault by 6 minutes, so
    CI now takes ten copies there and the 30 moved to ``make model-spread``.
 
+   The CI run of commit 05e41d3, with that change and nothing else, took 83.3 minutes with 581
+   minutes of user time, its spec part 4408 s and its planted faults 547 s. Its benches ran 30
+   to 55 % slower than the same work in the run of commit d91c021 on the same cores (the
+   checkerboards 224.0 CPU minutes against 169.9, the offset samples 181.2 against 116.5, the
+   slowest run, the ff_cold checkerboard, 3091 s against 2284 s), with no other simulation on the
+   machine during the run, so it passed the 50 minutes allowed for one run as well. Every row's
+   figure was the same as in the run of commit d91c021. Between two runs of the same work on
+   this machine the speed has varied by more than any cut of this section saved, and the 60 and
+   400 minutes stay missed, as the pending row ``ci_time`` records. The amplifiers, about 40 % of
+   the whole-macro decks' devices, are the lever left.
+
 A short bench of the trim wiring
    The ``trim_wiring`` bench places the macro netlist, with the extracted drawn column in all 16
    places and the rest from its schematics, and holds it idle as reset does (CAL high, the clock
@@ -1393,7 +1404,11 @@ fs_hot  2.26 mV  6.0 ps   2.52 mV   3.39 mV   −22.9        −56.0        −7
 
 The sf_cold row of this table comes from 30 copies, as CI took them on that commit and as
 ``make model-spread`` (the ``model_spread`` bench, outside CI) takes them now. CI takes ten at
-every corner, which keeps the planted fault's single model run at sf_cold short. At sf_cold the
+every corner, which keeps the planted fault's single model run at sf_cold short. With ten, the
+CI run of commit 05e41d3 printed at sf_cold a window spread of 7.4 ps, a die term of 3.36 mV and
+a total of 3.85 mV, 40 % under the slice's figure, 10^-2.17 of dies below the floor and a read
+failure rate of 10^-34.6, and every other corner's figure as in the table. CI's spread at
+sf_cold is therefore the narrower estimate, and the table's is the one held against the slice. At sf_cold the
 model gives 9.5 % of dies with at least one differential below the 40 mV floor and a read
 failure rate of 10^-13.4 a read. The slice over 30 mismatch samples at sf_cold
 (``make periphery``, the run in the periphery cases below) gave a sigma of 6.4 mV for each

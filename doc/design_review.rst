@@ -240,10 +240,11 @@ that stands for them until it is built.
        the offset bench measures only the codes that rows read, each cut is measured against
        its figures, and CI is budgeted at 60 minutes with 400 minutes of user time.
      - The CI log of each landing, with its time, user time and slowest run in the pending row
-       ``ci_time`` while the 30-minute aim is missed. The CI runs of commits 5b7f35b and b31ed98
-       took 61.5 and 61.0 minutes with 404 and 431 minutes of user time, their slowest runs
-       2324 and 2498 s, against 95.3 minutes and 630 minutes before, so the 60 and 400 minutes
-       are still missed by a little. The design
+       ``ci_time`` while the 30-minute aim is missed. The CI runs of commits 5b7f35b, b31ed98,
+       d91c021 and 05e41d3 took 61.5, 61.0, 62.9 and 83.3 minutes with 404, 431, 417 and 581
+       minutes of user time, their slowest runs 2324, 2498, 2284 and 3091 s, against 95.3
+       minutes and 630 minutes before. The last ran the same work as the one before it 30 to
+       55 % slower on the same cores, and the 60 and 400 minutes are still missed. The design
        notes give the time table.
    * - B5
      - At sf_cold the model prints a spread of 1.88 mV and a failure figure of 10^-95, while the

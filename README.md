@@ -23,7 +23,7 @@ Gemsift is a 16-word by 16-bit single-port 6T SRAM macro on IHP SG13G2 (sg13_lv 
 
 ## Results
 
-These figures come from the whole run of `make test` by `.ci/run` on a clean clone of commit b31ed98, with an empty HOME on 8 cores (61.0 minutes, user time 431 minutes, verdict SIGNOFF OPEN for `gemsift` with its four planted faults caught, SIGNOFF PASS for `column` with its planted fault caught), and every figure is the same as in the run of commit 5b7f35b (61.5 minutes, 404 minutes). Every transistor figure of the macro comes from the extracted drawn column (bitcells, precharge, write driver and sense amplifier, capacitance only) placed 16 times in a macro whose registers, control, decoder, replica and output latches are simulated from their schematics, and the calibration logic is co-simulated in the whole-macro runs. signoff's own output lines say that such a run's rows are met or measured "on the schematic", because the periphery in it is simulated from its schematic, while its data columns are the extracted drawn layout. The model rows come from the read model, fed by block runs at each corner and set against one transistor read of that corner. The logic rows come from the logic's RTL in Icarus and from its routed layout with extracted wire. Offset rows have 12 fixed-seed samples a corner and the read SNM 30. Against the CI run of commit d31e9a9 (95.3 minutes), the offset, SNM, model, logic and block rows gave the same figures. The checkerboard now times two reads right after a write whose words differ from DOUT in every bit, which raised the read time by 15 ps at tt and 39 ps at ss_hot; the worst read after a read or an idle cycle moved by −3 to +6 ps and each corner's differential at SAE by at most 0.7 mV, except the largest at tt, which fell 1.6 mV with the new order of reads. The design notes give the cuts under "Verification inside 60 minutes".
+These figures come from the whole run of `make test` by `.ci/run` on a clean clone of commit 05e41d3, with an empty HOME on 8 cores (83.3 minutes, user time 581 minutes, verdict SIGNOFF OPEN for `gemsift` with its four planted faults caught, SIGNOFF PASS for `column` with its planted fault caught), and every row's figure is the same as in the run of commit d91c021 (62.9 minutes, 417 minutes), whose benches ran 30 to 55 % faster on the same cores. Every transistor figure of the macro comes from the extracted drawn column (bitcells, precharge, write driver and sense amplifier, capacitance only) placed 16 times in a macro whose registers, control, decoder, replica and output latches are simulated from their schematics, and the calibration logic is co-simulated in the whole-macro runs. signoff's own output lines say that such a run's rows are met or measured "on the schematic", because the periphery in it is simulated from its schematic, while its data columns are the extracted drawn layout. The model rows come from the read model, fed by block runs at each corner (its lead and launch from a deck of the periphery alone) and set against one transistor read of that corner that feeds it nothing. The model also predicts the read time, 1.495, 2.429, 1.013, 1.882 and 1.938 ns at tt, ss_hot, ff_cold, sf_cold and fs_hot against 1.476, 2.382, 1.002, 1.849 and 1.913 ns in that slice read, and the spread of the differential over a die. The logic rows come from the logic's RTL in Icarus and from its routed layout with extracted wire. Offset rows have 12 fixed-seed samples a corner and the read SNM 30. Against the CI run of commit d31e9a9 (95.3 minutes), the offset, SNM, logic and block rows gave the same figures, and the model's rows moved by at most 0.1 mV as printed here. The checkerboard now times two reads right after a write whose words differ from DOUT in every bit, which raised the read time by 15 ps at tt and 39 ps at ss_hot; the worst read after a read or an idle cycle moved by −3 to +6 ps and each corner's differential at SAE by at most 0.7 mV, except the largest at tt, which fell 1.6 mV with the new order of reads. The design notes give the cuts under "Verification inside 60 minutes".
 
 | Row | Limit | tt | ss_hot | ff_cold | sf_cold | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -46,8 +46,8 @@ These figures come from the whole run of `make test` by `.ci/run` on a clean clo
 | Replica against data bitline (%) | ±5 (project) | −0.1 | 5.7 | −6.1 | 0.1 | −0.4 | missed at ss_hot and ff_cold, pending (tool) |
 | Data bitline load (fF) | printed | 21.7 | 21.9 | 21.6 | 21.8 | 21.8 | printed |
 | Array standby leakage at 100 C, stretch (nA) | at most 300 | | | 4877 | | | missed |
-| Model against transistors, model minus transistors (mV) | at most 15 | −0.6 | −4.3 | −0.3 | −1.2 | −0.6 | met |
-| Differential at SAE from the model (mV) | at least 40 (project) | 72.0 | 66.0 | 74.2 | 53.8 | 75.5 | met |
+| Model against transistors, model minus transistors (mV) | at most 15 | −0.6 | −4.4 | −0.2 | −1.2 | −0.6 | met |
+| Differential at SAE from the model (mV) | at least 40 (project) | 72.0 | 65.9 | 74.3 | 53.8 | 75.5 | met |
 | Calibration logic against the trim search, 208 columns, failures | 0 | 0 | | | | | met |
 | Unknown logic outputs after 64 resets | 0 | 0 | | | | | met |
 | Logic route violations | 0 | 0 | | | | | met |
@@ -64,15 +64,16 @@ The datasheet (`doc/datasheet.rst`) gives the ports, the operation, the start-up
 |---|---|---|
 | `make` | Compiles the calibration logic for co-simulation (`build/rtl/`), draws the column and regenerates the netlists and decks that scripts type out, failing if they differ from the committed ones. | seconds |
 | `make sim` | Runs the typical whole-macro bench at tt. | 26 minutes on one core |
-| `make test` | Runs every check as CI does: the pytest tests, the own LU.b and wide-metal rule script on the drawn column, then `signoff run` on each configuration in `signoff/`, then prints the pending list. | about 61 minutes on 8 cores |
+| `make test` | Runs every check as CI does: the pytest tests, the own LU.b and wide-metal rule script on the drawn column, then `signoff run` on each configuration in `signoff/`, then prints the pending list. | 63 to 83 minutes on 8 cores |
 | `make layout` | Draws the data column into `build/gds/`. | under a second |
 | `make rules` | Draws the column and measures LU.b and the wide-metal spacing on it. | about 2.5 s |
 | `make crossings` | Runs each block's shortest bench at the crossings of the ranges, outside CI. | not timed |
 | `make offset-yield` | Runs the trim search on 100 samples at ss_hot and ff_cold, outside CI. | 40 to 75 minutes on 8 cores |
 | `make offset-steps` | Measures the local trim steps about each final code and across the 7-to-8 carry on CI's 12 samples at tt and ff_cold, outside CI. | 39 minutes with two runs at once |
+| `make model-spread` | Runs the read model at sf_cold with 30 mismatch copies in its die spread, to hold its spread against the slice's 30 samples, outside CI. | about 10 minutes |
 | `make periphery` | Runs the slice at sf_cold over 30 mismatch samples, with a 40 % clock duty at ss_hot, and through power-up with no clock at ff_cold, outside CI. | not timed |
 
-`make sim` took 26 minutes on one core when a clean clone of the released project was tried with an empty HOME before this change (the commit of that trial was not recorded), and gave 0 errors, a read time of 1.494 ns and 1.055 mW at tt (extracted column, periphery from its schematic). It prints nothing until the run ends, so leave it running. In the CI run of commit b31ed98 the `typical` bench alone took 872 s (14.5 minutes) and gave 0 errors, 1.496 ns and 1.055 mW, the read time 2 ps longer with the 200 ps step limit. `make test` took 61.0 minutes on 8 cores in the CI run of commit b31ed98. The offset-yield samples took 99 to 182 s each, eight at once, in the run of commit df5832f, which puts the 200 samples at 40 to 75 minutes. `make layout` and `make rules` were timed by hand on the working tree of this README's commit, and `make` from its steps run one by one there. `make offset-steps` took 38.9 minutes with `STEPS_JOBS=2` on commit 2aa9863, 155 to 238 s a sample. No run time has been recorded for `make crossings` or `make periphery`.
+`make sim` took 26 minutes on one core when a clean clone of the released project was tried with an empty HOME before this change (the commit of that trial was not recorded), and gave 0 errors, a read time of 1.494 ns and 1.055 mW at tt (extracted column, periphery from its schematic). It prints nothing until the run ends, so leave it running. In the CI run of commit b31ed98 the `typical` bench alone took 872 s (14.5 minutes) and gave 0 errors, 1.496 ns and 1.055 mW, the read time 2 ps longer with the 200 ps step limit. `make test` took 62.9 minutes on 8 cores in the CI run of commit d91c021 and 83.3 minutes in that of commit 05e41d3, whose benches ran 30 to 55 % slower on the same cores. The model bench at sf_cold with 30 copies, as `make model-spread` runs it, took 614 s with five model runs on the 8 cores (commit ca9e230). The offset-yield samples took 99 to 182 s each, eight at once, in the run of commit df5832f, which puts the 200 samples at 40 to 75 minutes. `make layout` and `make rules` were timed by hand on the working tree of this README's commit, and `make` from its steps run one by one there. `make offset-steps` took 38.9 minutes with `STEPS_JOBS=2` on commit 2aa9863, 155 to 238 s a sample. No run time has been recorded for `make crossings` or `make periphery`.
 
 `signoff sim` empties a run folder and writes each bench and corner into it as `spec/BENCH/CORNER/`, with the deck as run (`run.sp`), the ngspice log (`run.log`) and the output of the bench's measure script (`post.log`). The folder is `build/signoff/gemsift.sim.BENCH/` unless you give `--out`. The whole-macro benches also leave their waveforms there as a text table, `macro.txt`, with a time column and CLK, RST_N, READY, DOUT, SAE, PCH_B, the bitlines, the word lines and the supply current. The figures are printed at the end of the run and kept in `spec/table.md` and `spec/values.csv`. `make sim` therefore leaves its waveforms in `build/signoff/gemsift.sim.typical/spec/typical/tt/macro.txt`. `signoff run` keeps its verdict and figures in `build/signoff/NAME/report.json`, and the targets outside CI write under `build/work/`.
 
