@@ -478,8 +478,9 @@ of the periphery a corner (30 at sf_cold in that run, as ``make model-spread`` t
 the data cell's own. Its total is 3.4 to 3.5 mV at
 four corners and 6.7 mV at sf_cold, where the slice over 30 mismatch samples gave 6.4 mV. At
 sf_cold it predicts that 9.5 % of dies hold at least one cell whose differential falls below
-the 40 mV floor of the offset budget, though every read there still clears the trimmed offset:
-the read failure rate is below 10\ :sup:`-13` a read at every corner (sf_cold the worst). The
+the 40 mV floor of the offset budget. Such a cell still reads unless its differential also
+falls under the trimmed offset and the noise, and the predicted read failure rate is below
+10\ :sup:`-13` a read at every corner (sf_cold the worst). The
 share of amplifiers beyond the trim range is below 10\ :sup:`-7.9` (ss_hot, range 54 mV a
 side). Both rest on two estimates: the amplifier's input-referred noise of 1.6 to 3.1 mV comes
 from ``.noise``, because ngspice's devices are silent in a transient, and the untrimmed offset's

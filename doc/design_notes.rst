@@ -1358,8 +1358,8 @@ through kit buffers. The second read gives ``dv_sim_mv``, BL against BLB at SAE'
 point on column 0, where BLB discharges, and ``read_ns``, CLK to the later of DOUT0 rising and
 DOUT1 falling, both outputs changing in that read. Its own lead, replica and chain times are
 printed (``read_lead_ps``, ``read_replica_ps``, ``read_chain_ps``) and feed nothing. The bench
-takes 5.5 to 10 minutes a corner, one ngspice at a time, and exits non-zero when a deck fails
-or a figure is missing.
+runs one ngspice at a time and exits non-zero when a deck fails or a figure is missing. Its run
+times are given below the tables.
 
 The model meets the transistors at every corner (``signoff sim signoff/gemsift.toml model`` on
 commit ca9e230, one run a corner, extracted column, no mismatch except in the spread decks).
@@ -1388,7 +1388,7 @@ The model's read time is 11 to 47 ps longer than the slice's, 1.1 to 2.0 %. Its 
 part comes from the offset bench's firing, whose falling DOUT takes 469 to 772 ps against
 413 to 685 ps rising, and the sum takes the slower.
 
-The die term dominates the spread at every corner, and at sf_cold it is the largest by far:
+The die term is the larger part of the spread at every corner, and at sf_cold by far:
 
 ======= ======== ======== ========= ========= ============ ============ ============
 Corner  σ_cell   σ_window σ_die     σ_total   Dies below   Read fail,   Read fail,
@@ -1408,8 +1408,8 @@ every corner, which keeps the planted fault's single model run at sf_cold short.
 CI run of commit 05e41d3 printed at sf_cold a window spread of 7.4 ps, a die term of 3.36 mV and
 a total of 3.85 mV, 40 % under the slice's figure, 10^-2.17 of dies below the floor and a read
 failure rate of 10^-34.6, and every other corner's figure as in the table. CI's spread at
-sf_cold is therefore the narrower estimate, and the table's is the one held against the slice. At sf_cold the
-model gives 9.5 % of dies with at least one differential below the 40 mV floor and a read
+sf_cold is therefore the narrower estimate, and the table's is the one held against the slice.
+At sf_cold the model gives 9.5 % of dies with at least one differential below the 40 mV floor and a read
 failure rate of 10^-13.4 a read. The slice over 30 mismatch samples at sf_cold
 (``make periphery``, the run in the periphery cases below) gave a sigma of 6.4 mV for each
 sample's smallest differential, against the model's total of 6.73 mV, 5 % apart, and had one
@@ -1419,10 +1419,11 @@ of the slice, the amplifier and the data columns' precharge as well. The 30 copi
 come from one deck. Three earlier runs of ten copies each with seeds 11, 12 and 13
 (``die_spread`` deck of the working tree before commit ca9e230, sf_cold) gave 7.4, 9.4 and
 10.7 ps, and 10.4 ps over all 30, so ten copies can leave the die term 40 % under the slice's
-figure. That is why the comparison takes 30. The 40 mV floor is the project's own row (``dv_sae_floor``,
-``model_dv_floor``), set for the offset budget, and the trim's half step (2.1 mV at sf_cold)
-lies far under it, so a die below the floor still reads. The share of such dies is the margin
-that the floor loses at sf_cold. The share of amplifiers beyond the trim range is 10^-13.3,
+figure. That is why the comparison takes 30. The 40 mV floor is the project's own row
+(``dv_sae_floor``, ``model_dv_floor``), set for the offset budget, and the trim's half step (2.1 mV at sf_cold)
+lies far under it, so a cell below the floor still reads unless its differential also falls
+under the trimmed offset and the noise, which the read failure rate counts. The share of dies
+below the floor is the margin that the floor loses at sf_cold. The share of amplifiers beyond the trim range is 10^-13.3,
 10^-8.0, 10^-19.6, 10^-10.9 and 10^-12.9 at the five corners, as before.
 
 The ``replica_lead_loads_removed`` fault deletes the seven load gates on REN, whose outputs
@@ -1436,6 +1437,8 @@ at tt, ss_hot, ff_cold, sf_cold and fs_hot, with five runs on the 8 cores, again
 before the lead and spread decks (commit f6a18da). The die-spread deck took 415 s of the 614 s at
 sf_cold. Its trim bisection now starts each code in a bracket about a nominal step, on the same
 1 mV grid, which saved 24 s at tt with every figure the same (commits 6ffd51d and f6a18da at tt).
+With ten copies at every corner the model's runs took 540 to 649 s a corner in the CI run of
+commit 05e41d3, on a machine that ran every bench 30 to 55 % slower than in the run before it.
 In the CI run of commit d91c021, with 30 copies at sf_cold, the model's five runs took 36.8 CPU
 minutes against 20.0 in the CI run of commit 5b7f35b, and the planted fault's model run at
 sf_cold set the fault part at 634 s against 272 s, so CI now takes ten copies at sf_cold too.

@@ -256,7 +256,7 @@ def offset_sigma_estimate():
 
 class Simulator:
     """Decks written and run one at a time in the run folder. The decks of the periphery solve
-    with KLU, which changed no figure and cut the die-spread deck's time by 1.7 at tt."""
+    with KLU, which changed no figure and ran the die-spread deck 1.7 times faster at tt."""
 
     def __init__(self, workdir, header, netlist, vdd):
         self.workdir = Path(workdir)
