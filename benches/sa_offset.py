@@ -410,8 +410,8 @@ class Column:
         """Deck of (stimulus, differential) firings, where the stimulus is the trim code with
         CAL_BIT added for CAL. A differential of None holds precharge and equalizer until
         eq_lead_ps before SAE and uses no level switches, as a calibration firing in the macro.
-        Timed firings measure SAE to the falling output, and those in outputs that output to
-        DOUT, which must change in that firing."""
+        Timed firings measure SAE to the falling output, and firings in outputs measure that
+        output to DOUT, which must change in that firing."""
         vdd = self.vdd
         if any(differential is None for _, differential in firings) and self.eq_lead_ps is None:
             raise BenchError("a calibration firing needs the equalizer's lead")

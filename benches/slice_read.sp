@@ -3,7 +3,8 @@ Slice read timing at 250 MHz
 .include $ROOT/circuits/column.sp
 .include $ROOT/benches/slice.sp
 
-* KLU only solves faster, 11 % at tt with every figure the same
+* KLU only solves faster, 11 % at tt with every figure the same (signoff sim at tt on commits
+* 6ffd51d and 1255e8c)
 .option klu
 
 * ramp the supply

@@ -255,8 +255,9 @@ that stands for them until it is built.
        below the floor.
      - The ``model`` bench's die-spread deck, ten mismatch copies of the lead deck's circuit a
        corner, and 30 at sf_cold in ``make model-spread``, whose total spread there is 6.73 mV
-       against the slice's 6.4 mV (``model`` at sf_cold on commit ca9e230, which took 30). The model prints the die and total spreads, the share of dies below
-       the floor (10^-1.0 at sf_cold) and the failure rate with the die term (10^-13.4 there).
+       against the slice's 6.4 mV (``model`` at sf_cold on commit ca9e230, which took 30).
+       The model prints the die and total spreads, the share of dies below the floor
+       (10^-1.0 at sf_cold) and the failure rate with the die term (10^-13.4 there).
        Tests of the new arithmetic in ``tests/test_read_model.py``.
    * - B6
      - No read right after a write was timed by the checkerboard, whose only such read returned

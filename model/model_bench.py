@@ -704,7 +704,6 @@ def main(argv=None):
     report("trim_transients", trim["transients"], 0)
     report("trim_wide_brackets", trim["wide_brackets"], 0)
     report("dv_first_read_mv", reads[0]["dv_sim_mv"])
-    report("clk_rwl_ps", leads[-1]["clk_rwl_ps"])
     report("clk_wl_ps", leads[-1]["clk_wl_ps"])
     report("read_lead_ps", timed["lead_ps"])
     report("read_replica_ps", timed["replica_ps"])
