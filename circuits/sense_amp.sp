@@ -31,113 +31,86 @@ XM11 T4B T4 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88
 XM12 T4B T4 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 * BL side fingers of 1, 2, 4 and 8 units
-* A unit is three devices in series from P to the tail: a minimum current device with its gate
-* on VDD, then a magnitude switch and a sign switch, each 0.15/0.2 um. The 0.2 um switches set
-* the step near 3.7 mV at ss_hot and 7.3 mV at ff_cold.
-* The current device has its gate on VDD, not on the bitline. A finger gated by its own
+* A unit is two devices in series from P to the tail, a magnitude switch and then a sign switch,
+* each 0.15/0.32 um. Their series length sets the unit's current: two 0.32 um switches carry
+* 17.8 uA at tt with P at 0.9 V and the tail at 0.15 V, 11 % more than the three-device unit they
+* replace (a current device of 0.13 um with its gate on VDD and two 0.2 um switches), and 0.32 um
+* is the longest gate that keeps 0.18 um of poly space between two gates on 0.5 um slots.
+* Dropping the current device takes 30 devices and 30 nodes out of every amplifier.
+* The current device had its gate on VDD, not on the bitline. A finger gated by its own
 * bitline pulled that bitline down at sense enable and lost most of its effect at ss_hot, which
 * made the step change 2.4 times from ss_hot to ff_cold.
 * Each finger keeps its own sign switch. One switch shared by a side leaves a floating node
 * under the selected fingers of the other side, whose charge then sets most of the step.
 * Every unit is a chain of its own, drawn as one 0.15 um channel. A finger drawn as one wide
 * channel carried only about three quarters of the current of its narrow units.
-XF0L P VDD F0L VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS0L F0L T0 H0L VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG0L H0L T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XF1L0 P VDD F1L0 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS1L0 F1L0 T1 H1L0 VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG1L0 H1L0 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XF1L1 P VDD F1L1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS1L1 F1L1 T1 H1L1 VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG1L1 H1L1 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XF2L0 P VDD F2L0 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS2L0 F2L0 T2 H2L0 VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG2L0 H2L0 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XF2L1 P VDD F2L1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS2L1 F2L1 T2 H2L1 VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG2L1 H2L1 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XF2L2 P VDD F2L2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS2L2 F2L2 T2 H2L2 VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG2L2 H2L2 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XF2L3 P VDD F2L3 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS2L3 F2L3 T2 H2L3 VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG2L3 H2L3 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XF3L0 P VDD F3L0 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS3L0 F3L0 T3 H3L0 VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG3L0 H3L0 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XF3L1 P VDD F3L1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS3L1 F3L1 T3 H3L1 VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG3L1 H3L1 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XF3L2 P VDD F3L2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS3L2 F3L2 T3 H3L2 VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG3L2 H3L2 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XF3L3 P VDD F3L3 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS3L3 F3L3 T3 H3L3 VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG3L3 H3L3 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XF3L4 P VDD F3L4 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS3L4 F3L4 T3 H3L4 VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG3L4 H3L4 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XF3L5 P VDD F3L5 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS3L5 F3L5 T3 H3L5 VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG3L5 H3L5 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XF3L6 P VDD F3L6 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS3L6 F3L6 T3 H3L6 VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG3L6 H3L6 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XF3L7 P VDD F3L7 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS3L7 F3L7 T3 H3L7 VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG3L7 H3L7 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS0L P T0 H0L VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG0L H0L T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS1L0 P T1 H1L0 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG1L0 H1L0 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS1L1 P T1 H1L1 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG1L1 H1L1 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS2L0 P T2 H2L0 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG2L0 H2L0 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS2L1 P T2 H2L1 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG2L1 H2L1 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS2L2 P T2 H2L2 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG2L2 H2L2 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS2L3 P T2 H2L3 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG2L3 H2L3 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS3L0 P T3 H3L0 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG3L0 H3L0 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS3L1 P T3 H3L1 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG3L1 H3L1 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS3L2 P T3 H3L2 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG3L2 H3L2 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS3L3 P T3 H3L3 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG3L3 H3L3 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS3L4 P T3 H3L4 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG3L4 H3L4 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS3L5 P T3 H3L5 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG3L5 H3L5 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS3L6 P T3 H3L6 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG3L6 H3L6 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS3L7 P T3 H3L7 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG3L7 H3L7 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * BLB side fingers of 1, 2, 4 and 8 units
-XF0R Q VDD F0R VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS0R F0R T0 H0R VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG0R H0R T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XF1R0 Q VDD F1R0 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS1R0 F1R0 T1 H1R0 VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG1R0 H1R0 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XF1R1 Q VDD F1R1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS1R1 F1R1 T1 H1R1 VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG1R1 H1R1 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XF2R0 Q VDD F2R0 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS2R0 F2R0 T2 H2R0 VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG2R0 H2R0 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XF2R1 Q VDD F2R1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS2R1 F2R1 T2 H2R1 VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG2R1 H2R1 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XF2R2 Q VDD F2R2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS2R2 F2R2 T2 H2R2 VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG2R2 H2R2 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XF2R3 Q VDD F2R3 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS2R3 F2R3 T2 H2R3 VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG2R3 H2R3 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XF3R0 Q VDD F3R0 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS3R0 F3R0 T3 H3R0 VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG3R0 H3R0 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XF3R1 Q VDD F3R1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS3R1 F3R1 T3 H3R1 VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG3R1 H3R1 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XF3R2 Q VDD F3R2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS3R2 F3R2 T3 H3R2 VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG3R2 H3R2 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XF3R3 Q VDD F3R3 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS3R3 F3R3 T3 H3R3 VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG3R3 H3R3 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XF3R4 Q VDD F3R4 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS3R4 F3R4 T3 H3R4 VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG3R4 H3R4 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XF3R5 Q VDD F3R5 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS3R5 F3R5 T3 H3R5 VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG3R5 H3R5 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XF3R6 Q VDD F3R6 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS3R6 F3R6 T3 H3R6 VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG3R6 H3R6 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XF3R7 Q VDD F3R7 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS3R7 F3R7 T3 H3R7 VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG3R7 H3R7 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS0R Q T0 H0R VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG0R H0R T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS1R0 Q T1 H1R0 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG1R0 H1R0 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS1R1 Q T1 H1R1 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG1R1 H1R1 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS2R0 Q T2 H2R0 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG2R0 H2R0 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS2R1 Q T2 H2R1 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG2R1 H2R1 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS2R2 Q T2 H2R2 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG2R2 H2R2 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS2R3 Q T2 H2R3 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG2R3 H2R3 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS3R0 Q T3 H3R0 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG3R0 H3R0 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS3R1 Q T3 H3R1 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG3R1 H3R1 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS3R2 Q T3 H3R2 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG3R2 H3R2 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS3R3 Q T3 H3R3 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG3R3 H3R3 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS3R4 Q T3 H3R4 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG3R4 H3R4 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS3R5 Q T3 H3R5 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG3R5 H3R5 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS3R6 Q T3 H3R6 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG3R6 H3R6 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS3R7 Q T3 H3R7 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG3R7 H3R7 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * half-unit fingers, on the side opposite the sign while CAL is high
 * Each search trial then decides half a step further on, so the code kept when CAL falls leaves
-* at most half a step. Two current devices in series and a 0.3 um CAL switch give about half
-* a unit's current.
+* at most half a step. Two current devices in series, a 0.3 um CAL switch and a 0.2 um sign
+* switch carry 11.6 uA at tt in the same operating point, 0.65 of a unit's current.
 XEHL P VDD EHL VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XFHL EHL VDD FHL VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSHL FHL CAL HHL VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u

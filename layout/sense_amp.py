@@ -12,6 +12,7 @@ TRACKS = [1.73 + 0.48 * index for index in range(-3, 4)]   # Metal4, wider than 
 PLAN = {"T4B": [0], "VSS": [1, 5], "P": [2], "TAIL": [3], "Q": [4], "T4": [6], "SAE": [0, 6], "SB": [1], "RB": [5]}
 LOCAL = ("T0", "T1", "T2", "T3", "CAL")   # joined on Metal2 beside their own strip
 UNIT = 0.15           # trim unit channel
+UNIT_L = 0.32         # both switches of a unit, the longest gate with 0.18 um of poly space on a slot
 SLIT = 0.21           # field between unit channels
 
 
@@ -34,9 +35,8 @@ def strips():
     for bit, units in ((3, 4), (3, 4), (2, 4), (1, 2), (0, 1)):
         if bit == 1:
             fingers.append(("ptap", 1.0, [("c", "VSS")]))
-        fingers.append(("n", comb(units), [("c", "P"), ("g", "VDD", 0.13), ("g", f"T{bit}", 0.2), ("g", "T4B", 0.2),
-                                           ("c", "TAIL"), ("g", "T4", 0.2), ("g", f"T{bit}", 0.2), ("g", "VDD", 0.13),
-                                           ("c", "Q")], "comb"))
+        fingers.append(("n", comb(units), [("c", "P"), ("g", f"T{bit}", UNIT_L), ("g", "T4B", UNIT_L), ("c", "TAIL"),
+                                           ("g", "T4", UNIT_L), ("g", f"T{bit}", UNIT_L), ("c", "Q")], "comb"))
     fingers.append(("n", 0.15, [("c", "P"), ("g", "VDD", 0.13), ("g", "VDD", 0.13), ("g", "CAL", 0.3), ("g", "T4", 0.2),
                                 ("c", "TAIL"), ("g", "T4B", 0.2), ("g", "CAL", 0.3), ("g", "VDD", 0.13), ("g", "VDD", 0.13),
                                 ("c", "Q")]))
