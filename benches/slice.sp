@@ -60,8 +60,8 @@ XCW13 WL13 VSS cparasitic c=14f
 XCW14 WL14 VSS cparasitic c=14f
 XCW15 WL15 VSS cparasitic c=14f
 
-* add the SAE wire of 14 drawn amplifiers, 12.6 fF each in the extracted column
-XCS SAE VSS cparasitic c=176f
+* add the SAE wire of 14 drawn amplifiers, 2.8 fF each in the extracted column
+XCS SAE VSS cparasitic c=39f
 
 * load SAE with 14 amplifier tails and 56 reset devices
 XST VSS SAE VSS VSS sg13_lv_nmos w=42u l=0.13u ng=28 as=7.14p ad=7.14p ps=70u pd=70u

@@ -110,7 +110,7 @@ XP1R SAEB READ VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1
 
 * drive SAE
 * NMOS-light and PMOS-heavy, because only the rising edge of SAE is timed. It drives 16 drawn
-* sense amplifiers, about 0.15 pF of gates and 0.2 pF of their own SAE wire.
+* sense amplifiers, about 0.15 pF of gates and 45 fF of their own SAE wire.
 XN2 SAE SAEB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XP2 SAE SAEB VDD VDD sg13_lv_pmos w=24u l=0.13u ng=12 as=8.16p ad=8.16p ps=49.36u pd=49.36u
 

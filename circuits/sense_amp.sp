@@ -32,11 +32,11 @@ XM12 T4B T4 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08
 
 * BL side fingers of 1, 2, 4 and 8 units
 * A unit is two devices in series from P to the tail, a magnitude switch and then a sign switch,
-* each 0.15/0.32 um. Their series length sets the unit's current: two 0.32 um switches carry
-* 17.8 uA at tt with P at 0.9 V and the tail at 0.15 V, 11 % more than the three-device unit they
-* replace (a current device of 0.13 um with its gate on VDD and two 0.2 um switches), and 0.32 um
-* is the longest gate that keeps 0.18 um of poly space between two gates on 0.5 um slots.
-* Dropping the current device takes 30 devices and 30 nodes out of every amplifier.
+* each 0.15/0.36 um. Their series length sets the unit's current: two 0.36 um switches carry
+* 16.5 uA at tt with P at 0.9 V and the tail at 0.15 V, 2.3 % more than the three-device unit they
+* replace (a current device of 0.13 um with its gate on VDD and two 0.2 um switches), so the
+* step stays where it was; at ss_hot and ff_cold they carry 12.3 and 20.9 uA against 11.8 and
+* 20.7 uA. Dropping the current device takes 30 devices and 30 nodes out of every amplifier.
 * The current device had its gate on VDD, not on the bitline. A finger gated by its own
 * bitline pulled that bitline down at sense enable and lost most of its effect at ss_hot, which
 * made the step change 2.4 times from ss_hot to ff_cold.
@@ -44,80 +44,77 @@ XM12 T4B T4 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08
 * under the selected fingers of the other side, whose charge then sets most of the step.
 * Every unit is a chain of its own, drawn as one 0.15 um channel. A finger drawn as one wide
 * channel carried only about three quarters of the current of its narrow units.
-XS0L P T0 H0L VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG0L H0L T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS1L0 P T1 H1L0 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG1L0 H1L0 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS1L1 P T1 H1L1 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG1L1 H1L1 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS2L0 P T2 H2L0 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG2L0 H2L0 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS2L1 P T2 H2L1 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG2L1 H2L1 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS2L2 P T2 H2L2 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG2L2 H2L2 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS2L3 P T2 H2L3 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG2L3 H2L3 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS3L0 P T3 H3L0 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG3L0 H3L0 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS3L1 P T3 H3L1 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG3L1 H3L1 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS3L2 P T3 H3L2 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG3L2 H3L2 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS3L3 P T3 H3L3 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG3L3 H3L3 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS3L4 P T3 H3L4 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG3L4 H3L4 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS3L5 P T3 H3L5 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG3L5 H3L5 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS3L6 P T3 H3L6 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG3L6 H3L6 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS3L7 P T3 H3L7 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG3L7 H3L7 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS0L P T0 H0L VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG0L H0L T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS1L0 P T1 H1L0 VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG1L0 H1L0 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS1L1 P T1 H1L1 VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG1L1 H1L1 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS2L0 P T2 H2L0 VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG2L0 H2L0 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS2L1 P T2 H2L1 VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG2L1 H2L1 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS2L2 P T2 H2L2 VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG2L2 H2L2 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS2L3 P T2 H2L3 VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG2L3 H2L3 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS3L0 P T3 H3L0 VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG3L0 H3L0 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS3L1 P T3 H3L1 VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG3L1 H3L1 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS3L2 P T3 H3L2 VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG3L2 H3L2 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS3L3 P T3 H3L3 VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG3L3 H3L3 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS3L4 P T3 H3L4 VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG3L4 H3L4 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS3L5 P T3 H3L5 VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG3L5 H3L5 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS3L6 P T3 H3L6 VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG3L6 H3L6 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS3L7 P T3 H3L7 VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG3L7 H3L7 T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * BLB side fingers of 1, 2, 4 and 8 units
-XS0R Q T0 H0R VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG0R H0R T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS1R0 Q T1 H1R0 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG1R0 H1R0 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS1R1 Q T1 H1R1 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG1R1 H1R1 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS2R0 Q T2 H2R0 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG2R0 H2R0 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS2R1 Q T2 H2R1 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG2R1 H2R1 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS2R2 Q T2 H2R2 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG2R2 H2R2 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS2R3 Q T2 H2R3 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG2R3 H2R3 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS3R0 Q T3 H3R0 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG3R0 H3R0 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS3R1 Q T3 H3R1 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG3R1 H3R1 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS3R2 Q T3 H3R2 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG3R2 H3R2 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS3R3 Q T3 H3R3 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG3R3 H3R3 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS3R4 Q T3 H3R4 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG3R4 H3R4 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS3R5 Q T3 H3R5 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG3R5 H3R5 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS3R6 Q T3 H3R6 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG3R6 H3R6 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XS3R7 Q T3 H3R7 VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XG3R7 H3R7 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.32u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS0R Q T0 H0R VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG0R H0R T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS1R0 Q T1 H1R0 VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG1R0 H1R0 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS1R1 Q T1 H1R1 VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG1R1 H1R1 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS2R0 Q T2 H2R0 VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG2R0 H2R0 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS2R1 Q T2 H2R1 VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG2R1 H2R1 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS2R2 Q T2 H2R2 VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG2R2 H2R2 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS2R3 Q T2 H2R3 VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG2R3 H2R3 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS3R0 Q T3 H3R0 VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG3R0 H3R0 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS3R1 Q T3 H3R1 VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG3R1 H3R1 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS3R2 Q T3 H3R2 VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG3R2 H3R2 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS3R3 Q T3 H3R3 VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG3R3 H3R3 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS3R4 Q T3 H3R4 VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG3R4 H3R4 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS3R5 Q T3 H3R5 VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG3R5 H3R5 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS3R6 Q T3 H3R6 VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG3R6 H3R6 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS3R7 Q T3 H3R7 VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XG3R7 H3R7 T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * half-unit fingers, on the side opposite the sign while CAL is high
 * Each search trial then decides half a step further on, so the code kept when CAL falls leaves
-* at most half a step. Two current devices in series, a 0.3 um CAL switch and a 0.2 um sign
-* switch carry 11.6 uA at tt in the same operating point, 0.65 of a unit's current.
-XEHL P VDD EHL VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XFHL EHL VDD FHL VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XSHL FHL CAL HHL VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XGHL HHL T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XEHR Q VDD EHR VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XFHR EHR VDD FHR VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XSHR FHR CAL HHR VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XGHR HHR T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* at most half a step. A 0.8 um CAL switch and a 0.36 um sign switch carry 11.8 uA at tt with
+* P at 0.9 V and the tail at 0.15 V, 0.71 of a unit's 16.5 uA, as the four-device half unit had
+* 0.72 of the three-device unit.
+XSHL P CAL HHL VSS sg13_lv_nmos w=0.15u l=0.8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XGHL HHL T4 TAIL VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XSHR Q CAL HHR VSS sg13_lv_nmos w=0.15u l=0.8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XGHR HHR T4B TAIL VSS sg13_lv_nmos w=0.15u l=0.36u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 .ends sense_amp
