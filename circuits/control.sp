@@ -32,11 +32,13 @@ XWEN WL_EN WENB VDD VSS sg13g2_inv_2
 XRENB RENB DUM WEQN DRST_B VDD VSS sg13g2_nand3_1
 XREN REN RENB VDD VSS sg13g2_inv_2
 
-* load REN as WL_EN is loaded, plus one gate
+* load REN as WL_EN is loaded, plus three gates
 * Five nand3 and one nand2 input copy WL_EN's load, so REN switches with WL_EN and the lead
-* over the rows is about the predecoder's two stages. The extra nand3 input trims the lead to
-* about 120 ps at tt. Each such input moves the differential by about 7 mV at tt, and sf_cold
-* sees about 0.7 of the tt figure, so tt sits near 70 mV to keep sf_cold clear of 40 mV.
+* over the rows is about the predecoder's two stages. The extra nand3 inputs trim the lead.
+* Each such input moves the differential by about 7 mV at tt, and sf_cold sees about 0.7 of
+* the tt figure, so tt sits near 70 mV to keep sf_cold clear of 40 mV. The last two came with
+* the sense amplifier drawn in rows: its SAE wire is 2.8 fF a column against 12.6 fF before,
+* so SAE rose 22 ps sooner and the differential at tt fell from 72.5 to 59.9 mV (slice_read).
 XRL0 RL0 REN VDD VDD VDD VSS sg13g2_nand3_1
 XRL1 RL1 REN VDD VDD VDD VSS sg13g2_nand3_1
 XRL2 RL2 REN VDD VDD VDD VSS sg13g2_nand3_1
@@ -44,6 +46,8 @@ XRL3 RL3 REN VDD VDD VDD VSS sg13g2_nand3_1
 XRL4 RL4 REN VDD VDD VDD VSS sg13g2_nand3_1
 XRL5 RL5 REN VDD VDD VSS sg13g2_nand2_1
 XRL6 RL6 REN VDD VDD VDD VSS sg13g2_nand3_1
+XRL7 RL7 REN VDD VDD VDD VSS sg13g2_nand3_1
+XRL8 RL8 REN VDD VDD VDD VSS sg13g2_nand3_1
 
 * copy the row gate and driver
 XRWB RWB REN VDD VDD VDD VSS sg13g2_nand3_1

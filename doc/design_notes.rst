@@ -1018,18 +1018,36 @@ and the ends of the strips carry butted substrate and well ties, so every cell i
 holds everywhere. The bitlines run on Metal2, the word line on Metal1, VDD on Metal3 in the
 middle and ground on Metal3 at both edges, which the cells in the next column share.
 
-The sense amplifier stacks one device strip a 0.5 um slot, centred in the column. Every net
-is joined by Metal3 spurs to its own Metal4 tracks, which mirror about the middle of the
-column, so each side of the latch sees the same neighbours. From the left, seven tracks at
-0.48 um pitch carry T4B, ground, P, the tail, Q, ground and T4. SAE shares the outer tracks
-and SB and RB the ground tracks, over spans where those are free. Each via stack sits on the
-side of its own track, so no spur of P, Q or a sign line passes under another track, and the
-tail's stacks alternate between the two sides. The input pair is one strip in ABBA order with
-dummy poly at both ends, and every trim finger keeps its BL side and its BLB side about one
-shared tail contact. Each trim unit is a 0.15 um channel of its own, split from its
-neighbours by field between the contact rows, and the eight units of bit 3 take two strips.
-The magnitude lines and CAL join their two gates on Metal2 beside their own strip. The
-bitlines stop below the input pair, which is the last device that they reach.
+The sense amplifier is drawn in rows across the column, each device's gates upright, so that
+P, Q and the tail reach all their devices within a short height. Every part is mirrored about
+the column's centre line, the BL side on the left. From the top:
+
+- a substrate tie, joined to the ground rails of the cells above;
+- the input pair as a cross quad of two rows with 1 um fingers: in the first row the BL
+  device's two fingers lie left of the BLB device's, in the second row right of them. Each row
+  runs tail, gate, drain, gate, tail, gate, drain, gate, tail, so P and Q each have one shared
+  drain in each row and each side takes one end of each row. The first row's gates meet above
+  it and the second row's below it, BL's contact a slot above BLB's, so neither bitline crosses
+  the other and both carry the same Metal2;
+- the trim ladder: one rung per unit, a 0.15 um channel from the P bar through the magnitude
+  and sign gates to the tail bar in the middle, and on through the other sign and magnitude
+  gates to the Q bar. The magnitude lines are cut between bits and contacted in the gaps; the
+  sign lines run the whole ladder. Every bit's P-side and Q-side units lie in the same rung;
+- the two half units, upright 0.15 um channels under the P and Q bars, with CAL across both;
+- the tail device, two 1.5 um fingers with ground outside;
+- the sign inverter's NMOS, then one N-well holding its PMOS, the P and Q resets, the SB and
+  RB resets and the latch PMOS, with the supply running down its middle to its tie;
+- the latch NMOS as a cross quad of two rows with 1.25 um fingers. The gates are contacted
+  outside the quad; above it SB crosses on Metal1 and RB on Metal2, below it the other way
+  round, so SB and RB carry the same wire on each metal;
+- a second substrate tie.
+
+P, Q, the tail, SAE and VDD run on upright Metal4 tracks (VDD at both edges, P and Q at
+1.10 um from them, the tail and SAE in the middle, one above the other), reached by Metal3
+spurs from via stacks. The pair's tail goes down to the ladder's tail bar on Metal2 in the
+middle. Ground runs on Metal3 at both column edges, as in the cells above. T4 and T4B rise on
+Metal3 beside the latch from the inverter to the ladder, SB and RB on Metal2 at the column
+edges from the latch to the PMOS rows.
 
 .. list-table:: Drawn column
    :header-rows: 1
@@ -1039,31 +1057,36 @@ bitlines stop below the input pair, which is the last device that they reach.
    * - Cell pitch
      - 3.46 x 3.60 um
    * - Column
-     - 3.46 x 137.56 um, of which the sense amplifier takes 72.00 um
+     - 3.46 x 98.08 um, of which the sense amplifier takes 32.52 um (137.56 and 72.00 um before)
+   * - Sense amplifier devices
+     - 77 in the schematic and 87 extracted (111 and 122 before); the column 190 extracted
+       (225 before)
    * - Bitline wire, extracted
-     - 13.5 fF (BL), 14.3 fF (BLB)
-   * - Bitline load with its devices
-     - 21.7 fF at tt, 21.9 fF at ss_hot, 21.5 fF at ff_cold
-   * - Wire on the amplifier's inner nodes P and Q
-     - 26.0 fF and 25.5 fF, and 25.7 fF on the tail
-   * - Read of a stored 0, differential at SAE
-     - 98.5 mV at tt, 44.6 mV at ss_hot, 161.0 mV at ff_cold, all read correctly
-   * - Trim range, extracted amplifier
-     - 71.3 mV at tt, 54.5 mV at ss_hot, 87.3 mV at ff_cold, 64.3 mV at sf_cold, 70.5 mV at fs_hot
-   * - Largest trim step
-     - 5.3 mV at tt, 4.0 mV at ss_hot, 6.3 mV at ff_cold, 4.8 mV at sf_cold, 5.0 mV at fs_hot
-   * - Offset before and after the trim search
-     - 5.1 to 6.6 mV untrimmed, 2.4 mV or less trimmed, at every corner
-   * - Resolution of a 60 mV read
-     - 197 ps at tt, 328 ps at ss_hot, 131 ps at ff_cold, 263 ps at sf_cold, 243 ps at fs_hot
-   * - Three mismatch samples
-     - range 52.0 to 54.5 mV at ss_hot and 84.5 to 87.5 mV at ff_cold, trimmed 2.9 mV or less
+     - 13.15 fF (BL), 14.14 fF (BLB), against 13.5 and 14.3 fF before
+   * - Wire on the amplifier's P, Q and tail
+     - 9.22, 9.25 and 6.68 fF (26.0, 25.5 and 25.7 fF before); tail to P 1.96 fF and to Q
+       2.06 fF (9.6 and 9.4 fF before)
+   * - Wire on SB and RB
+     - 3.38 and 3.47 fF, 2.5 % apart (5.86 and 6.58 fF before)
+   * - Wire on SAE in each amplifier
+     - 2.79 fF (12.55 fF before)
+   * - Trim range, 12 samples at tt
+     - 72.5 to 76.5 mV
+   * - Trim step, 12 samples at tt
+     - 4.92 to 5.10 mV
+   * - Offset before and after the trim search, 12 samples at tt
+     - -6.6 to 13.1 mV untrimmed, 3.9 mV or less trimmed
+   * - Offset with no mismatch at tt, trim code 0
+     - 6.4 mV (3.1 mV before), against the project's 1 mV
+   * - Resolution of a 60 mV read, 12 samples at tt
+     - 159 to 165 ps (197 ps before)
 
-The bitline load comes from the ``column_bitline`` bench and the read from ``column_read``,
-both on the extracted column with the output latch as kit cells (``signoff/column.toml``, no
-mismatch). The amplifier figures come from the ``sa_offset`` bench of ``signoff/gemsift.toml``
-on the extracted column, without mismatch except in the last row (``--samples 3``). The wire
-figures are the sums of the capacitors in the extracted column netlist.
+The wire figures are the sums of the capacitors in ``signoff extract signoff/column.toml
+sense_amp column`` on the layout of commit 7af5304, which is the layout of this section; the
+sizes come from ``make layout``. The tt figures come from ``signoff sim signoff/gemsift.toml
+sa_offset --corner tt`` (12 samples) and ``--samples 0`` (no mismatch) on that layout; the
+figures before are those of the 72 um amplifier in the sections below and in the CI run of
+commit 05e41d3.
 Every cell and the column have no error in the kit's DRC deck and match their schematics in
 ``signoff run signoff/column.toml --only drc,lvs``. Antenna and density rules were not run.
 
@@ -1142,6 +1165,70 @@ Spurs under other tracks unbalanced P and Q
    earlier bench, whose bitlines are equal, the drawn amplifier has 1.9 mV of offset at tt and
    2.1 mV at ss_hot. The rest of the 6.6 mV comes with the drawn column around it, most likely
    from its bitlines, whose wire differs by 0.9 fF. This was not tested.
+
+The notes above are of the amplifier drawn as stacked strips (72 um). The ones below are of
+the amplifier drawn in rows (32.52 um), each with the runs that found it.
+
+Trim units of three devices
+   A unit was a current device of 0.13 um with its gate on VDD and two 0.2 um switches. The
+   current device only set the unit's current, which two switches of 0.36 um set as well: in
+   one operating point (P at 0.9 V, the tail at 0.15 V, plain ngspice with the kit's models) they
+   carry 16.5 uA at tt, 12.3 uA at ss and 20.9 uA at ff against 16.1, 11.8 and 20.7 uA for
+   the three-device unit. The half unit became a 0.8 um CAL switch and a 0.36 um sign switch,
+   0.71 of a unit as the four-device half unit was 0.72. That takes 34 devices out of each
+   amplifier's schematic. In the stacked strips the switches could only be 0.32 um, the longest
+   gate with 0.18 um of poly space on a 0.5 um slot; that version (commit ddcc0dd) trimmed
+   73.5 to 78 mV at tt with steps of 5.0 to 5.3 mV over 12 samples, and was replaced by the
+   rows, where the gates need no slots.
+
+Bitline crossings close under the pair
+   BL's Metal1 to the second row's gates first ran 0.33 um below the row, under Q's via stack
+   and the tail's contacts, and BLB's 0.83 um below. BL coupled 0.20 fF to P and 0.11 fF to Q
+   against 0.18 and 0.07 fF for BLB, and the offset with no mismatch at tt was 7.9 mV
+   (``sa_offset --samples 0``, working tree). Both crossings moved 0.5 um further down, which
+   gave 0.18 fF from each bitline to its own drain and 6.6 mV.
+
+The pair's tail landing beside P's
+   The pair's tail rose to its Metal4 track through a landing in the gap between the rows, a
+   Metal3 spur 0.26 um from the spur that takes P from the second row. P coupled 2.65 fF to
+   the tail against 2.49 fF for Q, and P carried 9.78 fF of wire against 9.53 fF on Q. The tail
+   now goes down to the ladder's tail bar on Metal2 in the middle, which brought P and Q to
+   9.34 and 9.32 fF and the offset at tt to 6.1 mV. P's and Q's landings in the latch moved to
+   contacts that the quad's flip about its middle line maps onto each other, so P couples to
+   SB as Q to RB (0.31 and 0.27 fF before), and the offset was 6.4 mV (same bench).
+
+Latch PMOS gate jogs across end caps
+   The latch PMOS's SB gate reaches SB through a poly jog above the row and its RB gate reaches
+   RB through one below. The first jogs lay 0.22 um from the row, across the other gate's
+   0.18 um end cap, so SB and RB were one net and LVS failed. The jogs now lie 0.51 um from the
+   row, past the end caps.
+
+A ground via on RB's rail
+   With the PMOS below the latch, SB and RB ran on Metal2 at the column edges down past the
+   substrate tie beside the inverter, whose ground via at the edge landed on RB's rail, and LVS
+   found RB on ground. The PMOS well now lies above the latch, so SB and RB run only between
+   them, and the tie lies below the latch with a ground via at each edge.
+
+SAE rose 22 ps sooner on the lighter wire
+   Each amplifier's SAE wire fell from 12.6 to 2.8 fF, and the slice's load for the 14 other
+   columns with it (176 to 39 fF). SAE rose 22 ps sooner at tt and the smallest differential
+   in the slice fell from 72.5 to 59.9 mV (``slice_read`` at tt, working tree). A PMOS of half
+   the width in the SAE driver gave back only 5.6 ps (63.0 mV), because its input then switched
+   sooner, and was not kept. Two more nand3 loads on REN, each about 7 mV at tt as the control's
+   comment says, shortened RWL's lead from 116 to 98 ps and gave 70.1 mV, with CLK to DOUT
+   1.440 ns against 1.476 ns before (same bench). The planted fault that removes the REN loads
+   now removes all nine.
+
+The column's bitlines set most of the offset with no mismatch
+   The drawn amplifier's offset with no mismatch is 6.4 mV at tt in its extracted column
+   against 0.1 mV on the schematic. The drawn bitlines differ by 1.0 fF of wire (13.15 and
+   14.14 fF), from the bitcell's unequal storage-node metals (design review L5), and the
+   amplifier's kickback, about 230 mV on each line, pulls the lighter BL further (242 against
+   229 mV). With 1.0 fF added to BL in a copy of the extracted column netlist, the same bench
+   run outside signoff gave 2.4 mV, and with 0.92 fF on the layout before the landing changes
+   3.1 mV against 6.6 mV. About 4 mV is therefore the bitlines', which this redraw does not
+   touch, and about 2.4 mV is left in the amplifier and its column. The project row of 1 mV is
+   not met and is listed.
 
 Contacts on 0.15 um devices
    A contact needs 0.30 um of active, so a 0.15 um strip widens at each contact. The contact is

@@ -299,7 +299,8 @@ def main(folder):
     # assemble the column
     print("drawing column")
     cell, _ = column(whole, parts)
-    print(f"column {WIDTH:.2f} x {cell.cell.dbbox().top:.2f} um, cell pitch {WIDTH:.2f} x {HEIGHT:.2f} um")
+    print(f"column {WIDTH:.2f} x {cell.cell.dbbox().top:.2f} um, sense amplifier {WIDTH:.2f} x "
+          f"{parts['sense_amp'][1]:.2f} um, cell pitch {WIDTH:.2f} x {HEIGHT:.2f} um")
     whole.write(str(folder / "column.gds"))
 
 

@@ -34,6 +34,7 @@ class Amplifier:
         self.points = {}      # net -> [(x, y)] of Metal3 landings to join to the net's tracks
         self.labels = []
         self.spans = {}       # net -> [low, high] of its tracks
+        self.blocks = []      # (name, top, bottom) for the picture
 
     # -- drawing helpers --------------------------------------------------------------------
 
@@ -237,6 +238,8 @@ def draw(cell, width, top):
     amp.up("P", contacts[3], y2 - 0.16)
     amp.up("Q", contacts[1], y2 - PAIR_ROW + 0.16)
 
+    amp.blocks.append(("input pair", y1 + 0.5, below_blb - 0.15))
+
     # -- trim ladder ----------------------------------------------------------------------
     # Each rung is one unit on each side: P, magnitude, sign, tail, sign, magnitude, Q. The
     # contacted diffusions are upright bars, so the unit channels stay 0.15 um wide and split
@@ -300,6 +303,7 @@ def draw(cell, width, top):
     amp.up("Q", WIDTH - x_p - bar / 2, middle, WIDTH - 0.80)
 
     lb = ladder_bottom
+    amp.blocks.append(("trim ladder", ladder_top, ladder_bottom))
     for x in (sign_l, sign_r):
         amp.poly_contact(x, sign_bottom)
 
@@ -348,6 +352,8 @@ def draw(cell, width, top):
     cell.box("Metal1", sign_r - 0.08, cross, sign_r + 0.08, sign_bottom)
     cell.box("Metal1", t4_x - 0.08, half_sign, t4_x + 0.08, cross)
 
+    amp.blocks.append(("half units", head, tail_head - 0.15))
+
     # -- tail device: two 1.5 um fingers, ground outside, reached on Metal1 at the edges ----
     y_tail = tail_head - 0.15 - 0.6
     tail = amp.row(CENTRE - 0.66, y_tail, 1.5, [("c", "VSS"), ("g", "SAE", 0.13), ("c", "TAIL"), ("g", "SAE", 0.13),
@@ -366,12 +372,15 @@ def draw(cell, width, top):
         cell.box("Metal1", tail["c"][-1][1], y - 0.08, WIDTH, y + 0.08)
         edge_ground(amp, y)
     y = sae_y - 0.15
+    amp.blocks.append(("tail", y_tail, sae_y - 0.15))
 
     # -- sign inverter NMOS, above its PMOS at the top of the well -------------------------
     y_inv = y - 0.55
     inverter = amp.row(1.07, y_inv, 0.6, [("c", "T4B"), ("g", "T4", 0.13), ("c", "VSS")])
     cell.box("Metal1", CENTRE - 0.08, y_inv - 0.3 - 0.08, WIDTH, y_inv - 0.3 + 0.08)
     edge_ground(amp, y_inv - 0.3, sides=(WIDTH,))
+    amp.blocks.append(("sign", y_inv, y_inv - 0.6))
+
     # -- PMOS in one well: sign inverter, P and Q resets, SB and RB resets, latch ---------
     well_top = y_inv - 0.6 - 0.31
     r4 = well_top - 0.31
@@ -446,6 +455,7 @@ def draw(cell, width, top):
     cell.box("NWell", 1.07 - 0.31, ntap - 0.15 - 0.31, 2.39 + 0.31, well_top)
     cell.box("pSD", 1.07 - 0.30, r3 - 0.6 - 0.30, 2.39 + 0.30, r4 + 0.30)
     y = ntap - 0.15 - 0.31
+    amp.blocks.append(("PMOS", well_top, y))
     # -- latch NMOS: a cross quad of two rows of 1.25 um fingers --------------------------
     # First row: SB, gate RB, P on the left and Q, gate SB, RB on the right; the second row the
     # same turned half round, so each device's two fingers share one centroid on the centre
@@ -493,6 +503,7 @@ def draw(cell, width, top):
     amp.up("Q", inner_l, yb - 0.285)
     amp.up("P", inner_r, yb - 0.965)
     y = below_far - 0.15
+    amp.blocks.append(("latch NMOS", above_far + 0.15, y))
     cell.box("Metal2", sb_x - 0.10, below_near - 0.10, sb_x + 0.10, rail_y)
     cell.box("Metal2", rb_x - 0.10, below_far - 0.145, rb_x + 0.10, rail_y)
 
@@ -511,4 +522,5 @@ def draw(cell, width, top):
     for x in (0.0, WIDTH):
         cell.box("Metal3", x - 0.10, bottom, x + 0.10, top)
     amp.route()
+    cell.blocks = amp.blocks
     return bottom, bitline_end, amp.labels
