@@ -551,8 +551,14 @@ Layout
 ------
 
 One data column is drawn: 16 bitcells at a pitch of 3.46 x 3.60 um, the precharge and
-equalizer, the write driver and the trimmed sense amplifier, 3.46 x 137.56 um in all. It is
-clean in the kit's DRC and matches its schematic in LVS, and a drawn bitline carries 21.7 fF at
-tt with its devices (``make layout`` and the CI run of commit 4d02324, extracted column). The picture shows the column with the sense amplifier on the left.
+equalizer, the write driver and the trimmed sense amplifier, 3.46 x 98.08 um in all, of which
+the sense amplifier takes 32.52 um (``make layout``). It is clean in the kit's DRC and matches
+its schematic in LVS. Its bitlines carry 13.15 fF (BL) and 14.14 fF (BLB) of wire, and the
+amplifier's inner nodes P, Q and the tail 9.22, 9.25 and 6.68 fF (``signoff extract
+signoff/column.toml sense_amp column``, layout of commit 7af5304). The first picture shows the
+column with the sense amplifier on the left, the second the amplifier alone with its top at
+the left.
 
 .. image:: column_layout.png
+
+.. image:: sense_amp_layout.png

@@ -1004,11 +1004,18 @@ The data column is drawn by ``layout/column.py`` with KLayout's Python module. R
 layout`` and you get one GDS file per leaf block in ``build/gds`` (``bitcell``, ``precharge``,
 ``write_driver``, ``sense_amp``) and ``column.gds``, whose top cell ``column`` holds 16 bitcells
 above the precharge, the write driver and the trimmed sense amplifier. The sense amplifier is
-regenerated from the list of device strips in ``layout/sense_amp.py``, so a change of its
-schematic means a change of that list. ``layout/picture.py`` renders ``doc/column_layout.png``,
-with the sense amplifier on the left.
+drawn by ``layout/sense_amp.py`` row by row, so a change of its schematic means a change of
+its rows there, and LVS holds the two together. ``make layout`` prints the column's and the
+amplifier's sizes. ``layout/picture.py`` renders ``doc/column_layout.png``, with the sense
+amplifier on the left, and ``doc/sense_amp_layout.png``, the amplifier alone on its side with
+its top at the left, each block named above it and a 5 um scale bar below (``$PYTHON_EXE
+layout/picture.py build/gds/column.gds doc/column_layout.png`` and ``$PYTHON_EXE
+layout/picture.py sense_amp build/gds/sense_amp.gds doc/sense_amp_layout.png`` after ``make
+layout``).
 
 .. image:: column_layout.png
+
+.. image:: sense_amp_layout.png
 
 Every device is drawn from plain layers (Activ, GatPoly, pSD, NWell, Cont and metal), not from
 the kit's PCells, because the 0.15 um devices need contacts that the PCells leave out. The

@@ -275,26 +275,41 @@ that stands for them until it is built.
        7.08 um² of junction on P against 6.79 um² on Q.
      - medium
      - Dummy gates on the active at both ends, or an order that gives each side one end.
-     - Not built. Pending row ``sa_layout_match``.
+     - Fixed in the amplifier drawn in rows: the pair is a cross quad of two rows, each ending
+       on tail diffusions, one beside each device, so each side takes one end of each row and
+       P and Q each have one shared drain in each row. The offset with no mismatch is 6.4 mV at
+       tt (``sa_offset --samples 0``, layout of commit 7af5304), of which about 4 mV comes from
+       the column's unequal bitlines (L5); the project row of 1 mV is listed as
+       ``gemsift:spec:sa_offset_nominal``.
    * - L2
      - The latch NMOS pair lies one device above the other, centroids 3.0 um apart, with SB at
        5.86 fF and RB at 6.58 fF. The extracted amplifier shows 3.1 mV of offset with no
        mismatch at tt against 0.1 mV on the schematic.
      - medium
      - The latch pair interdigitated about the column's centre line.
-     - Not built. Pending row ``sa_layout_match``.
+     - Fixed: the latch NMOS is a cross quad of two rows about the column's centre line, each
+       device's two fingers on one centroid, with SB at 3.38 fF and RB at 3.47 fF of wire
+       (2.5 % apart). The offset row is listed as under L1.
    * - L3
      - In all six trim strips the P-side units sit 2.0 um above the Q-side units, and the
        1-unit and 2-unit bits sit alone at the strip ends.
      - low
      - The halves alternate from strip to strip, with dummy units at the comb ends.
-     - Not built. Pending row ``sa_layout_match``.
+     - Changed, not as proposed: every rung of the trim ladder holds a bit's P-side and Q-side
+       units at the same height, mirrored about the column's centre line, so a vertical
+       gradient cancels in each rung; a horizontal one across the 1.34 um between the two
+       halves' centroids does not. No dummy rungs are drawn, because a rung under the gate
+       lines is a device that the schematic would have to list. Pending row
+       ``sa_layout_match``.
    * - L4
      - The amplifier is 72 um tall, 52 % of the column. P, Q and the tail each carry about 26 fF
        on 50 um runs, which sets a resolution of 197 ps at tt and 328 ps at ss_hot.
      - medium
      - A shorter amplifier with at most 10 fF of wire on each of P, Q and the tail.
-     - Not built. Pending row ``sa_resolution``, with the offset bench's resolution figure.
+     - Fixed: the amplifier is 32.52 um tall, a third of the 98.08 um column, and P, Q and
+       the tail carry 9.22, 9.25 and 6.68 fF of wire, the tail coupling 1.96 fF to P and
+       2.06 fF to Q. The resolution is 159 to 165 ps at tt over 12 samples; the ss_hot figure
+       stands with the pending row ``sa_resolution``.
    * - L5
      - Q runs on Metal1 and QB on Metal2, so BLB couples 2.34 fF to QB against 1.43 fF from BL
        to Q. The cell is 12.46 um², 4.1 times the kit's own cell, and its bitline contacts are

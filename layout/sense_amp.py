@@ -2,18 +2,15 @@
 #
 # Every device lies in a row across the column with its gates upright, so that P, Q and the
 # tail reach all their devices within a short height. Each part is mirrored about the column's
-# centre line: the BL side on the left, the BLB side on the right. Nets reach one of five
-# upright Metal4 tracks through Metal3 spurs: VDD at both edges, P and Q, and the tail in the
-# middle. Ground runs on Metal3 at both column edges, as in the cells above.
+# centre line: the BL side on the left, the BLB side on the right. Nets reach upright Metal4
+# tracks through Metal3 spurs: VDD near both edges, P and Q, and in the middle the tail above
+# and SAE below. Ground runs on Metal3 at both column edges, as in the cells above.
 
 WIDTH = 3.46
 CENTRE = WIDTH / 2
 TRACKS = {"VDD": (0.47, WIDTH - 0.47), "P": (1.10,), "TAIL": (CENTRE,), "Q": (WIDTH - 1.10,), "SAE": (CENTRE,)}
-RAIL_CLEAR = 0.31      # Metal3 keeps this far from the column edges, where ground runs
 
 # rule distances of the kit, um
-END = 0.34            # Activ edge to gate past a contact: 0.07 enclosure, 0.16 contact, 0.11 to gate
-SHARED = 0.38         # a contacted diffusion between two gates
 BARE = 0.18           # an uncontacted diffusion between two gates, the poly space
 PITCH = 0.34          # contacts along a strap
 CAP = 0.18            # poly past the active
@@ -24,8 +21,8 @@ PAIR_ROW = 1.0
 # trim rungs: one 0.15 um unit channel, 0.21 um of field to the next
 RUNG = 0.15
 RUNG_PITCH = 0.36
-UNIT_L = 0.36         # both devices of a unit
-HALF_L = 0.8          # the half unit's CAL switch
+UNIT_L = 0.36         # both devices of a unit, as in the schematic
+HALF_L = 0.8          # the half unit's CAL switch, as in the schematic
 
 
 class Amplifier:
@@ -194,7 +191,7 @@ def draw(cell, width, top):
     left = CENTRE - 1.17
     first = amp.row(left, y1, PAIR_ROW, [("c", "TAIL"), ("g", "BL", 0.13), ("c", "P"), ("g", "BL", 0.13), ("c", "TAIL"),
                                          ("g", "BLB", 0.13), ("c", "Q"), ("g", "BLB", 0.13), ("c", "TAIL")])
-    second = amp.row(left, y2, PAIR_ROW, [("c", "TAIL"), ("g", "BLB", 0.13), ("c", "Q"), ("g", "BLB", 0.13), ("c", "TAIL"),
+    amp.row(left, y2, PAIR_ROW, [("c", "TAIL"), ("g", "BLB", 0.13), ("c", "Q"), ("g", "BLB", 0.13), ("c", "TAIL"),
                                           ("g", "BL", 0.13), ("c", "P"), ("g", "BL", 0.13), ("c", "TAIL")])
     gates = [x for _, x, _ in first["g"]]
     contacts = [x for _, x in first["c"]]
@@ -278,7 +275,7 @@ def draw(cell, width, top):
     sign_bottom = ladder_bottom - 0.36
     for x in (sign_l, sign_r):
         cell.box("GatPoly", x - UNIT_L / 2, sign_bottom - 0.15, x + UNIT_L / 2, ladder_top + CAP)
-    # magnitude segments, each with a contact in the gap at its lower end or above the ladder
+    # magnitude segments, each contacted in the gap at its lower end, the last one at its upper end
     for index, (net, start, end) in enumerate(segments):
         last = index == len(segments) - 1
         contact_y = start + POLY_CONTACT if last else end - POLY_CONTACT
@@ -292,7 +289,7 @@ def draw(cell, width, top):
         cell.box("Metal2", mag_l - 0.145, contact_y - 0.10, mag_r + 0.145, contact_y + 0.10)
         amp.label("Metal2", net, CENTRE, contact_y)
 
-    # bars: contacts all the way down, joined by one strap each
+    # the tail bar: contacts all the way down on one strap, reached from the pair's tail on Metal2
     amp.strap(CENTRE, ladder_top, ladder_bottom)
     amp.via1(CENTRE, ladder_top - 0.17)
     cell.box("Metal2", CENTRE - 0.10, ladder_top - 0.17, CENTRE + 0.10, y2 - PAIR_ROW + 0.16)
@@ -376,7 +373,7 @@ def draw(cell, width, top):
 
     # -- sign inverter NMOS, above its PMOS at the top of the well -------------------------
     y_inv = y - 0.55
-    inverter = amp.row(1.07, y_inv, 0.6, [("c", "T4B"), ("g", "T4", 0.13), ("c", "VSS")])
+    amp.row(1.07, y_inv, 0.6, [("c", "T4B"), ("g", "T4", 0.13), ("c", "VSS")])
     cell.box("Metal1", CENTRE - 0.08, y_inv - 0.3 - 0.08, WIDTH, y_inv - 0.3 + 0.08)
     edge_ground(amp, y_inv - 0.3, sides=(WIDTH,))
     amp.blocks.append(("sign", y_inv, y_inv - 0.6))
