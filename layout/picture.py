@@ -66,9 +66,10 @@ def sense_amp(gds, png):
     bar.outline = lay.Annotation.OutlineDiag
     bar.fmt = "5 um"
     view.insert_annotation(bar)
-    view.zoom_box(db.DBox(-1.0, -1.8, height + 1.0, amplifier.WIDTH + 1.6))
+    box = db.DBox(-1.0, -1.8, height + 1.0, amplifier.WIDTH + 1.6)
+    view.zoom_box(box)
     print(f"writing {png}")
-    view.save_image(png, 2400, 360)
+    view.save_image(png, 2400, int(round(2400 * box.height() / box.width())))
 
 
 if __name__ == "__main__":
