@@ -555,7 +555,7 @@ equalizer, the write driver and the trimmed sense amplifier, 3.46 x 98.08 um in 
 the sense amplifier takes 32.52 um (``make layout``). It is clean in the kit's DRC and matches
 its schematic in LVS. Its bitlines carry 13.15 fF (BL) and 14.14 fF (BLB) of wire, and the
 amplifier's inner nodes P, Q and the tail 9.22, 9.25 and 6.68 fF (``signoff extract
-signoff/column.toml sense_amp column``, layout of commit 7af5304). The first picture shows the
+signoff/column.toml sense_amp column``, layout of commit e9f19dc). The first picture shows the
 column with the sense amplifier on the left, the second the amplifier alone with its top at
 the left.
 

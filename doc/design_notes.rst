@@ -1089,7 +1089,7 @@ edges from the latch to the PMOS rows.
      - 159 to 165 ps (197 ps before)
 
 The wire figures are the sums of the capacitors in ``signoff extract signoff/column.toml
-sense_amp column`` on the layout of commit 7af5304, which is the layout of this section; the
+sense_amp column`` on the layout of commit e9f19dc, which is the layout of this section; the
 sizes come from ``make layout``. The tt figures come from ``signoff sim signoff/gemsift.toml
 sa_offset --corner tt`` (12 samples) and ``--samples 0`` (no mismatch) on that layout; the
 figures before are those of the 72 um amplifier in the sections below and in the CI run of

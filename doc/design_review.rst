@@ -278,7 +278,7 @@ that stands for them until it is built.
      - Fixed in the amplifier drawn in rows: the pair is a cross quad of two rows, each ending
        on tail diffusions, one beside each device, so each side takes one end of each row and
        P and Q each have one shared drain in each row. The offset with no mismatch is 6.4 mV at
-       tt (``sa_offset --samples 0``, layout of commit 7af5304), of which about 4 mV comes from
+       tt (``sa_offset --samples 0``, layout of commit e9f19dc), of which about 4 mV comes from
        the column's unequal bitlines (L5); the project row of 1 mV is listed as
        ``gemsift:spec:sa_offset_nominal``.
    * - L2
