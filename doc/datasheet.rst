@@ -419,8 +419,10 @@ about half a step from zero, where a fraction of a millivolt decides the search.
 
 Over 100 fixed-seed samples each at ss_hot and ff_cold, the corners with the smallest and
 largest trim steps, no sample stays above 8 mV after the search. The worst trimmed offsets are
-2.875 mV at ss_hot and 4.125 mV at ff_cold, and the untrimmed offset reaches 30.4 mV and
-35.6 mV (``make offset-yield`` on commit df5832f, extracted column).
+3.625 mV at ss_hot and 5.375 mV at ff_cold, the untrimmed offset reaches 24.6 mV and 28.9 mV,
+and the smallest trim range is 57.75 and 82.0 mV (``make offset-yield`` on commit 96a1b2b,
+extracted column with the amplifier drawn in rows). With the 72 um amplifier the same target
+gave 2.875 and 4.125 mV after the search and 30.4 and 35.6 mV before it (commit df5832f).
 
 Model against transistors
 -------------------------

@@ -103,8 +103,8 @@ Offset yield at the corners with the extreme steps
    which takes a sample to about 0.6 of its time (99 to 182 s with eight at once, against 165 to
    269 s for ``sa_offset`` with the steps in the CI run of commit 8473c12), and its first three
    ss_hot samples gave the same untrimmed, trimmed, code and range figures as that run's
-   ``sa_offset`` samples of the same seeds. One run of the target on commit df5832f,
-   8 samples at once, finished all 200 samples:
+   ``sa_offset`` samples of the same seeds. One run of the target on commit df5832f, with the
+   72 um amplifier, 8 samples at once, finished all 200 samples:
 
    ================================== ==================== ====================
    Count                              ss_hot               ff_cold
@@ -119,7 +119,31 @@ Offset yield at the corners with the extreme steps
    Resolution                         318 to 338 ps        128 to 134 ps
    ================================== ==================== ====================
 
-   The smallest range at ss_hot is 5.6 sigma of the untrimmed offset there. An earlier run on
+   With the amplifier drawn in rows, one run of the target on commit 96a1b2b (8 samples at
+   once, 46.2 minutes for the 200 samples and one run at each corner without mismatch, with a
+   few short runs of other benches beside it for its first minutes) finished all 200 samples:
+
+   ================================== ==================== ====================
+   Count                              ss_hot               ff_cold
+   ================================== ==================== ====================
+   Samples run, failed                100, 0               100, 0
+   Samples over 8 mV after trim       0                    0
+   Worst trimmed offset               3.625 mV             5.375 mV
+   Untrimmed offset, range and sigma  -13.1 to 24.6, 8.42  -14.1 to 28.9, 9.55
+   Largest untrimmed magnitude        24.6 mV              28.9 mV
+   Smallest range, shorter side       57.75 mV             82.0 mV
+   Mean step                          3.85 to 4.40 mV      5.47 to 6.03 mV
+   Resolution                         267 to 283 ps        103 to 111 ps
+   Time a sample                      68 to 132 s          81 to 138 s
+   ================================== ==================== ====================
+
+   The target now also runs the project row of the offset with no mismatch, which is missed
+   at both corners (5.375 mV at ss_hot, 7.125 mV at ff_cold), so ``make offset-yield`` exits
+   with an error after it prints every figure. The smallest range at ss_hot is 6.9 sigma of the
+   untrimmed offset there.
+
+   The run before the redraw, on commit df5832f, gave the table above. Its smallest range at
+   ss_hot is 5.6 sigma of the untrimmed offset there. An earlier run on
    the schematic amplifier, before it was drawn (commit after ac51c26), finished 100 samples at
    ss_hot and 45 at ff_cold: none over 8 mV, worst 2.375 and 4.625 mV, largest untrimmed 36.4
    and 31.9 mV, smallest range 51.0 and 102.0 mV.

@@ -68,7 +68,7 @@ The datasheet (`doc/datasheet.rst`) gives the ports, the operation, the start-up
 | `make layout` | Draws the data column into `build/gds/`. | under a second |
 | `make rules` | Draws the column and measures LU.b and the wide-metal spacing on it. | about 2.5 s |
 | `make crossings` | Runs each block's shortest bench at the crossings of the ranges, outside CI. | not timed |
-| `make offset-yield` | Runs the trim search on 100 samples at ss_hot and ff_cold, outside CI. | 40 to 75 minutes on 8 cores |
+| `make offset-yield` | Runs the trim search on 100 samples at ss_hot and ff_cold, and once at each without mismatch, outside CI. It exits with an error while the offset with no mismatch misses its 1 mV row, after printing every figure. | 46 minutes on 8 cores (commit 96a1b2b); 40 to 75 before |
 | `make offset-steps` | Measures the local trim steps about each final code and across the 7-to-8 carry on CI's 12 samples at tt and ff_cold, outside CI. | 39 minutes with two runs at once |
 | `make model-spread` | Runs the read model at sf_cold with 30 mismatch copies in its die spread, to hold its spread against the slice's 30 samples, outside CI. | about 10 minutes |
 | `make periphery` | Runs the slice at sf_cold over 30 mismatch samples, with a 40 % clock duty at ss_hot, and through power-up with no clock at ff_cold, outside CI. | not timed |
