@@ -287,8 +287,8 @@ These figures come from ``signoff sim`` runs of the two benches on the commits t
 Electrical characteristics
 --------------------------
 
-The figures below come from the CI run of commit 5b7f35b (``make test`` on 8 cores), unless a
-row names another run. The whole-macro benches (``typical``, ``checkerboard``) place the
+The figures below come from the CI run of commit 052fe8d (``make test`` on 8 cores), with the
+sense amplifier drawn in rows, unless a row names another run. The whole-macro benches (``typical``, ``checkerboard``) place the
 extracted drawn column 16 times in a macro whose registers, control, decoder, replica and
 output latches are simulated from their schematics, with the calibration logic co-simulated.
 signoff's own output lines say that such a run's rows are met or measured "on the schematic",
@@ -311,43 +311,51 @@ The block benches use the extracted cells. Corners are tt (1.20 V, 27 C), ss_hot
      - Bench, source
    * - Read time, CLK to DOUT (ns)
      - at most 2.5
-     - 1.50
-     - 2.42
-     - 1.02
-     - 1.87
-     - 1.95
+     - 1.46
+     - 2.36
+     - 1.00
+     - 1.84
+     - 1.90
      - ``checkerboard``, extracted column
    * - Bitline differential at SAE (mV)
      - 40 to 100
-     - 68.5 to 83.8
-     - 64.5 to 75.9
-     - 70.1 to 90.1
-     - 51.8 to 66.3
-     - 70.8 to 87.4
+     - 67.4 to 83.4
+     - 62.2 to 75.3
+     - 68.9 to 89.4
+     - 51.9 to 65.1
+     - 69.0 to 86.6
      - ``checkerboard``, extracted column
    * - Trimmed offset, worst sample (mV)
      - at most 8
-     - 2.6
-     - 2.1
-     - 3.6
-     - 1.9
-     - 2.6
+     - 3.9
+     - 3.4
+     - 4.6
+     - 4.6
+     - 4.1
      - ``sa_offset``, 12 samples, extracted column
    * - Untrimmed offset (mV)
      - printed
-     - −0.6 to 21.4
-     - −0.9 to 20.6
-     - −0.9 to 22.4
-     - −0.9 to 20.6
-     - −1.9 to 20.6
+     - −6.6 to 13.1
+     - −6.6 to 10.6
+     - −7.4 to 16.1
+     - −6.9 to 9.9
+     - −7.9 to 13.1
      - ``sa_offset``, 12 samples, extracted column
+   * - Offset with no mismatch, trim code 0 (mV)
+     - −1 to 1 (project)
+     - 6.4
+     - 5.4
+     - 7.1
+     - 5.6
+     - 5.9
+     - ``sa_offset``, no mismatch, extracted column
    * - Trim range, shorter side, smallest (mV)
      - at least 45
-     - 67.8
-     - 51.5
-     - 83.5
-     - 60.3
-     - 66.5
+     - 72.5
+     - 60.0
+     - 83.3
+     - 74.3
+     - 70.3
      - ``sa_offset``, 12 samples, extracted column
    * - Offset learned with 16 equal cells (mV)
      - at most 8
@@ -355,7 +363,7 @@ The block benches use the extracted cells. Corners are tt (1.20 V, 27 C), ss_hot
      -
      -
      -
-     - 7.1
+     - 7.9
      - ``sa_offset_equal``, 12 samples, extracted column
    * - Read SNM, mean − 3σ (mV)
      - at least 60
@@ -375,7 +383,7 @@ The block benches use the extracted cells. Corners are tt (1.20 V, 27 C), ss_hot
      - ``checkerboard``, extracted column
    * - Average power, reads and writes alternating at 250 MHz (mW)
      - at most 1.2
-     - 1.05
+     - 0.98
      -
      -
      -
@@ -447,44 +455,47 @@ feeds the model nothing, and the two differentials must agree within 15 mV at ev
      - Read time, model (ns)
      - Read time, transistors (ns)
    * - tt
-     - 72.0
-     - 72.6
-     - 1.495
-     - 1.476
+     - 69.7
+     - 70.3
+     - 1.468
+     - 1.440
    * - ss_hot
-     - 65.9
-     - 70.4
-     - 2.429
-     - 2.382
+     - 62.8
+     - 63.6
+     - 2.387
+     - 2.327
    * - ff_cold
-     - 74.3
-     - 74.5
-     - 1.013
-     - 1.002
+     - 73.0
+     - 73.0
+     - 0.993
+     - 0.978
    * - sf_cold
-     - 53.8
-     - 55.0
-     - 1.882
-     - 1.849
+     - 52.0
+     - 53.3
+     - 1.851
+     - 1.805
    * - fs_hot
-     - 75.5
-     - 76.0
-     - 1.938
-     - 1.913
+     - 72.8
+     - 72.8
+     - 1.902
+     - 1.865
 
-The figures come from ``signoff sim signoff/gemsift.toml model`` at the five corners on commit
-ca9e230. The transistor read time is the slice's, CLK to the later of a rising and a falling
-DOUT in one read; the checkerboard's ``read_ns`` under Electrical characteristics is the
-release figure. The model's spread of ΔV adds a term common to a die, from ten mismatch copies
-of the periphery a corner (30 at sf_cold in that run, as ``make model-spread`` takes them), to
-the data cell's own. Its total is 3.4 to 3.5 mV at
-four corners and 6.7 mV at sf_cold, where the slice over 30 mismatch samples gave 6.4 mV. At
-sf_cold it predicts that 9.5 % of dies hold at least one cell whose differential falls below
-the 40 mV floor of the offset budget. Such a cell still reads unless its differential also
-falls under the trimmed offset and the noise, and the predicted read failure rate is below
-10\ :sup:`-13` a read at every corner (sf_cold the worst). The
-share of amplifiers beyond the trim range is below 10\ :sup:`-7.9` (ss_hot, range 54 mV a
-side). Both rest on two estimates: the amplifier's input-referred noise of 1.6 to 3.1 mV comes
+The figures come from the ``model`` bench in the CI run of commit 052fe8d, with the sense
+amplifier drawn in rows. The transistor read time is the slice's, CLK to the later of a rising
+and a falling DOUT in one read; the checkerboard's ``read_ns`` under Electrical
+characteristics is the release figure. The model's spread of ΔV adds a term common to a die,
+from ten mismatch copies of the periphery a corner, to the data cell's own. Its total is 4.6 to
+5.8 mV at four corners and 6.0 mV at sf_cold in that run, against 3.4 to 3.5 mV and 6.7 mV
+(30 copies at sf_cold) on commit ca9e230 with the 72 um amplifier: the copies' spread of SAE
+against the word line is now 8.6 ps at tt and 14.2 ps at ss_hot, where one of the ten copies
+fires about 36 ps later than the mean of the other nine, against 4.5 ps at tt before. Ten copies give a rough
+figure (three seeds of ten gave 7.4 to 10.7 ps at sf_cold on commit ca9e230), and ``make
+model-spread`` was not rerun. At sf_cold the model predicts that 7.6 % of dies hold at least
+one cell whose differential falls below the 40 mV floor of the offset budget. Such a cell still
+reads unless its differential also falls under the trimmed offset and the noise, and the
+predicted read failure rate is below 10\ :sup:`-15` a read at every corner (sf_cold the
+worst). The share of amplifiers beyond the trim range is below 10\ :sup:`-10.6` (ss_hot, range
+63 mV a side). Both rest on two estimates: the amplifier's input-referred noise of 1.4 to 2.8 mV comes
 from ``.noise``, because ngspice's devices are silent in a transient, and the untrimmed offset's
 sigma of 9.4 mV comes from the kit's matching coefficient, not from mismatch samples.
 
@@ -503,51 +514,56 @@ named below are those of the Gemsift architecture (sections Blocks and Budgets).
    * - Item
      - Figure and state
    * - Read time, stretch
-     - 2.42 ns at ss_hot, 1.87 ns at sf_cold and 1.95 ns at fs_hot against 1.8 ns, each on a
-       read right after a write (``checkerboard``, extracted column, CI run of commit 5b7f35b).
+     - 2.36 ns at ss_hot, 1.84 ns at sf_cold and 1.90 ns at fs_hot against 1.8 ns, each on a
+       read right after a write (``checkerboard``, extracted column, CI run of commit 052fe8d).
        The 2.5 ns limit is met.
    * - Array standby leakage, stretch
      - 4877 nA at ff_cold and 100 C against 300 nA, about 19 nA a cell (``leakage``, extracted
        bitcell, CI run of commit 5b7f35b). The stretch row gates nothing.
    * - Replica against data bitline
-     - +5.7 % at ss_hot and −6.1 % at ff_cold against ±5 % (``replica_cap``, extracted
-       column). The extracted wire of the data column stays fixed at every corner while the
-       replica's estimated wire follows the passive corner, and the lines agree within 0.6 % at
-       tt, sf_cold and fs_hot.
+     - +7.4 % at ss_hot against ±5 % (``replica_cap``, extracted column, CI run of commit
+       052fe8d), and −4.6 % at ff_cold. The extracted wire of the data column stays fixed at
+       every corner while the replica's estimated wire follows the passive corner, and the lines
+       agree within 1.7 % at tt, sf_cold and fs_hot. The amplifier drawn in rows took 0.4 fF off
+       the data bitline (+5.7 and −6.1 % before).
    * - Differential at SAE over mismatch
      - 39.97 mV on one of 30 samples at sf_cold against the 40 mV floor, mean 55.7 mV and
        sigma 6.4 mV (``slice_read``, ``make periphery`` on the circuits of commit 8473c12,
-       extracted column). Every read is correct.
+       extracted column with the 72 um amplifier; not rerun since). Every read is correct.
    * - Trim step
      - The largest local step is 4.75 to 6.75 mV at tt and 6.0 to 8.0 mV at ff_cold, against
        the specification's steps of about 3 mV and the budget's 6 mV at most
-       (``make offset-steps`` on commit 2aa9863, CI's 12 samples, extracted column). The
-       trimmed offset is met at every corner.
+       (``make offset-steps`` on commit 2aa9863, CI's 12 samples, extracted column, 72 um
+       amplifier). With the amplifier drawn in rows the mean step over CI's samples is 4.92 to
+       5.10 mV at tt and 5.63 to 5.87 mV at ff_cold (CI run of commit 052fe8d); ``make
+       offset-steps`` was not rerun. The trimmed offset is met at every corner.
    * - Trim with equal cells
-     - With 16 equal cells the search can end one step off, 7.1 mV at worst at fs_hot
+     - With 16 equal cells the search can end one step off, 7.9 mV at worst at fs_hot
        against 8 mV (``sa_offset_equal``, 12 samples, extracted column, CI run of commit
-       8473c12).
+       052fe8d; 7.1 mV with the 72 um amplifier).
    * - Amplifier resolution
-     - 197 ps at tt and 328 ps at ss_hot against the budget's 0.20 ns (``sa_offset``,
-       extracted column, no mismatch).
+     - 163 ps at tt, 272 ps at ss_hot, 106 ps at ff_cold, 220 ps at sf_cold and 199 ps at
+       fs_hot against the budget's 0.20 ns (``sa_offset``, extracted column, no mismatch, CI run
+       of commit 052fe8d; 197 and 328 ps at tt and ss_hot with the 72 um amplifier).
    * - Read budget at ss_hot
-     - CLK to DOUT is 2.37 ns at ss_hot against the budget's 2.0 ns (``slice_read``,
-       extracted column). The 2.5 ns limit is met.
+     - CLK to DOUT is 2.33 ns at ss_hot against the budget's 2.0 ns (``slice_read``,
+       extracted column, CI run of commit 052fe8d). The 2.5 ns limit is met.
    * - Write time
      - The cell flips in 0.64 ns at ss_hot through the macro's own timing (``reset_in_write``,
        schematic) against the budget's 0.5 ns. The write word line is high for 1.17 ns at
        ss_hot with a 40 % duty, so the write completes.
    * - Bitline swing in a read
-     - The bitlines swing 499 to 520 mV at ff_cold and 413 to 429 mV at fs_hot in a read,
-       mostly from kickback, and the storage nodes move by at most 145 mV (``read_disturb``,
-       five samples a corner, extracted column, CI run of commit d31e9a9). Every sample keeps
-       its word. The word line closed 141 to 324 ps after SAE on the schematic.
+     - The bitlines swing 513 to 530 mV at ff_cold and 420 to 436 mV at fs_hot in a read,
+       mostly from kickback, and the storage nodes move by at most 148 mV (``read_disturb``,
+       five samples a corner, extracted column, CI run of commit 052fe8d). Every sample keeps
+       its word. The word line closes 139 to 322 ps after SAE (``slice_read``, same run).
    * - CI time
-     - The whole CI run took 61.0 minutes on 8 cores with 431 minutes of user time (commit
-       b31ed98), and 61.5 minutes with 404 minutes for commit 5b7f35b, against a budget of 60
-       minutes and 400 minutes, after 95.3 minutes for commit
-       d31e9a9 and 109.8 minutes for commit 4d02324, whose tree the project's CI stopped at its
-       120-minute hard limit.
+     - The whole CI run took 50.3 minutes on 8 cores with 357 minutes of user time (commit
+       052fe8d), within the budget of 60 minutes and 400 minutes, against the aim of 30
+       minutes. Before the amplifier was drawn in rows it took 61.0 minutes with 431 minutes
+       (commit b31ed98), 61.5 minutes with 404 minutes (commit 5b7f35b) and 83.3 minutes with
+       581 minutes (commit 05e41d3), after 95.3 minutes for commit d31e9a9 and 109.8 minutes
+       for commit 4d02324, whose tree the project's CI stopped at its 120-minute hard limit.
 
 Layout
 ------

@@ -878,6 +878,16 @@ Verification inside 60 minutes
    400 minutes stay missed, as the pending row ``ci_time`` records. The amplifiers, about 40 % of
    the whole-macro decks' devices, are the lever left.
 
+   The amplifier drawn in rows has 87 extracted devices against 122 (two-device trim units), and
+   the extracted column 190 against 225. The CI run of commit 052fe8d took 50.3 minutes with 357
+   minutes of user time, its spec part 2698 s and its planted faults 292 s, its slowest run the
+   ff_cold checkerboard at 1960 s, within the 60 minutes, 400 minutes and 50 minutes for one
+   run. Its benches took 145.5 CPU minutes in the checkerboards (1580 to 1960 s a corner), 104.2
+   in the offset samples and the five runs without mismatch that the row of the offset with no
+   mismatch added, 28.9 in the model, 11.8 in ``sa_offset_equal``, 11.3 each in ``typical`` and
+   ``mapping``, 22.7 in the four slice benches and 8.9 in ``slice_read``, about 354 in all. The
+   offset samples took 70 to 121 s each against 97 to 138 s. The 30-minute aim stays missed.
+
 A short bench of the trim wiring
    The ``trim_wiring`` bench places the macro netlist, with the extracted drawn column in all 16
    places and the rest from its schematics, and holds it idle as reset does (CAL high, the clock
@@ -1101,23 +1111,27 @@ edges from the latch to the PMOS rows.
      - 3.38 and 3.47 fF, 2.5 % apart (5.86 and 6.58 fF before)
    * - Wire on SAE in each amplifier
      - 2.79 fF (12.55 fF before)
-   * - Trim range, 12 samples at tt
-     - 72.5 to 76.5 mV
-   * - Trim step, 12 samples at tt
-     - 4.92 to 5.10 mV
-   * - Offset before and after the trim search, 12 samples at tt
-     - -6.6 to 13.1 mV untrimmed, 3.9 mV or less trimmed
-   * - Offset with no mismatch at tt, trim code 0
-     - 6.4 mV (3.1 mV before), against the project's 1 mV
-   * - Resolution of a 60 mV read, 12 samples at tt
-     - 159 to 165 ps (197 ps before)
+   * - Trim range, smallest of 12 samples
+     - 72.5 mV at tt, 60.0 mV at ss_hot, 83.25 mV at ff_cold, 74.25 mV at sf_cold, 70.25 mV at
+       fs_hot (67.75, 51.5, 83.5, 60.25 and 66.5 mV before)
+   * - Mean trim step over 12 samples
+     - 4.92 to 5.10 mV at tt, 4.05 to 4.28 mV at ss_hot, 5.63 to 5.87 mV at ff_cold, 5.02 to
+       5.25 mV at sf_cold, 4.77 to 5.00 mV at fs_hot
+   * - Offset before and after the trim search, 12 samples a corner
+     - -7.9 to 16.1 mV untrimmed, 4.6 mV or less trimmed, at every corner
+   * - Offset with no mismatch, trim code 0
+     - 6.4 mV at tt, 5.4 mV at ss_hot, 7.1 mV at ff_cold, 5.6 mV at sf_cold, 5.9 mV at fs_hot,
+       against the project's 1 mV (3.1 mV at tt before)
+   * - Resolution of a 60 mV read, no mismatch
+     - 163 ps at tt, 272 ps at ss_hot, 106 ps at ff_cold, 220 ps at sf_cold, 199 ps at fs_hot
+       (197, 328, 131, 263 and 243 ps before)
 
 The wire figures are the sums of the capacitors in ``signoff extract signoff/column.toml
 sense_amp column`` on the layout of commit e9f19dc, which is the layout of this section; the
-sizes come from ``make layout``. The tt figures come from ``signoff sim signoff/gemsift.toml
-sa_offset --corner tt`` (12 samples) and ``--samples 0`` (no mismatch) on that layout; the
-figures before are those of the 72 um amplifier in the sections below and in the CI run of
-commit 05e41d3.
+sizes come from ``make layout``. The amplifier's figures come from ``sa_offset`` in the CI run
+of commit 052fe8d (12 samples a corner, and one run a corner without mismatch); the figures
+before are those of the 72 um amplifier in the sections below and in the CI run of commit
+05e41d3.
 Every cell and the column have no error in the kit's DRC deck and match their schematics in
 ``signoff run signoff/column.toml --only drc,lvs``. Antenna and density rules were not run.
 

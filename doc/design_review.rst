@@ -244,8 +244,10 @@ that stands for them until it is built.
        d91c021 and 05e41d3 took 61.5, 61.0, 62.9 and 83.3 minutes with 404, 431, 417 and 581
        minutes of user time, their slowest runs 2324, 2498, 2284 and 3091 s, against 95.3
        minutes and 630 minutes before. The last ran the same work as the one before it 30 to
-       55 % slower on the same cores, and the 60 and 400 minutes are still missed. The design
-       notes give the time table.
+       55 % slower on the same cores. With the amplifier drawn in rows and two-device trim
+       units, the CI run of commit 052fe8d took 50.3 minutes with 357 minutes of user time,
+       its slowest run the ff_cold checkerboard at 1960 s, within the 60 and 400 minutes; the
+       30-minute aim is still missed. The design notes give the time table.
    * - B5
      - At sf_cold the model prints a spread of 1.88 mV and a failure figure of 10^-95, while the
        slice over 30 mismatch samples gave a sigma of 6.4 mV, its smallest samples at the longest
