@@ -28,7 +28,7 @@ SAMPLE_AT = 3.8
 # EQ_B to SAE in a calibration firing, from the slice_read bench with the drawn column
 # The macro holds precharge and equalizer until RWL rises, so the lead follows the replica
 # bitline. These come from slice_read with EQ_B saved and timed at mid-rail, one run a corner,
-# on the amplifier drawn in rows with nine REN loads (working tree of the commit that made them).
+# on the amplifier drawn in rows with nine REN loads (working tree of commit 96a1b2b).
 EQ_LEAD_PS = {"tt": 110.2, "ss_hot": 208.3, "ff_cold": 76.7, "sf_cold": 109.4, "fs_hot": 164.0}
 # the bench's own lead must land this close to the slice's
 LEAD_TOLERANCE_PS = 15.0

@@ -28,7 +28,7 @@ HALF_L = 0.8          # the half unit's CAL switch, as in the schematic
 class Amplifier:
     def __init__(self, cell):
         self.cell = cell
-        self.points = {}      # net -> [(x, y)] of Metal3 landings to join to the net's tracks
+        self.points = {}      # net -> [(x, y, spur)] of Metal3 landings to join to the net's tracks
         self.labels = []
         self.spans = {}       # net -> [low, high] of its tracks
         self.blocks = []      # (name, top, bottom) for the picture
@@ -384,11 +384,10 @@ def draw(cell, width, top):
     r1 = r4 - 0.6 - 0.6
     r2 = r1 - 0.3 - 0.6
     r3 = r2 - 0.3 - 1.25
-    rows = {}
-    rows["r4"] = amp.row(1.07, r4, 0.6, [("c", "T4B"), ("g", "T4", 0.13), ("c", "VDD"), ("g", "T4", 0.13), ("c", "T4B")])
-    rows["r1"] = amp.row(1.07, r1, 0.3, [("c", "P"), ("g", "SAE", 0.13), ("c", "VDD"), ("g", "SAE", 0.13), ("c", "Q")])
-    rows["r2"] = amp.row(1.07, r2, 0.3, [("c", "SB"), ("g", "SAE", 0.13), ("c", "VDD"), ("g", "SAE", 0.13), ("c", "RB")])
-    rows["r3"] = amp.row(1.07, r3, 0.6, [("c", "SB"), ("g", "RB", 0.13), ("c", "VDD"), ("g", "SB", 0.13), ("c", "RB")])
+    amp.row(1.07, r4, 0.6, [("c", "T4B"), ("g", "T4", 0.13), ("c", "VDD"), ("g", "T4", 0.13), ("c", "T4B")])
+    amp.row(1.07, r1, 0.3, [("c", "P"), ("g", "SAE", 0.13), ("c", "VDD"), ("g", "SAE", 0.13), ("c", "Q")])
+    amp.row(1.07, r2, 0.3, [("c", "SB"), ("g", "SAE", 0.13), ("c", "VDD"), ("g", "SAE", 0.13), ("c", "RB")])
+    amp.row(1.07, r3, 0.6, [("c", "SB"), ("g", "RB", 0.13), ("c", "VDD"), ("g", "SB", 0.13), ("c", "RB")])
     g1, g2 = 1.475, 1.985
     # T4 gates of both inverter devices meet between them
     t4_bar = (y_inv - 0.6 + r4) / 2
@@ -429,7 +428,7 @@ def draw(cell, width, top):
     amp.poly_contact(2.24, rb_jog)
     for x, low, high in ((1.22, r3 - 0.6 + 0.03, r2 - 0.03), (2.24, rb_jog, r2 - 0.03)):
         cell.box("Metal1", x - 0.08, low, x + 0.08, high)
-    # SB and RB of the resets reach their rails on Metal2
+    # SB and RB reach their rails at the column edges on Metal2 from the latch PMOS row
     rail_y = r3 - 0.3
     sb_x, rb_x = 0.22, WIDTH - 0.22
     amp.via1(1.22, rail_y, metal2=(0.29, 0.29))
@@ -513,7 +512,6 @@ def draw(cell, width, top):
     cell.box("Metal1", 0.0, tie2 - 0.08, WIDTH, tie2 + 0.08)
     edge_ground(amp, tie2)
     y = tie2 - 0.15
-
 
     bottom = y - 0.3
     for x in (0.0, WIDTH):
