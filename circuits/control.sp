@@ -39,7 +39,7 @@ XREN REN RENB VDD VSS sg13g2_inv_2
 * the tt figure, so tt sits near 70 mV to keep sf_cold clear of 40 mV. The last two came with
 * the sense amplifier drawn in rows: its SAE wire is 2.8 fF a column against 12.6 fF before,
 * so SAE rose 22 ps sooner and the differential at tt fell from 72.5 to 59.9 mV (slice_read
-* at tt on the working tree of commit 96a1b2b with seven loads; 70.1 mV with nine).
+* at tt on the tree of commit e9f19dc, seven loads); with nine it is 70.1 mV (commit 96a1b2b).
 XRL0 RL0 REN VDD VDD VDD VSS sg13g2_nand3_1
 XRL1 RL1 REN VDD VDD VDD VSS sg13g2_nand3_1
 XRL2 RL2 REN VDD VDD VDD VSS sg13g2_nand3_1

@@ -1230,8 +1230,8 @@ Bitline crossings close under the pair
    BL's Metal1 to the second row's gates first ran 0.33 um below the row, under Q's via stack
    and the tail's contacts, and BLB's 0.83 um below. BL coupled 0.20 fF to P and 0.11 fF to Q
    against 0.18 and 0.07 fF for BLB, and the offset with no mismatch at tt was 7.9 mV
-   (``sa_offset --samples 0``, working tree). Both crossings moved 0.5 um further down, which
-   gave 0.18 fF from each bitline to its own drain and 6.6 mV.
+   (``sa_offset --samples 0`` on a layout of the redraw that was not committed). Both crossings
+   moved 0.5 um further down, which gave 0.18 fF from each bitline to its own drain and 6.6 mV.
 
 The pair's tail landing beside P's
    The pair's tail rose to its Metal4 track through a landing in the gap between the rows, a
@@ -1240,7 +1240,8 @@ The pair's tail landing beside P's
    now goes down to the ladder's tail bar on Metal2 in the middle, which brought P and Q to
    9.34 and 9.32 fF and the offset at tt to 6.1 mV. P's and Q's landings in the latch moved to
    contacts that the quad's flip about its middle line maps onto each other, so P couples to
-   SB as Q to RB (0.31 and 0.27 fF before), and the offset was 6.4 mV (same bench).
+   SB as Q to RB (0.31 and 0.27 fF before), and the offset was 6.4 mV (same bench, on the layout
+   of commit e9f19dc).
 
 Latch PMOS gate jogs across end caps
    The latch PMOS's SB gate reaches SB through a poly jog above the row and its RB gate reaches
@@ -1257,12 +1258,12 @@ A ground via on RB's rail
 SAE rose 22 ps sooner on the lighter wire
    Each amplifier's SAE wire fell from 12.6 to 2.8 fF, and the slice's load for the 14 other
    columns with it (176 to 39 fF). SAE rose 22 ps sooner at tt and the smallest differential
-   in the slice fell from 72.5 to 59.9 mV (``slice_read`` at tt, working tree). A PMOS of half
-   the width in the SAE driver gave back only 5.6 ps (63.0 mV), because its input then switched
-   sooner, and was not kept. Two more nand3 loads on REN, each about 7 mV at tt as the control's
-   comment says, shortened RWL's lead from 116 to 98 ps and gave 70.1 mV, with CLK to DOUT
-   1.440 ns against 1.476 ns before (same bench). The planted fault that removes the REN loads
-   now removes all nine.
+   in the slice fell from 72.5 to 59.9 mV (``slice_read`` at tt on the tree of commit
+   e9f19dc). A PMOS of half the width in the SAE driver gave back only 5.6 ps (63.0 mV),
+   because its input then switched sooner, and was not kept. Two more nand3 loads on REN, each
+   about 7 mV at tt as the control's comment says, shortened RWL's lead from 116 to 98 ps and
+   gave 70.1 mV, with CLK to DOUT 1.440 ns against 1.476 ns before (same bench on the tree of
+   commit 96a1b2b). The planted fault that removes the REN loads now removes all nine.
 
 The column's bitlines set most of the offset with no mismatch
    The drawn amplifier's offset with no mismatch is 6.4 mV at tt in its extracted column
