@@ -1223,7 +1223,8 @@ Trim units of three devices
    0.71 of a unit as the four-device half unit was 0.72. That takes 34 devices out of each
    amplifier's schematic. In the stacked strips the switches could only be 0.32 um, the longest
    gate with 0.18 um of poly space on a 0.5 um slot; that version (commit ddcc0dd) trimmed
-   73.5 to 78 mV at tt with steps of 5.0 to 5.3 mV over 12 samples, and was replaced by the
+   73.5 to 78 mV at tt with steps of 5.0 to 5.3 mV over 12 samples (``sa_offset`` at tt on
+   that commit), and was replaced by the
    rows, where the gates need no slots.
 
 Bitline crossings close under the pair
@@ -1238,7 +1239,8 @@ The pair's tail landing beside P's
    Metal3 spur 0.26 um from the spur that takes P from the second row. P coupled 2.65 fF to
    the tail against 2.49 fF for Q, and P carried 9.78 fF of wire against 9.53 fF on Q. The tail
    now goes down to the ladder's tail bar on Metal2 in the middle, which brought P and Q to
-   9.34 and 9.32 fF and the offset at tt to 6.1 mV. P's and Q's landings in the latch moved to
+   9.34 and 9.32 fF and the offset at tt to 6.1 mV (both on layouts of the redraw that were not
+   committed, ``sa_offset --samples 0``). P's and Q's landings in the latch moved to
    contacts that the quad's flip about its middle line maps onto each other, so P couples to
    SB as Q to RB (0.31 and 0.27 fF before), and the offset was 6.4 mV (same bench, on the layout
    of commit e9f19dc).

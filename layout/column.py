@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, str(pathlib.Path(__file__).parent))
-from shapes import Sheet, contact_row, strip  # noqa: E402
+from shapes import Sheet, contact_row, ground_via, strip  # noqa: E402
 import sense_amp as amplifier  # noqa: E402
 
 WIDTH = 3.46     # column pitch
@@ -99,16 +99,6 @@ def bitcell(layout):
     cell.box("NWell", 0.92, -2.75, mirror_x(0.92), 0.85)
     cell.merge()
     return cell
-
-
-def ground_via(cell, x, y):
-    # The ground rails are on Metal3, away from the bitlines. The Metal2 step is tall for its
-    # minimum area because the bitline leaves no room beside it.
-    cell.square("Via1", x, y, 0.19)
-    cell.square("Metal1", x, y, 0.29)
-    cell.box("Metal2", x - 0.145, y - 0.25, x + 0.145, y + 0.25)
-    cell.square("Via2", x, y, 0.19)
-    cell.box("Metal3", x - 0.10, y - 0.145, x + 0.10, y + 0.145)
 
 
 def rails(cell, low, high, supply=True):

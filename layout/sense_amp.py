@@ -6,8 +6,12 @@
 # tracks through Metal3 spurs: VDD near both edges, P and Q, and in the middle the tail above
 # and SAE below. Ground runs on Metal3 at both column edges, as in the cells above.
 
+from shapes import ground_via
+
 WIDTH = 3.46
 CENTRE = WIDTH / 2
+# VDD at 0.47 um keeps its Metal3 landings 0.21 um clear of the ground rail at the edge; P and Q
+# at 1.10 um leave 0.43 um of space to the VDD tracks and to the tail track in the middle.
 TRACKS = {"VDD": (0.47, WIDTH - 0.47), "P": (1.10,), "TAIL": (CENTRE,), "Q": (WIDTH - 1.10,), "SAE": (CENTRE,)}
 
 # rule distances of the kit, um
@@ -152,11 +156,7 @@ class Amplifier:
 def edge_ground(amp, y, sides=(0.0, WIDTH)):
     """A Metal1 ground row at y down to the Metal3 rails at the column edges."""
     for x in sides:
-        amp.cell.square("Via1", x, y, 0.19)
-        amp.cell.box("Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-        amp.cell.box("Metal2", x - 0.145, y - 0.25, x + 0.145, y + 0.25)
-        amp.cell.square("Via2", x, y, 0.19)
-        amp.cell.box("Metal3", x - 0.10, y - 0.145, x + 0.10, y + 0.145)
+        ground_via(amp.cell, x, y, metal1=(0.21, 0.29))
 
 
 def draw(cell, width, top):
@@ -335,6 +335,8 @@ def draw(cell, width, top):
     # sign wiring: T4B comes up on Metal3 at the left and crosses on Metal2 to the left sign line
     # and the right half unit; T4 comes up on Metal3 at the right and crosses on Metal3 to the
     # right sign line and the left half unit
+    # at 0.63 um a rise's Metal2 landing keeps 0.21 um from the SB and RB rails at 0.22 um, and
+    # its Metal3 0.22 um from the latch's P and Q spurs
     t4b_rise, t4_rise = 0.63, WIDTH - 0.63
     amp.via1(sign_l, sign_bottom, metal2=(0.29, 0.29), metal1=(0.29, 0.33))
     cell.box("Metal2", t4b_rise - 0.10, sign_bottom - 0.10, t4b_x + 0.10, sign_bottom + 0.10)
@@ -430,6 +432,8 @@ def draw(cell, width, top):
         cell.box("Metal1", x - 0.08, low, x + 0.08, high)
     # SB and RB reach their rails at the column edges on Metal2 from the latch PMOS row
     rail_y = r3 - 0.3
+    # at 0.22 um from the edges the rails keep 0.21 um of Metal2 space to the latch's landings
+    # on its outer diffusions at 0.68 um
     sb_x, rb_x = 0.22, WIDTH - 0.22
     amp.via1(1.22, rail_y, metal2=(0.29, 0.29))
     cell.box("Metal2", sb_x - 0.10, rail_y - 0.10, 1.22, rail_y + 0.10)

@@ -108,3 +108,17 @@ def strip(sheet, x1, x2, rows, gates, narrow_gates=()):
     for y, length in gates:
         sheet.box("GatPoly", x1 - ENDCAP, y - length / 2, x2 + ENDCAP, y + length / 2)
     return low, high
+
+
+def ground_via(sheet, x, y, metal1=(0.29, 0.29)):
+    """A Metal1 point down to a Metal3 ground rail at x, y.
+
+    The ground rails are on Metal3, away from the bitlines. The Metal2 step is tall for its
+    minimum area because the bitline leaves no room beside it. The sense amplifier takes a
+    Metal1 landing 0.21 um wide at the column edges, clear of its own Metal1 beside them.
+    """
+    sheet.square("Via1", x, y, 0.19)
+    sheet.box("Metal1", x - metal1[0] / 2, y - metal1[1] / 2, x + metal1[0] / 2, y + metal1[1] / 2)
+    sheet.box("Metal2", x - 0.145, y - 0.25, x + 0.145, y + 0.25)
+    sheet.square("Via2", x, y, 0.19)
+    sheet.box("Metal3", x - 0.10, y - 0.145, x + 0.10, y + 0.145)
