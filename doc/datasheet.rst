@@ -3,12 +3,12 @@ Gemsift datasheet
 
 Gemsift is a 16-word by 16-bit single-port 6T SRAM macro on IHP SG13G2 (sg13_lv devices). It
 runs from one supply of 1.08 to 1.32 V at 0 to 100 C and is clocked at 250 MHz. A read is
-self-timed by a replica bitline, so sense enable (SAE) fires on a bitline differential of 51.8 to
-90.1 mV over the corners. Each column's StrongARM sense amplifier carries a 5-bit sign-magnitude trim,
+self-timed by a replica bitline, so sense enable (SAE) fires on a bitline differential of 51.9 to
+89.4 mV over the corners. Each column's StrongARM sense amplifier carries a 5-bit sign-magnitude trim,
 and a calibration state machine sets all 16 trims after every reset, so the amplifiers can
-resolve that small a differential. The macro reads in 1.50 ns at tt and 2.42 ns at the slowest
+resolve that small a differential. The macro reads in 1.46 ns at tt and 2.36 ns at the slowest
 corner (ss_hot), against a limit of 2.5 ns, both on a read right after a write (CI run of commit
-5b7f35b, extracted column, the differential range from the same run).
+052fe8d, extracted column, the differential range from the same run).
 
 The macro comes as two parts that you place together: the analog macro (``gemsift_macro``, a
 SPICE netlist whose 16 data columns are one drawn column placed 16 times) and the calibration
@@ -152,7 +152,10 @@ registers, control, decoder, replica and output latches from their schematics, n
 devices), made with ``signoff sim`` on the working tree of this datasheet's commit, whose
 circuits are those of commit 8473c12. The times are taken from its waveforms at 0.6 V, and
 the ranges cover the reads of words 5 and 6. The deck's own measures in the same run give
-1.48 ns from CLK to DOUT, 72.5 to 85.3 mV at SAE and no read error.
+1.48 ns from CLK to DOUT, 72.5 to 85.3 mV at SAE and no read error. That run had the 72 um
+sense amplifier; with the amplifier drawn in rows the same deck gives 1.440 ns from CLK to
+DOUT and 70.1 mV as its smallest differential (CI run of commit 052fe8d). The table and the
+plot were not redrawn from it.
 
 .. image:: read_waveform.png
 
